@@ -1,0 +1,33 @@
+# Kawvo: 400 MHz LC VCO macro in SKY130. Targets (README.md):
+#   make setup     Python packages the project imports (scipy, matplotlib, pytest)
+#   make main      the main job: the whole circuit at typical (osc bench, tt, schematic)
+#   make test      the project's own tests: measurement code, logic benches, d_cosim hook
+#   make build     what the sign-off run needs built: the d_cosim image of the logic
+#   make signoff   signoff run signoff/kawvo.toml (every check, every corner)
+#   make pending   print signoff/pending
+# Recorded runs outside CI (docs/review.md): make review-runs
+# Block-level decks of the buffer and divider: mk/blocks.mk; logic: mk/rtl.mk.
+
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+.PHONY: setup main test build signoff pending
+
+setup:
+	$(PYTHON) -m pip install --quiet scipy matplotlib pytest
+
+main: build
+	signoff sim signoff/kawvo.toml osc --corner tt
+
+test: rtl-selftest rtl-test rtl-check rtl-lint cosim-smoke
+	$(PYTHON) -m pytest -q tests
+
+build: cosim
+
+signoff: build
+	signoff run signoff/kawvo.toml
+
+pending:
+	@cat signoff/pending
+
+include mk/*.mk

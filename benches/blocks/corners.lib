@@ -1,0 +1,132 @@
+* Kawvo block benches: corner sections composed as sky130.lib.spice composes its own
+* sections (continuous/parameters_fet_*, parameters_res_*, parameters_cap_*, then the
+* continuous model files), so that FET, resistor and capacitor corners can be chosen apart.
+* The kit's own ss/ff sections carry nominal passives; the project's ss_cold/ss_hot corners
+* want res and cap high, and ff_hot wants them low. Used by mk/blocks.mk (blocks-corners):
+* the deck's '.lib .../sky130.lib.spice tt' line is replaced by '.lib corners.lib SECTION'.
+
+* typical FETs, nominal resistors and capacitors (as sky130.lib.spice tt)
+.lib tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.endl tt
+
+* slow FETs, resistors high, capacitors high (ss_cold, ss_hot)
+.lib ss_hh
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.endl ss_hh
+
+* fast FETs, resistors low, capacitors low (ff_hot)
+.lib ff_ll
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ff.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_low.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.endl ff_ll
+
+* crossing: slow FETs with passives low
+.lib ss_ll
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_low.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.endl ss_ll
+
+* crossing: fast FETs with passives high
+.lib ff_hh
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ff.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.endl ff_hh
+
+* crossing: slow N, fast P, nominal passives
+.lib sf
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_sf.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.endl sf
+
+* crossing: fast N, slow P, nominal passives
+.lib fs
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_fs.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.endl fs

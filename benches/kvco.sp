@@ -1,0 +1,54 @@
+Kawvo kvco bench: codes 0, 8 and 15, control 0.4 to 1.4 V in 0.1 V steps
+* Whole macro with the coil and the loads. Each run starts powered down, wakes at 2 ns
+* and is measured by post_kvco.py from 160 ns on; local KVCO on each 0.1 V segment
+* against the band's mean KVCO over 0.4-1.4 V.
+* Row: kvco_linearity (kvco.var_pct); review R2.
+.include spice/kawvo.spice
+.include benches/coil.spice
+.include benches/fixture.spice
+xcoil tankp tankn coil
+.param vdd=1.8
+vdd vdd 0 {vdd}
+vrs vref_sup 0 {vdd}
+vpd pd_drv 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+vvc vctrl_drv 0 0.9
+vc0 c0_drv 0 0
+vc1 c1_drv 0 0
+vc2 c2_drv 0 0
+vc3 c3_drv 0 0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(tankp) v(tankn) v(vdd)
+let vsup = 0
+op
+let vsup = v(vdd)
+foreach cs 0 8 15
+ let v0 = 0
+ let v1 = 0
+ let v2 = 0
+ let v3 = 0
+ if $cs = 8
+  let v3 = vsup
+ end
+ if $cs = 15
+  let v0 = vsup
+  let v1 = vsup
+  let v2 = vsup
+  let v3 = vsup
+ end
+ alter vc0 dc = $&v0
+ alter vc1 dc = $&v1
+ alter vc2 dc = $&v2
+ alter vc3 dc = $&v3
+ foreach mv 0400 0500 0600 0700 0800 0900 1000 1100 1200 1300 1400
+  let vcv = $mv/1000
+  alter vvc dc = $&vcv
+  tran 25p 240n
+  wrdata kvco_c{$cs}_v{$mv}.dat v(tankp) v(tankn)
+  destroy
+ end
+end
+.endc
+.end

@@ -1,0 +1,629 @@
+"""Kawvo measurements: the definitions behind the benches' printed figures.
+
+Every function works on plain numpy arrays as ngspice writes them with
+``wrdata`` (``set wr_singlescale``, ``set wr_vecnames``). Anything that cannot
+be measured raises MeasError with a message that says why; a post script turns
+that into a non-zero exit and a line on stderr, never into a figure.
+
+Units are SI throughout (s, Hz, V); the post scripts convert to the printed
+units (ns, MHz, mV).
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+__all__ = [
+    "MeasError", "read_wrdata", "vector", "crossings", "frequency",
+    "two_window_check", "swing_pp", "duty", "envelope", "settled_value",
+    "t_settle_90", "t_first_gain", "check_oscillating",
+    "tank_frequency", "t_outputs_ok", "kvco_var_pct",
+    "cover_margin", "band_reach", "search_margin", "phase_margin",
+    "unity_gain_frequency", "worst", "run_dir", "env_float", "supply", "figure",
+    "cli_main",
+]
+
+
+class MeasError(Exception):
+    """An input that cannot be measured (missing, garbled, too short, not settled)."""
+
+
+# ---------------------------------------------------------------- reading
+
+def read_wrdata(path):
+    """Read one ngspice ``wrdata`` file into a dict name -> numpy array.
+
+    Format (ngspice 45 with ``wr_singlescale`` and ``wr_vecnames``): a header
+    line of vector names, the first being the scale (time, frequency or the
+    sweep variable), then one row of numbers per point. A complex vector (an
+    .ac result) is written as two columns under the same name, real part
+    then imaginary part; it is returned as one complex array. The scale is
+    always real.
+
+    Fails on: a missing or empty file, no header (first line is numbers), a
+    header with a name repeated other than as one complex pair, a row with
+    the wrong number of fields, a field that is not a finite number, fewer
+    than 2 points, a scale that is constant or not monotonic, and a complex
+    vector in a file whose scale is time (there a repeated name is a slip).
+    """
+    path = os.fspath(path)
+    if not os.path.isfile(path):
+        raise MeasError(f"{path}: no such file")
+    with open(path, "r", encoding="ascii", errors="replace") as fh:
+        lines = [ln for ln in fh.read().splitlines() if ln.strip()]
+    if not lines:
+        raise MeasError(f"{path}: empty file")
+    names = lines[0].split()
+    if all(_is_number(tok) for tok in names):
+        raise MeasError(f"{path}: no header line of vector names "
+                        "(write it with 'set wr_vecnames')")
+    # Group the header into vectors: a name once is real, twice in a row complex.
+    groups = []  # (name, first column, is_complex)
+    i = 0
+    while i < len(names):
+        n = names[i]
+        if i + 1 < len(names) and names[i + 1] == n:
+            if i + 2 < len(names) and names[i + 2] == n:
+                raise MeasError(f"{path}: vector name '{n}' repeated 3 times in the header")
+            groups.append((n, i, True))
+            i += 2
+        else:
+            groups.append((n, i, False))
+            i += 1
+    seen = set()
+    for n, _, _ in groups:
+        if n.lower() in seen:
+            raise MeasError(f"{path}: vector name '{n}' appears twice in the header "
+                            "(write with 'set wr_singlescale')")
+        seen.add(n.lower())
+    scale_name, _, scale_cplx = groups[0]
+    if scale_cplx:
+        raise MeasError(f"{path}: scale '{scale_name}' written as two columns")
+    if scale_name.lower() == "time" and any(c for _, _, c in groups):
+        bad = [n for n, _, c in groups if c]
+        raise MeasError(f"{path}: transient file with repeated vector name(s) {bad}")
+    ncol = len(names)
+    rows = []
+    for lineno, ln in enumerate(lines[1:], start=2):
+        fields = ln.split()
+        if len(fields) != ncol:
+            raise MeasError(f"{path}:{lineno}: {len(fields)} fields, header has {ncol}")
+        try:
+            row = [float(x) for x in fields]
+        except ValueError:
+            bad = next(x for x in fields if not _is_number(x))
+            raise MeasError(f"{path}:{lineno}: not a number: '{bad}'") from None
+        if not all(math.isfinite(x) for x in row):
+            raise MeasError(f"{path}:{lineno}: non-finite value in row")
+        rows.append(row)
+    if len(rows) == 0:
+        raise MeasError(f"{path}: header only, no data rows")
+    if len(rows) < 2:
+        raise MeasError(f"{path}: {len(rows)} point(s), need at least 2")
+    a = np.array(rows, dtype=float)
+    scale = a[:, 0]
+    d = np.diff(scale)
+    if scale[-1] == scale[0] or not (np.all(d >= 0) or np.all(d <= 0)):
+        k = int(np.argmax(d < 0)) if scale[-1] > scale[0] else int(np.argmax(d > 0))
+        raise MeasError(f"{path}: scale '{scale_name}' is not monotonic "
+                        f"(near row {k + 2}: {scale[k]:g} then {scale[k + 1]:g})")
+    out = {}
+    for n, col, cplx in groups:
+        out[n] = a[:, col] + 1j * a[:, col + 1] if cplx else a[:, col].copy()
+    return out
+
+
+def vector(data, name, path="data"):
+    """Vector ``name`` of a read_wrdata dict.
+
+    Names compare without case, and a node voltage answers to both its
+    forms: 'v(tankp)' finds a column 'tankp' and 'tankp' finds 'v(tankp)'.
+    """
+    key = name.lower()
+    alias = key[2:-1] if key.startswith("v(") and key.endswith(")") else f"v({key})"
+    for want in (key, alias):
+        for k, v in data.items():
+            if k.lower() == want:
+                return v
+    raise MeasError(f"{path}: no vector '{name}' (has {', '.join(data)})")
+
+
+def _is_number(tok):
+    try:
+        float(tok)
+        return True
+    except ValueError:
+        return False
+
+
+def _arrays(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v)
+    if np.iscomplexobj(v):
+        raise MeasError("time signal is complex")
+    v = v.astype(float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasError(f"time and signal differ in shape: {t.shape} vs {v.shape}")
+    if len(t) < 2:
+        raise MeasError("fewer than 2 points")
+    if np.any(np.diff(t) < 0):
+        raise MeasError("time is not increasing")
+    return t, v
+
+
+def _window(t, v, t_start):
+    t, v = _arrays(t, v)
+    keep = t >= t_start
+    if np.count_nonzero(keep) < 2:
+        raise MeasError(f"fewer than 2 points after t = {t_start:g} s "
+                        f"(record ends at {t[-1]:g} s)")
+    return t[keep], v[keep]
+
+
+def _time_mean(t, v):
+    """Time-weighted mean (trapezoid) of v over the span of t."""
+    span = t[-1] - t[0]
+    if span <= 0:
+        raise MeasError("window has zero length")
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / span)
+
+
+# ---------------------------------------------------------------- timing
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses ``level``, by linear interpolation.
+
+    A sample is 'high' when v >= level. A rising crossing lies between a low
+    sample and the next, high, one; a falling crossing between a high sample
+    and the next, low, one. So rises and falls alternate. edge: 'rise' or
+    'fall'.
+    """
+    t, v = _arrays(t, v)
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    high = v >= level
+    if edge == "rise":
+        idx = np.nonzero(~high[:-1] & high[1:])[0]
+    else:
+        idx = np.nonzero(high[:-1] & ~high[1:])[0]
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(t, v, t_start, min_cycles=20, level=None):
+    """Frequency of v after t_start, from interpolated rising crossings.
+
+    level defaults to the time-weighted mean of v over the window
+    t >= t_start. With N + 1 rising crossings t_0..t_N in the window, the
+    frequency is N / (t_N - t_0): whole cycles only. Fails if N < min_cycles.
+    """
+    tw, vw = _window(t, v, t_start)
+    if level is None:
+        level = _time_mean(tw, vw)
+    tc = crossings(tw, vw, level, "rise")
+    n = len(tc) - 1
+    if n < min_cycles:
+        raise MeasError(f"{max(n, 0)} whole cycles after t = {t_start:g} s, "
+                        f"need {min_cycles}")
+    return n / (tc[-1] - tc[0])
+
+
+def two_window_check(t, v, t_start, tol_hz=0.1e6, min_cycles=20, level=None):
+    """Frequencies in two successive windows after t_start, and their agreement.
+
+    The rising crossings after t_start (level as in frequency()) are split
+    into two runs of whole cycles, the first N//2 and the remaining
+    N - N//2 cycles; each must hold at least min_cycles. Returns
+    (f1, f2, ok) with ok = |f1 - f2| <= tol_hz.
+    """
+    tw, vw = _window(t, v, t_start)
+    if level is None:
+        level = _time_mean(tw, vw)
+    tc = crossings(tw, vw, level, "rise")
+    n = len(tc) - 1
+    m = n // 2
+    if m < min_cycles or n - m < min_cycles:
+        raise MeasError(f"{max(n, 0)} whole cycles after t = {t_start:g} s, "
+                        f"need 2 x {min_cycles} for two windows")
+    f1 = m / (tc[m] - tc[0])
+    f2 = (n - m) / (tc[n] - tc[m])
+    return f1, f2, abs(f1 - f2) <= tol_hz
+
+
+def swing_pp(t, v, t_start):
+    """Peak-to-peak swing of v over t >= t_start (sample max minus sample min)."""
+    _, vw = _window(t, v, t_start)
+    return float(vw.max() - vw.min())
+
+
+def duty(t, v, t_start, level):
+    """Duty cycle of v after t_start, in percent.
+
+    For each whole period between successive rising crossings r_i, r_i+1 the
+    share above level is (f_i - r_i) / (r_i+1 - r_i), with f_i the falling
+    crossing between them; both edges interpolated. Returns the mean over
+    whole periods. Fails if there is no whole period.
+    """
+    tw, vw = _window(t, v, t_start)
+    r = crossings(tw, vw, level, "rise")
+    f = crossings(tw, vw, level, "fall")
+    if len(r) < 2:
+        raise MeasError(f"no whole period after t = {t_start:g} s at level {level:g} V")
+    # crossings alternate, so exactly one fall lies in each (r_i, r_i+1)
+    k = np.searchsorted(f, r[:-1], side="right")
+    fi = f[k]
+    shares = (fi - r[:-1]) / (r[1:] - r[:-1])
+    return float(np.mean(shares) * 100.0)
+
+
+# ---------------------------------------------------------------- amplitude
+
+def envelope(t, v):
+    """Peak amplitude per half cycle of a differential oscillation.
+
+    Half cycles are bounded by successive zero crossings of v (either edge).
+    In each, the peak is max |v| over its samples, refined by a parabola
+    through the largest sample and its two neighbours when both lie in the
+    same half cycle. Returns (t_env, env): the peak times and amplitudes.
+    Fails if there is no whole half cycle.
+    """
+    t, v = _arrays(t, v)
+    high = v >= 0.0
+    edges = np.nonzero(high[:-1] != high[1:])[0]  # crossing between i and i+1
+    if len(edges) < 2:
+        raise MeasError("fewer than 2 zero crossings: no whole half cycle")
+    t_env, env = [], []
+    a = np.abs(v)
+    for e0, e1 in zip(edges[:-1], edges[1:]):
+        lo, hi = e0 + 1, e1  # samples inside the half cycle: lo..hi
+        seg = a[lo:hi + 1]
+        j = lo + int(np.argmax(seg))
+        tp, ap = t[j], a[j]
+        if lo < j < hi:
+            x = t[j - 1:j + 2] - t[j]
+            y = a[j - 1:j + 2]
+            if np.all(np.diff(x) > 0):
+                c2, c1, c0 = np.polyfit(x, y, 2)
+                if c2 < 0:
+                    xv = -c1 / (2 * c2)
+                    if x[0] <= xv <= x[2]:
+                        tp, ap = t[j] + xv, c0 - c1 * c1 / (4 * c2)
+        t_env.append(tp)
+        env.append(ap)
+    return np.array(t_env), np.array(env)
+
+
+def settled_value(t_env, env, t_from=0.0, tail=0.2, tol=0.02, min_points=10):
+    """Settled envelope: mean over the last 20% (tail) of the record.
+
+    The record is the envelope from t_from to its last point; its last
+    ``tail`` share in time must hold at least min_points half cycles and vary
+    by less than ``tol`` (2%) peak-to-peak of its mean, otherwise the record
+    is not settled and this fails.
+    """
+    te = np.asarray(t_env, dtype=float)
+    e = np.asarray(env, dtype=float)
+    keep = te >= t_from
+    te, e = te[keep], e[keep]
+    if len(te) < min_points:
+        raise MeasError(f"{len(te)} envelope points after t = {t_from:g} s, "
+                        f"need at least {min_points}")
+    t_tail = te[-1] - tail * (te[-1] - max(t_from, te[0]))
+    last = e[te >= t_tail]
+    if len(last) < min_points:
+        raise MeasError(f"{len(last)} half cycles in the last {tail:.0%} of the record, "
+                        f"need {min_points}")
+    mean = float(np.mean(last))
+    if mean <= 0:
+        raise MeasError("settled envelope is zero")
+    ripple = float(last.max() - last.min()) / mean
+    if ripple >= tol:
+        raise MeasError(f"not settled: last {tail:.0%} of the envelope varies by "
+                        f"{ripple * 100:.2f}% peak-to-peak of its mean "
+                        f"({mean:g} V), limit {tol * 100:g}%")
+    return mean
+
+
+def t_settle_90(t_env, env, t_from=0.0):
+    """Time after which the envelope stays >= 90% of its settled value.
+
+    Settled value as in settled_value() (fails if not settled). Only points
+    at or after t_from count. The answer is interpolated linearly between
+    the last envelope point below 90% and the next one; if no point after
+    t_from is below, it is t_from. Returns (t90, settled).
+    """
+    te = np.asarray(t_env, dtype=float)
+    e = np.asarray(env, dtype=float)
+    settled = settled_value(te, e, t_from)
+    keep = te >= t_from
+    te, e = te[keep], e[keep]
+    thr = 0.9 * settled
+    below = np.nonzero(e < thr)[0]
+    if len(below) == 0:
+        return float(t_from), settled
+    i = below[-1]
+    if i == len(e) - 1:
+        raise MeasError("envelope ends below 90% of its settled value")
+    t90 = te[i] + (thr - e[i]) * (te[i + 1] - te[i]) / (e[i + 1] - e[i])
+    return float(t90), settled
+
+
+def t_first_gain(t_env, env, t_from=0.0):
+    """Time of first gain after t_from, and the envelope then.
+
+    Let e_min be the smallest envelope point at or after t_from, at t_min.
+    First gain is the first envelope point t_k after t_min with
+    env_k >= 2 e_min such that the envelope never again falls below env_k:
+    a doubling that stays, which passive ringing or a transient kick cannot
+    give. Returns (t_k, env_k); fails if there is none.
+    """
+    te = np.asarray(t_env, dtype=float)
+    e = np.asarray(env, dtype=float)
+    keep = te >= t_from
+    te, e = te[keep], e[keep]
+    if len(te) < 2:
+        raise MeasError(f"fewer than 2 envelope points after t = {t_from:g} s")
+    imin = int(np.argmin(e))
+    e_min = e[imin]
+    # suffix minimum: smallest envelope from k to the end
+    suf = np.minimum.accumulate(e[::-1])[::-1]
+    for k in range(imin + 1, len(e)):
+        if e[k] >= 2 * e_min and suf[k] >= e[k]:
+            return float(te[k]), float(e[k])
+    raise MeasError(f"no gain: envelope never doubles from its minimum "
+                    f"{e_min:g} V and stays there")
+
+
+def check_oscillating(t, v, t_start, amp_min, name="signal"):
+    """Fail unless v oscillates after t_start with every half-cycle peak >= amp_min.
+
+    A tank that has stopped still rings down at its own frequency; this
+    keeps such a record from giving a frequency. Returns the smallest
+    half-cycle peak (envelope() over t >= t_start).
+    """
+    tw, vw = _window(t, v, t_start)
+    try:
+        _, env = envelope(tw, vw)
+    except MeasError as exc:
+        raise MeasError(f"{name}: not oscillating after t = {t_start:g} s: {exc}") from None
+    e_min = float(env.min())
+    if e_min < amp_min:
+        raise MeasError(f"{name}: not oscillating after t = {t_start:g} s: "
+                        f"amplitude falls to {e_min:g} V, least {amp_min:g} V")
+    return e_min
+
+
+def tank_frequency(path, t_settle, amp_min=0.1):
+    """Frequency of v(tankp) - v(tankn) in one wrdata file after t_settle.
+
+    The differential amplitude there must stay >= amp_min
+    (check_oscillating); the frequency is frequency() with 20 cycles.
+    """
+    d = read_wrdata(path)
+    t = d[next(iter(d))]
+    v = vector(d, "v(tankp)", path) - vector(d, "v(tankn)", path)
+    check_oscillating(t, v, t_settle, amp_min, path)
+    try:
+        return frequency(t, v, t_settle)
+    except MeasError as exc:
+        raise MeasError(f"{path}: {exc}") from None
+
+
+def _ok_since(t, v, level, swing_min, duty_lo, duty_hi, name):
+    r = crossings(t, v, level, "rise")
+    f = crossings(t, v, level, "fall")
+    if len(r) < 2:
+        raise MeasError(f"{name}: no whole cycle about {level:g} V")
+    k = np.searchsorted(f, r[:-1], side="right")
+    d = (f[k] - r[:-1]) / (r[1:] - r[:-1]) * 100.0
+    i0 = np.searchsorted(t, r[:-1], side="left")
+    i1 = np.searchsorted(t, r[1:], side="right")
+    sw = np.array([v[a:b].max() - v[a:b].min() for a, b in zip(i0, i1)])
+    good = (sw >= swing_min) & (d >= duty_lo) & (d <= duty_hi)
+    if not good[-1]:
+        j = len(good) - 1
+        raise MeasError(f"{name}: last cycle not ok (swing {sw[j]:.3f} V, "
+                        f"duty {d[j]:.1f}%): never settles within limits")
+    bad = np.nonzero(~good)[0]
+    first = bad[-1] + 1 if len(bad) else 0
+    periods = np.diff(r)[first:]
+    tail = t[-1] - r[-1]
+    if tail > 2.0 * np.median(periods[-10:]):
+        raise MeasError(f"{name}: stops toggling {tail:g} s before the end of the record")
+    return float(r[first])
+
+
+def t_outputs_ok(t, va, vb, vdd, swing_min=1.2, duty_lo=45.0, duty_hi=55.0):
+    """Time after which both outputs are good, cycle by cycle, to the end.
+
+    For each output, cycles run between successive rising crossings of
+    vdd/2; a cycle is good when its samples swing >= swing_min peak-to-peak
+    and its duty (interpolated edges) is within [duty_lo, duty_hi] percent.
+    An output is good from the start of the first cycle of its final
+    unbroken run of good cycles, provided it keeps toggling to the end of
+    the record (no more than 2 periods after the last rising crossing).
+    Returns the later of the two times; fails if either is never good.
+    """
+    t, va = _arrays(t, va)
+    _, vb = _arrays(t, vb)
+    level = vdd / 2.0
+    ta = _ok_since(t, va, level, swing_min, duty_lo, duty_hi, "output a")
+    tb = _ok_since(t, vb, level, swing_min, duty_lo, duty_hi, "output b")
+    return max(ta, tb)
+
+
+# ---------------------------------------------------------------- tuning
+
+def kvco_var_pct(vctrl, f):
+    """KVCO variation within a band, in percent.
+
+    K_seg = (f_i+1 - f_i) / (v_i+1 - v_i) on each segment between successive
+    points and K_mean = (f_last - f_first) / (v_last - v_first). Returns
+    max over segments of |K_seg / K_mean - 1| * 100. Fails on fewer than 3
+    points, vctrl not strictly increasing, or K_mean <= 0.
+    """
+    v = np.asarray(vctrl, dtype=float)
+    f = np.asarray(f, dtype=float)
+    if v.shape != f.shape or v.ndim != 1:
+        raise MeasError("vctrl and f differ in shape")
+    if len(v) < 3:
+        raise MeasError(f"{len(v)} points, need at least 3 for KVCO variation")
+    if np.any(np.diff(v) <= 0):
+        raise MeasError("vctrl is not strictly increasing (unsorted or repeated)")
+    k_mean = (f[-1] - f[0]) / (v[-1] - v[0])
+    if k_mean <= 0:
+        raise MeasError(f"mean KVCO {k_mean:g} Hz/V is not positive")
+    k_seg = np.diff(f) / np.diff(v)
+    return float(np.max(np.abs(k_seg / k_mean - 1.0)) * 100.0)
+
+
+def cover_margin(bands, f_lo_spec=390e6, f_hi_spec=410e6, step=0.01e6):
+    """Coverage margin of a set of bands over [f_lo_spec, f_hi_spec].
+
+    bands: one (f_lo, f_hi) per code. At each f, the margin of band k is
+    min(f - f_lo_k, f_hi_k - f) (negative outside the band) and the margin of
+    the set is the best band's. Returns the minimum over f in the range:
+    negative where some frequency is in no band. f runs over a grid of
+    ``step`` and also over every point where the piecewise-linear margin can
+    turn (the range's ends and each (f_lo_i + f_hi_j)/2 inside it), so the
+    minimum is exact. Fails on no bands or a band with f_hi <= f_lo.
+    """
+    b = np.asarray(bands, dtype=float)
+    if b.ndim != 2 or b.shape[1] != 2 or len(b) == 0:
+        raise MeasError("bands must be a non-empty list of (f_lo, f_hi)")
+    for k, (lo, hi) in enumerate(b):
+        if not hi > lo:
+            raise MeasError(f"band {k}: f_hi {hi:g} <= f_lo {lo:g}")
+    if not f_hi_spec > f_lo_spec or step <= 0:
+        raise MeasError("empty range or step")
+    n = int(round((f_hi_spec - f_lo_spec) / step))
+    grid = np.linspace(f_lo_spec, f_hi_spec, n + 1)
+    mids = ((b[:, 0][:, None] + b[:, 1][None, :]) / 2.0).ravel()
+    mids = mids[(mids >= f_lo_spec) & (mids <= f_hi_spec)]
+    fs = np.concatenate([grid, mids, [f_lo_spec, f_hi_spec]])
+    m = np.minimum(fs[:, None] - b[:, 0][None, :], b[:, 1][None, :] - fs[:, None])
+    return float(np.min(np.max(m, axis=1)))
+
+
+def band_reach(f_lo, f_mid, f_hi):
+    """Reach of a band below and above its mid-control point: (f_mid - f_lo, f_hi - f_mid)."""
+    return f_mid - f_lo, f_hi - f_mid
+
+
+def search_margin(f_lo, f_hi, f0=400e6):
+    """Margin of the chosen band around f0: min(f_hi - f0, f0 - f_lo)."""
+    return min(f_hi - f0, f0 - f_lo)
+
+
+# ---------------------------------------------------------------- stability
+
+def _unity_crossing(freq, loopgain):
+    f = np.asarray(freq, dtype=float)
+    T = np.asarray(loopgain, dtype=complex)
+    if f.shape != T.shape or f.ndim != 1 or len(f) < 2:
+        raise MeasError("frequency and loop gain differ in shape or have < 2 points")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasError("frequency must be positive and increasing")
+    mag = np.abs(T)
+    if np.any(mag == 0):
+        raise MeasError("loop gain is zero at some frequency")
+    ph = np.unwrap(np.angle(T))
+    if abs(ph[0]) >= np.pi / 2:
+        raise MeasError(f"loop gain is not positive real at {f[0]:g} Hz "
+                        f"(phase {np.degrees(ph[0]):.1f} deg): give T as the return "
+                        "ratio of the negative-feedback loop")
+    if mag[0] < 1:
+        raise MeasError(f"|T| = {mag[0]:g} < 1 already at {f[0]:g} Hz: no unity-gain crossing")
+    down = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
+    if len(down) == 0:
+        raise MeasError(f"|T| never falls through 1 (|T| = {mag[-1]:g} at {f[-1]:g} Hz)")
+    i = down[0]
+    lf0, lf1 = np.log(f[i]), np.log(f[i + 1])
+    lm0, lm1 = np.log(mag[i]), np.log(mag[i + 1])
+    x = (0.0 - lm0) / (lm1 - lm0)
+    fu = float(np.exp(lf0 + x * (lf1 - lf0)))
+    phu = ph[i] + x * (ph[i + 1] - ph[i])
+    return fu, float(np.degrees(phu))
+
+
+def phase_margin(freq, loopgain):
+    """Phase margin in degrees of a negative-feedback loop.
+
+    loopgain is the return ratio T(jw): the loop is 1/(1 + T), so a stable
+    negative-feedback loop has T positive real at low frequency (this fails
+    if the phase at the lowest frequency is beyond +-90 deg). The phase of T
+    is unwrapped from the lowest frequency; at the first frequency where |T|
+    falls through 1 (log |T| interpolated linearly in log f) the margin is
+    180 deg + angle(T), i.e. 180 deg minus the phase lag. Fails if |T| never
+    falls through 1.
+    """
+    _, ph = _unity_crossing(freq, loopgain)
+    return 180.0 + ph
+
+
+def unity_gain_frequency(freq, loopgain):
+    """Frequency at which |T| first falls through 1 (interpolated in log f)."""
+    fu, _ = _unity_crossing(freq, loopgain)
+    return fu
+
+
+def worst(values, kind):
+    """The worst of values: their minimum for kind 'min', maximum for 'max'."""
+    if kind not in ("min", "max"):
+        raise ValueError(f"kind must be 'min' or 'max', not {kind!r}")
+    a = np.asarray(list(values), dtype=float)
+    if a.size == 0:
+        raise MeasError("no values to take the worst of")
+    if not np.all(np.isfinite(a)):
+        raise MeasError("non-finite value among those to take the worst of")
+    return float(a.min() if kind == "min" else a.max())
+
+
+# ---------------------------------------------------------------- CLI helpers
+
+def run_dir():
+    """The bench's run folder: $SIGNOFF_DIR, or the current folder if unset."""
+    return os.environ.get("SIGNOFF_DIR") or os.getcwd()
+
+
+def env_float(name, default):
+    """A float from environment variable ``name``, or default if unset."""
+    raw = os.environ.get(name)
+    if raw is None or raw.strip() == "":
+        return default
+    try:
+        x = float(raw)
+    except ValueError:
+        raise MeasError(f"${name} = '{raw}' is not a number") from None
+    if not math.isfinite(x):
+        raise MeasError(f"${name} = '{raw}' is not finite")
+    return x
+
+
+def supply(vdd_arg=None):
+    """Supply voltage: vdd_arg if given, else $SIGNOFF_VDD; fails if neither."""
+    vdd = vdd_arg if vdd_arg is not None else env_float("SIGNOFF_VDD", None)
+    if vdd is None:
+        raise MeasError("supply unknown: $SIGNOFF_VDD is unset and no --vdd")
+    if not 0.5 < vdd < 5.0:
+        raise MeasError(f"supply {vdd:g} V out of range")
+    return float(vdd)
+
+
+def figure(name, value):
+    """Print one figure as 'name = number' on stdout."""
+    if not math.isfinite(value):
+        raise MeasError(f"figure {name} is not finite ({value})")
+    print(f"{name} = {value:.9g}", flush=True)
+
+
+def cli_main(fn, prog):
+    """Run fn(); a MeasError becomes 'prog: error: ...' on stderr and exit 2."""
+    try:
+        fn()
+    except MeasError as exc:
+        print(f"{prog}: error: {exc}", file=sys.stderr)
+        sys.exit(2)
+    return 0

@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+"""The search bench: the band search on the transistor macro, through d_cosim.
+
+Run by signoff as a command bench (cell = the macro's leaf cells), once per corner,
+from the project's root, with $SIGNOFF_HEADER (models, corner), $SIGNOFF_NETLIST (the
+cells), $SIGNOFF_DIR (the run folder) and $SIGNOFF_VDD set.
+
+1. search.sp: the whole macro with the coil and the loads, and kawvo_cal (rtl/, built by
+   `make cosim`) in d_cosim, its code outputs on the macro's code pins and div4 on its
+   div_clk input. The macro starts powered down and wakes at 2 ns; the logic leaves reset
+   at 0.3 us; cal_start rises at 1 us, with a window of 16 reference cycles of a 10 MHz
+   reference and control held at 0.9 V. The run ends 2 us after the longest search.
+2. band_lo.sp and band_hi.sp: the macro on the chosen code at control 0.3 and 1.5 V.
+
+Prints: search_code, search_done, search_error, the divided frequency measured by this
+script on each code the logic tried (trial_N_code and trial_N_mhz, the VCO frequency, from
+div4 edges inside that code's interval), f_lo_mhz and f_hi_mhz of the chosen code, and
+margin_mhz = min(f_hi - 400, 400 - f_lo). Exits non-zero when a simulation fails, the
+search does not end with done and without error, or a figure cannot be measured.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kawvo_meas as km  # noqa: E402
+
+ROOT = os.getcwd()
+F0 = 400e6
+T_END = 17.5e-6  # a W = 16 search takes at most 14.3 us from 1 us
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise km.MeasError(f"${name} is not set")
+    return v
+
+
+def common(vdd, code_lines):
+    """The bench around the macro, as in the plain decks (benches/fixture.spice)."""
+    return f""".include {env('SIGNOFF_HEADER')}
+.include {env('SIGNOFF_NETLIST')}
+.include {ROOT}/spice/kawvo.spice
+.include {ROOT}/benches/coil.spice
+.include {ROOT}/benches/fixture.spice
+xcoil tankp tankn coil
+vdd vdd 0 {vdd}
+vrs vref_sup 0 {vdd}
+{code_lines}
+"""
+
+
+def run(deck_name, text):
+    d = env("SIGNOFF_DIR")
+    path = os.path.join(d, deck_name)
+    with open(path, "w") as f:
+        f.write(text)
+    log = path[:-3] + ".log"
+    r = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=d,
+                       stdin=subprocess.DEVNULL, timeout=3600)
+    text = open(log).read() if os.path.exists(log) else ""
+    # ngspice's own complaints ("Error: ...", "ERROR: fatal ..."); a node named
+    # "error" in a listing is not one
+    bad = [ln for ln in text.splitlines()
+           if re.match(r"\s*error\s*:", ln, re.I) or "fatal error" in ln.lower()
+           or "timestep too small" in ln.lower()]
+    if r.returncode != 0 or bad:
+        raise km.MeasError(f"{deck_name}: ngspice failed ({r.returncode}): "
+                           + "; ".join(bad[:3]))
+
+
+def search(vdd):
+    deck = "Kawvo search bench: kawvo_cal in d_cosim on the transistor macro\n"
+    deck += common(vdd, "")
+    deck += f""".include {ROOT}/benches/cosim/kawvo_cal.inc
+* pd for the macro and the logic: high, released at 2 ns through the fixture's driver
+vpd pd_drv 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+vvc vctrl_drv 0 0.9
+* the logic drives the code pins through its own output resistance (kawvo_cal_dc)
+rc0 c0_drv 0 1g
+rc1 c1_drv 0 1g
+rc2 c2_drv 0 1g
+rc3 c3_drv 0 1g
+* reference clock 10 MHz, 100 ps edges through 1 kOhm; reset; start; window 16
+vclk clk_s 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
+rclk clk_s clk_ref 1k
+vrst rst_s 0 pwl(0 0 300n 0 300.1n {vdd})
+rrst rst_s rst_n 1k
+vcs cs_s 0 pwl(0 0 1u 0 1.0001u {vdd} 1.5u {vdd} 1.5001u 0)
+rcs cs_s cal_start 1k
+rw0 win0 0 1k
+rw1 win1 0 1k
+* the fixture's code nodes code0..3 are the macro's pins: the logic drives them
+xcal vdd 0 clk_ref rst_n pd cal_start div4 win0 win1
++ lc0 lc1 lc2 lc3 busy done error kawvo_cal_dc vhi={vdd}
+rl0 lc0 code0 1
+rl1 lc1 code1 1
+rl2 lc2 code2 1
+rl3 lc3 code3 1
+.control
+set num_threads=1
+save v(div4) v(code0) v(code1) v(code2) v(code3) v(busy) v(done) v(error)
+tran 50p {T_END}
+set wr_singlescale
+set wr_vecnames
+wrdata search.dat v(div4) v(code0) v(code1) v(code2) v(code3) v(busy) v(done) v(error)
+.endc
+.end
+"""
+    # The fixture drives code0..3 from c*_drv through 1 kOhm; those drivers are tied off
+    # with 1 GOhm above, so the logic's outputs (1 kOhm, then 1 Ohm) set the pins.
+    run("search.sp", deck)
+    d = km.read_wrdata(os.path.join(env("SIGNOFF_DIR"), "search.dat"))
+    t = d[next(iter(d))]
+    lvl = vdd / 2
+    bits = [km.vector(d, f"v(code{i})", "search.dat") > lvl for i in range(4)]
+    code_t = sum(b.astype(int) << i for i, b in enumerate(bits))
+    done = km.vector(d, "v(done)", "search.dat")[-1] > lvl
+    err = km.vector(d, "v(error)", "search.dat")[-1] > lvl
+    code = int(code_t[-1])
+    # trials: intervals of constant code after cal_start
+    div4 = km.vector(d, "v(div4)", "search.dat")
+    edges = km.crossings(t, div4, lvl, "rise")
+    trials = []
+    i0 = np.searchsorted(t, 1.0e-6)
+    change = np.flatnonzero(np.diff(code_t[i0:]) != 0) + i0 + 1
+    bounds = [i0] + list(change) + [len(t) - 1]
+    for a, b in zip(bounds[:-1], bounds[1:]):
+        ta, tb = t[a] + 0.3e-6, t[b]  # skip the settling after a code change
+        e = edges[(edges > ta) & (edges < tb)]
+        if len(e) >= 21:
+            f = 4 * (len(e) - 1) / (e[-1] - e[0])
+            trials.append((int(code_t[a]), f))
+    return code, done, err, trials
+
+
+def band(vdd, code, vctrl, name):
+    bits = [(code >> i) & 1 for i in range(4)]
+    lines = "\n".join(f"vc{i} c{i}_drv 0 {bits[i] * vdd}" for i in range(4))
+    deck = f"Kawvo search bench: chosen code {code} at control {vctrl} V\n"
+    deck += common(vdd, lines)
+    deck += f"""vpd pd_drv 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+vvc vctrl_drv 0 {vctrl}
+.control
+set num_threads=1
+save v(tankp) v(tankn)
+tran 25p 240n
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.dat v(tankp) v(tankn)
+.endc
+.end
+"""
+    run(f"{name}.sp", deck)
+    dd = km.read_wrdata(os.path.join(env("SIGNOFF_DIR"), f"{name}.dat"))
+    t = dd[next(iter(dd))]
+    v = km.vector(dd, "v(tankp)", name) - km.vector(dd, "v(tankn)", name)
+    km.check_oscillating(t, v, 160e-9, 0.1, name)
+    return km.frequency(t, v, 160e-9)
+
+
+def main():
+    vdd = float(env("SIGNOFF_VDD"))
+    code, done, err, trials = search(vdd)
+    print(f"search_code = {code}")
+    print(f"search_done = {int(done)}")
+    print(f"search_error = {int(err)}")
+    for k, (c, f) in enumerate(trials):
+        print(f"trial_{k}_code = {c}")
+        print(f"trial_{k}_mhz = {f / 1e6:.3f}")
+    if not done or err:
+        raise km.MeasError(f"the search did not end cleanly (done {int(done)}, "
+                           f"error {int(err)})")
+    f_lo = band(vdd, code, 0.3, "band_lo")
+    f_hi = band(vdd, code, 1.5, "band_hi")
+    print(f"f_lo_mhz = {f_lo / 1e6:.3f}")
+    print(f"f_hi_mhz = {f_hi / 1e6:.3f}")
+    print(f"margin_mhz = {km.search_margin(f_lo, f_hi, F0) / 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (km.MeasError, OSError, subprocess.SubprocessError) as exc:
+        print(f"search_bench: error: {exc}", file=sys.stderr)
+        sys.exit(2)

@@ -1,0 +1,97 @@
+* kawvo_tank: the tank's capacitance, hand-written. SKY130, 1.71-1.89 V.
+*
+* What it is: everything that sits across tankp/tankn except the coil and the active pair.
+*  - A fixed MIM across the tank sets the centre (7.92 pF in all resonates at 400 MHz with
+*    the 20 nH coil).
+*  - Three inversion-mode pfet_01v8 varactor slices per side. The gates of one side share a
+*    node (gvp or gvn) that is AC-coupled to the tank by a MIM and DC-biased from vvar
+*    (0.4 x vctrl, made in kawvo_bias) through res_high_po. Slice k has its source/drain on
+*    tap vsdk, shared by the two sides (an AC ground for the differential mode). kawvo_bias
+*    sets vsdk = Vk + |Vsg| of a replica pfet in the same well, so each slice steps where
+*    vvar crosses its ladder voltage Vk, whatever the corner's threshold: the three steps
+*    are staggered by tap and sum to a near-constant KVCO over 0.4-1.4 V (review R2 and the
+*    second review's case 1: a step can never sit above vdd - |Vtp| with vctrl on the gate,
+*    so the gate sees 0.4 x vctrl).
+*  - A 4-bit binary bank of 15 unit cells (1-2-4-8), each MIM-NMOS switch-MIM across the
+*    tank. A code bit of 1 turns the switch on and puts the unit in. The switch nodes are
+*    biased through res_high_po from vsbk: 0 V when the bit is 1, vmid (about 1.1 V) when
+*    it is 0, so that an off switch sees at most about 1.7 V on its gate oxide (second
+*    review's case 2: a bias at vdd would give 2.3-2.45 V).
+*  - Tank clamps for power-down and the kick-start live in kawvo_core.
+*
+* Budget (architecture, tank and tuning budget; differential, tt): code 0 at 1.5 V
+* <= 6.51 pF, code 15 at 0.3 V >= 9.71 pF, LSB about 0.17 pF, varactor span about 0.65 pF,
+* everything but the coil >= 2.5 kOhm across the tank.
+*
+* Ports: vdd vss tankp tankn vvar vsd1 vsd2 vsd3 vmid code0 code1 code2 code3
+
+.subckt kawvo_bank_unit tankp tankn vss gate vsb
+* One LSB unit: MIM - switch - MIM. Two 13.5 um MIMs in series give 0.19 pF across the
+* tank when on; the off switch leaves a few fF of junction in series.
+xca tankp a sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+* first node of each MIM is its top plate: the tank side, away from the substrate
+xcb tankn b sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+* W 8 um at minimum L: Ron about 45 Ohm at Vgs 1.8 V, so the unit's Q is about 45 at
+* 400 MHz; its two junctions (about 8 fF each when off) keep the on/off ratio near 20.
+xsw a gate b vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 100 kOhm bias resistors: a tau of 40 ns with the MIM, and 15 units x 2 x 100 kOhm in
+* parallel still leave about 13 kOhm across the tank.
+xra a vsb vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrb b vsb vss sky130_fd_pr__res_high_po w=0.35 l=100
+.ends kawvo_bank_unit
+
+.subckt kawvo_bank_bias vmid vss code vsb
+* Bit bias: an inverter run from vmid. code = 1: vsb = 0 (switch on, nodes at ground);
+* code = 0: vsb = vmid. Minimum devices: it charges only 2 x 100 kOhm per unit.
+xp vsb code vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn vsb code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends kawvo_bank_bias
+
+.subckt kawvo_var_side tank gv vvar vsd1 vsd2 vsd3 vdd vss
+* One side of the varactor: coupling MIM, gate bias resistor and three slices.
+* Coupling MIM 8 pF (63 um square): 2.6 x the three slices' largest capacitance, so the
+* tank still sees about half of the slices' swing.
+xcc tank gv sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+* Gate bias 8 kOhm from the vvar follower: tau 90 ns with the gate node's 11 pF (the node
+* settles within the wake-up), and about 15 kOhm a side after the capacitive divider.
+xrb gv vvar vss sky130_fd_pr__res_high_po w=0.35 l=7.1
+* Slices: 150 um x 1 um each (30 fingers of 5 um): 1.03 pF inverted, 0.28 pF depleted (L 1
+* um against 0.5 um: the same area with less overlap, so a ratio of 3.7 rather than 3.3);
+* the channel's series resistance keeps Q above 50 at 400 MHz. n-well at vdd (inversion
+* mode; accumulation is never reached). Step at vvar = Vk + 0.17 V at tt, ss_cold and
+* ff_hot alike (C-V run with the tap follower, docs/review.md R2).
+xv1 vsd1 gv vsd1 vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=30 ad=21.75 as=21.75 pd=158.7 ps=158.7
+xv2 vsd2 gv vsd2 vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=30 ad=21.75 as=21.75 pd=158.7 ps=158.7
+xv3 vsd3 gv vsd3 vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=30 ad=21.75 as=21.75 pd=158.7 ps=158.7
+.ends kawvo_var_side
+
+.subckt kawvo_tank vdd vss tankp tankn vvar vsd1 vsd2 vsd3 vmid code0 code1 code2 code3
+* Fixed MIM across the tank: sets code 0 at 1.5 V near 441 MHz with the core's and the
+* buffer's capacitance (4.0 pF; two 32 um MIMs in parallel halves the edge term's spread).
+xcf1 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=37.1 l=37.1
+xcf2 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=37.1 l=37.1
+* Varactor, both sides
+xvp tankp gvp vvar vsd1 vsd2 vsd3 vdd vss kawvo_var_side
+xvn tankn gvn vvar vsd1 vsd2 vsd3 vdd vss kawvo_var_side
+* Bit biases
+xbb0 vmid vss code0 vsb0 kawvo_bank_bias
+xbb1 vmid vss code1 vsb1 kawvo_bank_bias
+xbb2 vmid vss code2 vsb2 kawvo_bank_bias
+xbb3 vmid vss code3 vsb3 kawvo_bank_bias
+* Bank: bit 0 one unit, bit 1 two, bit 2 four, bit 3 eight (repeated instances, no m=)
+xu0_0 tankp tankn vss code0 vsb0 kawvo_bank_unit
+xu1_0 tankp tankn vss code1 vsb1 kawvo_bank_unit
+xu1_1 tankp tankn vss code1 vsb1 kawvo_bank_unit
+xu2_0 tankp tankn vss code2 vsb2 kawvo_bank_unit
+xu2_1 tankp tankn vss code2 vsb2 kawvo_bank_unit
+xu2_2 tankp tankn vss code2 vsb2 kawvo_bank_unit
+xu2_3 tankp tankn vss code2 vsb2 kawvo_bank_unit
+xu3_0 tankp tankn vss code3 vsb3 kawvo_bank_unit
+xu3_1 tankp tankn vss code3 vsb3 kawvo_bank_unit
+xu3_2 tankp tankn vss code3 vsb3 kawvo_bank_unit
+xu3_3 tankp tankn vss code3 vsb3 kawvo_bank_unit
+xu3_4 tankp tankn vss code3 vsb3 kawvo_bank_unit
+xu3_5 tankp tankn vss code3 vsb3 kawvo_bank_unit
+xu3_6 tankp tankn vss code3 vsb3 kawvo_bank_unit
+xu3_7 tankp tankn vss code3 vsb3 kawvo_bank_unit
+.ends kawvo_tank

@@ -1,0 +1,372 @@
+"""Tests of the benches' post scripts (scripts/post_*.py).
+
+Each test writes small wrdata files of synthetic signals with known answers
+into tmp_path, runs the script as a subprocess from the project root with
+SIGNOFF_DIR set, and reads the 'name = number' lines it prints.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPTS = os.path.join(ROOT, "scripts")
+CASES = os.path.join(ROOT, "tests", "cases", "meas")
+SEED_JITTER = 4002  # named seed of the uneven sampling
+FIG = re.compile(r"^(\S+) = (\S+)$")
+MHZ = 1e6
+
+
+def uneven_time(t0, t_end, dt, seed=SEED_JITTER):
+    """Sample times t0..t_end with steps uniform in [0.3, 1.7] * dt (fixed seed)."""
+    rng = np.random.default_rng(seed)
+    steps = dt * rng.uniform(0.3, 1.7, int(2 * (t_end - t0) / dt) + 10)
+    t = t0 + np.concatenate([[0.0], np.cumsum(steps)])
+    return t[t <= t_end]
+
+
+def square(t, f, duty_frac, lo=0.0, hi=1.8, tr=100e-12):
+    """Trapezoid wave of frequency f, high for duty_frac of each period at mid-level."""
+    T = 1.0 / f
+    x = ((t * f) % 1.0) * T
+    th = duty_frac * T
+    v = np.where(x < th, hi, lo).astype(float)
+    up = x < tr / 2
+    v[up] = lo + (hi - lo) * (0.5 + x[up] / tr)
+    dn = np.abs(x - th) < tr / 2
+    v[dn] = lo + (hi - lo) * (0.5 - (x[dn] - th) / tr)
+    top = x > T - tr / 2
+    v[top] = lo + (hi - lo) * (0.5 - (T - x[top]) / tr)
+    return v
+
+
+def write_dat(path, cols):
+    """Write a wrdata-style file: header of names, then rows (complex = 2 columns)."""
+    names, arrays = [], []
+    for name, a in cols:
+        a = np.asarray(a)
+        if np.iscomplexobj(a):
+            names += [name, name]
+            arrays += [a.real, a.imag]
+        else:
+            names.append(name)
+            arrays.append(a)
+    with open(path, "w") as fh:
+        fh.write(" " + " ".join(f"{n:<15s}" for n in names) + "\n")
+        np.savetxt(fh, np.column_stack(arrays), fmt=" %.8e")
+
+
+def tank_cols(t, f, amp_diff):
+    """time, v(tankp), v(tankn) of a differential sine of peak amplitude amp_diff."""
+    s = 0.5 * amp_diff * np.sin(2 * np.pi * f * t)
+    return [("time", t), ("v(tankp)", 0.9 + s), ("v(tankn)", 0.9 - s)]
+
+
+def run(script, rundir, *args, env=None):
+    e = {k: v for k, v in os.environ.items()
+         if k not in ("SIGNOFF_DIR", "SIGNOFF_VDD", "KAWVO_TSETTLE", "KAWVO_TREL")}
+    e["SIGNOFF_DIR"] = str(rundir)
+    e.update(env or {})
+    p = subprocess.run([sys.executable, os.path.join(SCRIPTS, script), *args],
+                       cwd=ROOT, env=e, capture_output=True, text=True, timeout=120)
+    figs = []
+    for ln in p.stdout.splitlines():
+        m = FIG.match(ln)
+        assert m, f"stray stdout line: {ln!r}"
+        figs.append((m.group(1), float(m.group(2))))
+    return p, figs
+
+
+def fig(figs, name):
+    vals = [v for n, v in figs if n == name]
+    assert len(vals) == 1, f"{name}: {len(vals)} lines"
+    return vals[0]
+
+
+# ---------------------------------------------------------------- tune
+
+def tune_f(code, point, dn=7.0, up=9.0):
+    """Band model: mid 440 - 4.3 code MHz, reach dn below and up above (MHz)."""
+    mid = 440.0 - 4.3 * code
+    return {"lo": mid - dn, "mid": mid, "hi": mid + up}[point] * MHZ
+
+
+def write_tune(d, dn=7.0, up=9.0, skip=None, amp=lambda c, p: 1.0):
+    t = uneven_time(0.0, 80e-9, 1 / 400e6 / 20)
+    for c in range(16):
+        for p in ("lo", "mid", "hi"):
+            if (c, p) == skip:
+                continue
+            f = tune_f(c, p, dn, up)
+            cols = tank_cols(t, f, 1.0)
+            a = amp(c, p)
+            if a != 1.0:  # a tank that dies: amplitude falls as a(t)
+                s = 0.5 * np.sin(2 * np.pi * f * t) * a(t)
+                cols = [("time", t), ("v(tankp)", 0.9 + s), ("v(tankn)", 0.9 - s)]
+            write_dat(d / f"tune_c{c}_v{p}.dat", cols)
+
+
+TUNE_ENV = {"KAWVO_TSETTLE": "5e-9"}
+
+
+def test_post_tune_known_bands(tmp_path):
+    # bands [mid - 7, mid + 9] MHz, mids 4.3 MHz apart: in 390-410 MHz the worst
+    # point is half-way between two tent centres: 8 - 2.15 = 5.85 MHz
+    write_tune(tmp_path)
+    p, figs = run("post_tune.py", tmp_path, env=TUNE_ENV)
+    assert p.returncode == 0, p.stderr
+    assert [n for n, _ in figs][:5] == ["f_lo_c0_mhz", "f_mid_c0_mhz", "f_hi_c0_mhz",
+                                        "reach_dn_c0_mhz", "reach_up_c0_mhz"]
+    assert len(figs) == 16 * 5 + 1 and figs[-1][0] == "cover_mhz"
+    assert fig(figs, "cover_mhz") == pytest.approx(5.85, abs=0.01)
+    assert fig(figs, "f_lo_c3_mhz") == pytest.approx(440 - 12.9 - 7, abs=0.005)
+    assert fig(figs, "f_hi_c3_mhz") == pytest.approx(440 - 12.9 + 9, abs=0.005)
+    assert fig(figs, "reach_dn_c9_mhz") == pytest.approx(7.0, abs=0.01)
+    assert fig(figs, "reach_up_c9_mhz") == pytest.approx(9.0, abs=0.01)
+
+
+def test_post_tune_gap_is_negative(tmp_path):
+    # reach 1 MHz each way: gaps between bands, worst 1 - 2.15 = -1.15 MHz
+    write_tune(tmp_path, dn=1.0, up=1.0)
+    p, figs = run("post_tune.py", tmp_path, env=TUNE_ENV)
+    assert p.returncode == 0, p.stderr
+    assert fig(figs, "cover_mhz") == pytest.approx(-1.15, abs=0.01)
+
+
+def test_post_tune_missing_file(tmp_path):
+    write_tune(tmp_path, skip=(11, "hi"))
+    p, figs = run("post_tune.py", tmp_path, env=TUNE_ENV)
+    assert p.returncode != 0 and not figs
+    assert "tune_c11_vhi.dat" in p.stderr
+
+
+def test_post_tune_inverted_band(tmp_path):
+    write_tune(tmp_path, dn=-2.0, up=-3.0)  # f_hi < f_lo on every code
+    p, figs = run("post_tune.py", tmp_path, env=TUNE_ENV)
+    assert p.returncode != 0
+    assert "code 0" in p.stderr and "f_hi <= f_lo" in p.stderr
+    assert fig(figs, "f_lo_c0_mhz") > fig(figs, "f_hi_c0_mhz")  # the band printed first
+    assert not any(n == "cover_mhz" for n, _ in figs)
+
+
+def test_post_tune_dead_tank(tmp_path):
+    write_tune(tmp_path, amp=lambda c, p: (lambda t: np.exp(-t / 10e-9))
+               if (c, p) == (4, "mid") else 1.0)
+    p, _ = run("post_tune.py", tmp_path, env=TUNE_ENV)
+    assert p.returncode != 0 and "not oscillating" in p.stderr
+    assert "tune_c4_vmid.dat" in p.stderr
+
+
+def test_post_tune_default_settle_too_long(tmp_path):
+    # 80 ns records hold only ~8 cycles after the default 60 ns
+    write_tune(tmp_path)
+    p, _ = run("post_tune.py", tmp_path)
+    assert p.returncode != 0 and "need 20" in p.stderr
+
+
+# ---------------------------------------------------------------- kvco
+
+KVCO_MV = range(400, 1401, 100)
+
+
+def write_kvco(d, bs):
+    """f = 380 MHz + 13 MHz/V v + b v^2 per code; var = 0.9|b| / (13 + 1.8 b) * 100."""
+    t = uneven_time(0.0, 120e-9, 1 / 400e6 / 25)
+    for code, b in zip((0, 8, 15), bs):
+        for mv in KVCO_MV:
+            v = mv / 1000.0
+            f = 380e6 + 13e6 * v + b * 1e6 * v * v
+            write_dat(d / f"kvco_c{code}_v{mv:04d}.dat", tank_cols(t, f, 1.2))
+
+
+def var(b):
+    return 0.9 * abs(b) / (13 + 1.8 * b) * 100
+
+
+@pytest.mark.parametrize("bs", [(4.0, 2.0, 1.0), (1.0, 2.0, 4.0), (2.0, -2.0, 1.0)])
+def test_post_kvco_worst_over_codes(tmp_path, bs):
+    write_kvco(tmp_path, bs)
+    p, figs = run("post_kvco.py", tmp_path, env={"KAWVO_TSETTLE": "5e-9"})
+    assert p.returncode == 0, p.stderr
+    assert len(figs) == 3 * 11 + 3 + 1 and figs[-1][0] == "var_pct"
+    v8 = 0.8
+    assert fig(figs, "f_c8_v0800_mhz") == pytest.approx(380 + 13 * v8 + bs[1] * v8 ** 2, abs=0.003)
+    for code, b in zip((0, 8, 15), bs):
+        assert fig(figs, f"var_c{code}_pct") == pytest.approx(var(b), abs=0.3)
+    assert fig(figs, "var_pct") == pytest.approx(max(var(b) for b in bs), abs=0.3)
+
+
+def test_post_kvco_missing_and_garbled(tmp_path):
+    write_kvco(tmp_path, (1.0, 1.0, 1.0))
+    os.remove(tmp_path / "kvco_c15_v1400.dat")
+    p, _ = run("post_kvco.py", tmp_path, env={"KAWVO_TSETTLE": "5e-9"})
+    assert p.returncode != 0 and "kvco_c15_v1400.dat" in p.stderr
+    write_kvco(tmp_path, (1.0, 1.0, 1.0))
+    with open(tmp_path / "kvco_c8_v0900.dat", "a") as fh:
+        fh.write(" 1.3e-07 0.9 x0.9\n")
+    p, _ = run("post_kvco.py", tmp_path, env={"KAWVO_TSETTLE": "5e-9"})
+    assert p.returncode != 0 and "not a number" in p.stderr
+
+
+# ---------------------------------------------------------------- osc
+
+def write_osc(d, t_end=320e-9, chirp=0.0, drop=None):
+    t = uneven_time(0.0, t_end, 1 / 400e6 / 40)
+    ph = 2 * np.pi * (400e6 * t + 0.5 * chirp * t * t)
+    tank = 0.4 * np.sin(ph)  # per side: 0.8 V peak differential
+    outp = square(t, 400e6, 0.48, 0.0, 1.8)
+    outn = square(t + 1.25e-9, 400e6, 0.52, 0.05, 1.75)  # 1.7 V swing, 52%
+    div4 = square(t, 100e6, 0.5, 0.0, 1.8)
+    cols = [("time", t), ("v(tankp)", 0.9 + tank), ("v(tankn)", 0.9 - tank),
+            ("v(outp)", outp), ("v(outn)", outn), ("v(div4)", div4)]
+    cols = [c for c in cols if c[0] != drop]
+    write_dat(d / "osc.dat", cols)
+
+
+def test_post_osc_known(tmp_path):
+    write_osc(tmp_path)
+    p, figs = run("post_osc.py", tmp_path, env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode == 0, p.stderr
+    names = [n for n, _ in figs]
+    assert names == ["fvco_mhz", "fdiv_mhz", "swing_v", "swing_v", "duty_pct", "duty_pct",
+                     "div_ratio", "amp_vpk", "fvco_win_delta_mhz"]
+    assert fig(figs, "fvco_mhz") == pytest.approx(400.0, abs=0.001)
+    assert fig(figs, "fdiv_mhz") == pytest.approx(100.0, abs=0.001)
+    sw = [v for n, v in figs if n == "swing_v"]
+    du = [v for n, v in figs if n == "duty_pct"]
+    assert sw == pytest.approx([1.8, 1.7], abs=0.002)  # outp then outn
+    assert du == pytest.approx([48.0, 52.0], abs=0.2)
+    assert fig(figs, "div_ratio") == pytest.approx(4.0, abs=1e-3)
+    assert fig(figs, "amp_vpk") == pytest.approx(0.8, abs=0.004)
+    assert fig(figs, "fvco_win_delta_mhz") < 0.01
+
+
+def test_post_osc_vdd_option_and_missing_supply(tmp_path):
+    write_osc(tmp_path)
+    p, figs = run("post_osc.py", tmp_path, "--vdd", "1.8")
+    assert p.returncode == 0, p.stderr
+    p, figs = run("post_osc.py", tmp_path)
+    assert p.returncode != 0 and "SIGNOFF_VDD" in p.stderr and not figs
+
+
+def test_post_osc_drift_fails_two_windows(tmp_path):
+    write_osc(tmp_path, chirp=10e6 / 1e-6)  # 10 MHz/us: windows ~1 MHz apart
+    p, figs = run("post_osc.py", tmp_path, env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode != 0 and "not settled" in p.stderr
+    assert 0.5 < fig(figs, "fvco_win_delta_mhz") < 1.5
+
+
+@pytest.mark.parametrize("kw, msg", [
+    ({"t_end": 250e-9}, "div4"),  # 15 divided cycles after 100 ns
+    ({"drop": "v(div4)"}, "no vector 'v(div4)'"),
+])
+def test_post_osc_unmeasurable(tmp_path, kw, msg):
+    write_osc(tmp_path, **kw)
+    p, figs = run("post_osc.py", tmp_path, env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode != 0 and msg in p.stderr and not figs
+
+
+def test_post_osc_missing_file(tmp_path):
+    p, _ = run("post_osc.py", tmp_path, env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode != 0 and "osc.dat: no such file" in p.stderr
+
+
+# ---------------------------------------------------------------- wake
+
+TAU = 5e-9
+
+
+def write_wake(d, t_rel=0.0, t_buf=80e-9, tau=TAU, t_end=600e-9):
+    """Start-up at t_rel from a 1 mV seed to 1 V differential peak (logistic, tau).
+
+    The outputs sit at 0 until t_rel + 30 ns, swing 0.45 V until t_rel + t_buf,
+    then swing rail to rail at 50%.
+    """
+    t = uneven_time(t_rel - 20e-9, t_rel + t_end, 1 / 400e6 / 25)
+    x = np.maximum(t - t_rel, 0.0)
+    a = np.where(t >= t_rel, 1 / (1 + 999 * np.exp(-x / tau)), 0.0)
+    s = 0.5 * a * np.sin(2 * np.pi * 400e6 * x)
+    sq = square(x, 400e6, 0.5, 0.0, 1.8)
+    small = 0.9 + (sq - 0.9) / 4
+    outp = np.where(x < 30e-9, 0.0, np.where(x < t_buf, small, sq))
+    outn = np.where(x < 30e-9, 0.0, np.where(x < t_buf, 1.8 - small, 1.8 - sq))
+    write_dat(d / "wake.dat", [("time", t), ("v(tankp)", 0.9 + s), ("v(tankn)", 0.9 - s),
+                               ("v(outp)", outp), ("v(outn)", outn)])
+
+
+@pytest.mark.parametrize("t_rel", [0.0, 50e-9])
+def test_post_wake_known(tmp_path, t_rel):
+    write_wake(tmp_path, t_rel=t_rel)
+    env = {"SIGNOFF_VDD": "1.8", "KAWVO_TREL": repr(t_rel)}
+    p, figs = run("post_wake.py", tmp_path, env=env)
+    assert p.returncode == 0, p.stderr
+    assert [n for n, _ in figs] == ["t90_ns", "buf_ns", "t_gain_ns", "amp_gain_mv",
+                                    "amp_settled_mv"]
+    # t90 = tau ln(9 * 999) = 45.52 ns; settled 1 V = 1000 mV differential peak
+    assert fig(figs, "t90_ns") == pytest.approx(TAU * np.log(9 * 999) * 1e9, abs=0.5)
+    assert fig(figs, "amp_settled_mv") == pytest.approx(1000.0, abs=5)
+    # outputs good from the cycle that starts at 80 ns
+    assert 79.9 <= fig(figs, "buf_ns") <= 82.6
+    # first whole half cycle peaks at 1.875 ns (e_min 1.45 mV); doubled by 5.35 ns,
+    # next peak at 5.625 ns with 3.07 mV
+    assert fig(figs, "t_gain_ns") == pytest.approx(5.625, abs=0.1)
+    assert fig(figs, "amp_gain_mv") == pytest.approx(3.07, rel=0.03)
+
+
+def test_post_wake_not_settled(tmp_path):
+    write_wake(tmp_path, tau=60e-9, t_end=500e-9)  # still growing at the end
+    p, figs = run("post_wake.py", tmp_path, env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode != 0 and "not settled" in p.stderr and not figs
+
+
+def test_post_wake_outputs_never_good(tmp_path):
+    write_wake(tmp_path, t_buf=1e-6)  # outputs never reach full swing
+    p, figs = run("post_wake.py", tmp_path, env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode != 0 and "last cycle not ok" in p.stderr and not figs
+
+
+def test_post_wake_garbled_env(tmp_path):
+    write_wake(tmp_path)
+    p, _ = run("post_wake.py", tmp_path, env={"SIGNOFF_VDD": "1.8", "KAWVO_TREL": "soon"})
+    assert p.returncode != 0 and "KAWVO_TREL" in p.stderr
+
+
+# ---------------------------------------------------------------- loop
+
+def loop_freq():
+    return np.logspace(3, 10, 7 * 100 + 1)
+
+
+def test_post_loop_two_pole(tmp_path):
+    # hand-computed in tests/test_meas.py: UGF 78.611 MHz, PM 52.558 deg
+    f = loop_freq()
+    T = 100 / ((1 + 1j * f / 1e6) * (1 + 1j * f / 100e6))
+    write_dat(tmp_path / "loop.dat", [("frequency", f), ("t", T), ("vdb(x)", np.abs(T))])
+    p, figs = run("post_loop.py", tmp_path)
+    assert p.returncode == 0, p.stderr
+    assert fig(figs, "pm_deg") == pytest.approx(52.558, abs=0.05)
+    assert fig(figs, "ugf_mhz") == pytest.approx(78.611, rel=2e-3)
+
+
+def test_post_loop_vec_option_and_failures(tmp_path):
+    f = loop_freq()
+    T = 1000 / (1 + 1j * f / 1e6)
+    write_dat(tmp_path / "loop.dat", [("frequency", f), ("lg", T), ("mg", np.abs(T))])
+    p, figs = run("post_loop.py", tmp_path, "--vec", "lg")
+    assert p.returncode == 0, p.stderr
+    assert fig(figs, "pm_deg") == pytest.approx(90.057, abs=0.05)
+    p, _ = run("post_loop.py", tmp_path)  # default 't' is not there
+    assert p.returncode != 0 and "no vector 't'" in p.stderr
+    p, _ = run("post_loop.py", tmp_path, "--vec", "mg")
+    assert p.returncode != 0 and "is real" in p.stderr
+
+
+def test_post_loop_on_ngspice_file_never_crosses(tmp_path):
+    # the ngspice 45 .ac case: an RC low-pass, |T| <= 1 everywhere
+    with open(os.path.join(CASES, "ac_rc.dat")) as src:
+        (tmp_path / "loop.dat").write_text(src.read())
+    p, figs = run("post_loop.py", tmp_path, "--vec", "v(out)")
+    assert p.returncode != 0 and "no unity-gain crossing" in p.stderr and not figs
