@@ -28,9 +28,11 @@ meas tran i0_ref avg i(viref) from=800n to=1u
 meas tran v0_iref avg v(iref) from=800n to=1u
 meas tran i0_vc avg i(vvc) from=800n to=1u
 * Currents drawn from the supply are negative in ngspice's sign: the figure is the drawn one
-let const.idd_c0_ua = (abs(i0_vdd) + abs(i0_ref))*1e6
-let const.v0_iref = v0_iref
-let const.vctrl_ua = -i0_vc*1e6
+let idd0 = (abs(i0_vdd) + abs(i0_ref))*1e6
+let ivc0 = -i0_vc*1e6
+set s_idd0 = $&idd0
+set s_viref0 = $&v0_iref
+set s_ivc0 = $&ivc0
 let vsup = v(vdd)[0]
 alter vc0 dc = $&vsup
 alter vc1 dc = $&vsup
@@ -40,9 +42,10 @@ tran 1n 1u
 meas tran i15_vdd avg i(vdd) from=800n to=1u
 meas tran i15_ref avg i(viref) from=800n to=1u
 meas tran v15_iref avg v(iref) from=800n to=1u
-let const.idd_c15_ua = (abs(i15_vdd) + abs(i15_ref))*1e6
-let const.v15_iref = v15_iref
-setplot const
+let idd_c15_ua = (abs(i15_vdd) + abs(i15_ref))*1e6
+let idd_c0_ua = $s_idd0
+let v0_iref = $s_viref0
+let vctrl_ua = $s_ivc0
 let idd_ua = max(idd_c0_ua, idd_c15_ua)
 print idd_c0_ua idd_c15_ua idd_ua v0_iref v15_iref vctrl_ua
 .endc

@@ -37,15 +37,16 @@ let f0 = 30/(tz2-tz1)
 meas tran vpk max v(tankp) from=400n to=500n
 meas tran vmn min v(tankp) from=400n to=500n
 let amp = vpk - vmn
-let const.f0 = f0
-let const.amp = amp
+set s_f0 = $&f0
+set s_amp = $&amp
 * .noise at the running point, the coil replaced by a noiseless 1 Ohm
 alter @vpd[pwl] = [ 0 0 1n 0 ]
 alter rnz = 1
 let fn = f0
 noise v(tankp,tankn) vnz lin 1 $&fn $&fn
-let const.i2 = noise1.onoise_spectrum[0]^2
-setplot const
+let i2 = onoise_spectrum^2
+let f0 = $s_f0
+let amp = $s_amp
 let cap = 1/((2*pi*f0)^2*20e-9)
 let df = 1e6
 let lin = i2*0.5/(2*(cap*amp)^2*(2*pi*df)^2)

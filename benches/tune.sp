@@ -1,6 +1,6 @@
 Kawvo tune bench: one short run per code at control 0.3, 0.9 and 1.5 V
 * Whole macro with the coil and the loads. Each run starts powered down, wakes at 2 ns
-* and is measured by post_tune.py from 160 ns on (about 30 cycles); the band of code k is
+* and is measured by post_tune.py from 340 ns on (about 30 cycles); the band of code k is
 * [f(0.3 V), f(1.5 V)], and the run at 0.9 V gives its reach below and above 0.9 V.
 * Row: tune_cover (tune.cover_mhz); review R3 and R4 (band ends and reach are printed).
 .include spice/kawvo.spice
@@ -47,7 +47,7 @@ foreach b3 0 1
      if $vc > 1.2
       set vn = hi
      end
-     tran 25p 240n
+     tran 25p 420n
      wrdata tune_c{$cs}_v{$vn}.dat v(tankp) v(tankn)
      destroy
     end

@@ -148,7 +148,7 @@ vvc vctrl_drv 0 {vctrl}
 .control
 set num_threads=1
 save v(tankp) v(tankn)
-tran 25p 240n
+tran 25p 420n
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.dat v(tankp) v(tankn)
@@ -159,8 +159,8 @@ wrdata {name}.dat v(tankp) v(tankn)
     dd = km.read_wrdata(os.path.join(env("SIGNOFF_DIR"), f"{name}.dat"))
     t = dd[next(iter(dd))]
     v = km.vector(dd, "v(tankp)", name) - km.vector(dd, "v(tankn)", name)
-    km.check_oscillating(t, v, 160e-9, 0.1, name)
-    return km.frequency(t, v, 160e-9)
+    km.check_oscillating(t, v, 340e-9, 0.1, name)
+    return km.frequency(t, v, 340e-9)
 
 
 def main():

@@ -5,13 +5,13 @@
 *    the 20 nH coil).
 *  - Three inversion-mode pfet_01v8 varactor slices per side. The gates of one side share a
 *    node (gvp or gvn) that is AC-coupled to the tank by a MIM and DC-biased from vvar
-*    (0.4 x vctrl, made in kawvo_bias) through res_high_po. Slice k has its source/drain on
+*    (0.35 x vctrl, made in kawvo_bias) through res_high_po. Slice k has its source/drain on
 *    tap vsdk, shared by the two sides (an AC ground for the differential mode). kawvo_bias
 *    sets vsdk = Vk + |Vsg| of a replica pfet in the same well, so each slice steps where
 *    vvar crosses its ladder voltage Vk, whatever the corner's threshold: the three steps
 *    are staggered by tap and sum to a near-constant KVCO over 0.4-1.4 V (review R2 and the
 *    second review's case 1: a step can never sit above vdd - |Vtp| with vctrl on the gate,
-*    so the gate sees 0.4 x vctrl).
+*    so the gate sees 0.35 x vctrl).
 *  - A 4-bit binary bank of 15 unit cells (1-2-4-8), each MIM-NMOS switch-MIM across the
 *    tank. A code bit of 1 turns the switch on and puts the unit in. The switch nodes are
 *    biased through res_high_po from vsbk: 0 V when the bit is 1, vmid (about 1.1 V) when
@@ -49,27 +49,28 @@ xn vsb code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 
 .subckt kawvo_var_side tank gv vvar vsd1 vsd2 vsd3 vdd vss
 * One side of the varactor: coupling MIM, gate bias resistor and three slices.
-* Coupling MIM 8 pF (63 um square): 2.6 x the three slices' largest capacitance, so the
+* Coupling MIM 16 pF (90 um square): 2.6 x the three slices' largest capacitance, so the
 * tank still sees about half of the slices' swing.
-xcc tank gv sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-* Gate bias 8 kOhm from the vvar follower: tau 90 ns with the gate node's 11 pF (the node
-* settles within the wake-up), and about 15 kOhm a side after the capacitive divider.
-xrb gv vvar vss sky130_fd_pr__res_high_po w=0.35 l=7.1
-* Slices: 150 um x 1 um each (30 fingers of 5 um): 1.03 pF inverted, 0.28 pF depleted (L 1
+xcc tank gv sky130_fd_pr__cap_mim_m3_1 w=90 l=90
+* Gate bias 4.5 kOhm from the vvar follower: tau 100 ns with the gate node's 22 pF (the
+* node settles within the wake-up), and about 8.5 kOhm a side after the capacitive divider.
+xrb gv vvar vss sky130_fd_pr__res_high_po w=0.35 l=3.6
+* Slices: 300 um x 1 um each (60 fingers of 5 um): 2.06 pF inverted, 0.56 pF depleted (L 1
 * um against 0.5 um: the same area with less overlap, so a ratio of 3.7 rather than 3.3);
 * the channel's series resistance keeps Q above 50 at 400 MHz. n-well at vdd (inversion
 * mode; accumulation is never reached). Step at vvar = Vk + 0.17 V at tt, ss_cold and
-* ff_hot alike (C-V run with the tap follower, docs/review.md R2).
-xv1 vsd1 gv vsd1 vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=30 ad=21.75 as=21.75 pd=158.7 ps=158.7
-xv2 vsd2 gv vsd2 vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=30 ad=21.75 as=21.75 pd=158.7 ps=158.7
-xv3 vsd3 gv vsd3 vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=30 ad=21.75 as=21.75 pd=158.7 ps=158.7
+* ff_hot alike (C-V run with the tap follower, docs/review.md R2). Their size was doubled
+* from 150 um when the first cut's bands reached only 4-5 MHz about 0.9 V (docs/failures.md).
+xv1 vsd1 gv vsd1 vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=60 ad=43.5 as=43.5 pd=317.4 ps=317.4
+xv2 vsd2 gv vsd2 vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=60 ad=43.5 as=43.5 pd=317.4 ps=317.4
+xv3 vsd3 gv vsd3 vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=60 ad=43.5 as=43.5 pd=317.4 ps=317.4
 .ends kawvo_var_side
 
 .subckt kawvo_tank vdd vss tankp tankn vvar vsd1 vsd2 vsd3 vmid code0 code1 code2 code3
 * Fixed MIM across the tank: sets code 0 at 1.5 V near 441 MHz with the core's and the
 * buffer's capacitance (4.0 pF; two 32 um MIMs in parallel halves the edge term's spread).
-xcf1 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=37.1 l=37.1
-xcf2 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=37.1 l=37.1
+xcf1 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3
+xcf2 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3
 * Varactor, both sides
 xvp tankp gvp vvar vsd1 vsd2 vsd3 vdd vss kawvo_var_side
 xvn tankn gvn vvar vsd1 vsd2 vsd3 vdd vss kawvo_var_side

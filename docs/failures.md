@@ -1,0 +1,91 @@
+# Design failures
+
+Each design failure met while building Kawvo, with its cause and its fix. Figures are from
+schematic runs (ngspice 45, SKY130 `libs.tech/combined`) unless a line says otherwise.
+
+## Core and tank
+
+1. **The DC-coupled complementary stack does not close at 1.71 V, slow and cold.**
+   Cause: at ss, -40 C and 0.75 mA a side, Vgs of the NMOS (0.77 V at L 0.5 um, 200 um)
+   plus Vsg of the PMOS (1.01 V at L 0.15 um, 200 um) is 1.78 V, more than the supply
+   before any tail headroom (review R6). Fix: the PMOS pair's gates are AC-coupled to the
+   opposite tank node by 2 pF MIM and biased from a replica of the pair (kawvo_bias) that
+   puts the pair's common source 0.32 V under the header's output at every corner. The
+   NMOS pair stays DC-coupled and sets the tank's common mode, so nothing fights over it.
+2. **Short-L PMOS threshold.** Cause: pfet_01v8 at L 0.35 um needs 1.13-1.26 V of Vsg at
+   0.75 mA, against 0.82-1.01 V at L 0.15 um. Fix: the pair uses L 0.15 um.
+3. **The varactor steps moved by about 1 V of vctrl across corners** when the taps came
+   from a resistor ladder. Cause: the step sits at Vg = Vtap - |Vtp|, and |Vtp| moves by
+   about 0.2 V from ff_hot to ss_cold while a ladder tap only follows the supply. Fix:
+   each tap is a pfet_01v8 source follower in an n-well at vdd, as the slices are, on a
+   ground-referenced ladder voltage Vk: the step then sits at Vg = Vk + 0.17 V at tt,
+   ss_cold and ff_hot alike (C-V run of one slice with its follower).
+4. **The large-signal tank capacitance is about 8% below the small-signal one.** Cause:
+   the pair's, the varactors' and the switches' capacitances are non-linear over a 1 V
+   swing. First sizing from .ac gave 452 MHz at code 8 where .ac promised 433 MHz. Fix: the
+   fixed MIM, the bank unit and the varactor were sized on transient runs. The Verilog-A
+   model (not built yet) must take C from the running tank, not from .ac alone.
+5. **The tuning range was 12% short** (2.87 pF against 3.2 pF between code 0 at 1.5 V and
+   code 15 at 0.3 V). Fix: bank unit MIMs 13.5 um to 14.5 um, slices 150 um x 1 um (L 1 um
+   for a larger Cmax/Cmin ratio at the same area), coupling MIM 8 pF.
+6. **The carrier's frequency drifted 0.13 MHz between two 130 ns windows.** Cause: the
+   varactor gates are AC-coupled to the tank, whose common mode steps from 0 to 0.75 V at
+   the power-down release; through the divider's 240 kOhm and a 100 kOhm gate resistor
+   the gate nodes (11 pF each) took about 4 us to come back to vvar. Fix: vvar is now the
+   output of a unity-gain follower (kawvo_vfol) and the gate resistors are 8 kOhm: the
+   gate nodes settle in about 100 ns. Cost: 40 uA, which takes kawvo_bias to about 97 uA
+   against the plan's 60 uA (running power stays at 3.0 mW against 6.5 mW).
+7. **The varactor taps rose slowly after release** (4 uA into 1 pF). Fix: in power-down
+   the taps are held at vdd with the followers' drains cut from vss (no static path); at
+   release the followers pull them down to their value at once.
+8. **A slow residual drift (about 170 ns) on the PMOS gate bias** still moved the
+   frequency by about 0.1 MHz between windows measured from 200 ns. Fix (bench): the osc
+   bench measures from 400 ns; the circuit's time constant stays, and is listed as a
+   known settling time of about 0.5 us for the last 0.1 MHz.
+9. **The first kick-start did not kick.** Cause: two clamps released 6 ns apart, before
+   the tail current flowed, while the coil shorts the tank at low frequency: both nodes
+   rose together and the carrier started from about 1 mV. Moving the releases later was
+   not enough, as the small clamps could not hold the tail current. Fix: one 20 um clamp on
+   tankp (and a matched off device on tankn) lets go sharply about 40 ns after release,
+   behind an RC and two inverters; while it holds, the tail current runs through the coil,
+   and its release leaves about 30 mV of differential amplitude.
+10. **A 1 mV differential seed is not a consistent state in power-down.** Cause: the clamp
+   holds the tank at vss and the coil shorts tankp to tankn at DC: ngspice stopped at
+   t = 3e-18 s with a step too small. Fix: the wake bench has no seed; the kick-start
+   alone starts the carrier.
+
+## Buffer and divider
+
+11. **Self-bias loop phase margin too low** (58 deg at tt, 41 deg at ss_cold) with Cc
+   0.2 pF, Rf 47-100 kOhm and L 0.18 um. Cause: at ss_cold the self-biased inverter idles
+   near 1 uA in weak inversion and its output pole falls to about 40 MHz. Fix: L 0.15 um
+   (DC gain 14 instead of 27, output pole higher), Rf 150 kOhm: at least 68 deg at the
+   corners and crossings (block bench benches/loop.sp).
+12. **Duty 52-53%** with L 0.18 um and P/N 3. Cause: the first inverter's trip point sat
+   53-89 mV under vdd/2. Fix: L 0.15 um puts it within 7 mV of vdd/2 at tt.
+13. **A release bypass switch across Rf** left 1.27 V of swing while on and 57-59% duty on
+   opening. Fix: removed; with Rf x Cc of about 40 ns the buffer starts in 27-48 ns
+   without it.
+14. **Buffer leakage 0.77 uA in power-down at ff_hot.** Cause: the second inverter's off
+   9 um PMOS at Vgs = 0. Fix: a power-down header in series (and a fourth PMOS unit to put
+   the trip point back): 0.082 uA.
+15. **Divider leakage 0.21 uA in power-down at ff_hot** (block bench), against a target
+   well under 0.1 uA: the output inverters' PMOS leak about 70 nA each. Open: smaller
+   output inverters or stacked resets are the next step; the macro's pd row still has
+   its margin (pd bench).
+
+## Band search logic
+
+16. **Window length off**: W - 1 was written as 15 << win, 120 for W = 128 instead of 127.
+   Fixed to (16 << win) - 1 before the first run.
+17. **A short start pulse was lost**: the clock-gate enable dropped once the request had
+   entered the synchroniser but before the state machine took it (a 120 ns request
+   failed in the bench). Fix: the synchroniser's stages are in the enable.
+18. **The reset test saw X for 10 ns**: rst_n was initialised to 0 in its declaration, so
+   no negedge event reset the flops. Fix (bench): rst_n is X at time 0 and low from
+   0.5 ns.
+
+## Benches
+
+19. **post_osc refused the first runs as not settled** (two windows 0.12 MHz apart): the
+   real cause was failure 6 above, not the measurement.
