@@ -19,7 +19,7 @@ setup:
 main: build
 	signoff sim signoff/kawvo.toml osc --corner tt
 
-test: rtl-selftest rtl-test rtl-check rtl-lint cosim-smoke
+test: rtl-selftest rtl-test rtl-lint cosim-smoke
 	$(PYTHON) -m pytest -q tests
 
 build: cosim

@@ -17,7 +17,7 @@ Kawvo loop bench: loop gain of the output buffer's self-bias loop, broken at Rf
 * Corner: tt, 1.8 V, 27 C as written.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
+* (temperature: set by the corner)
 .include ../spice/buffer.spice
 
 .param vdd=1.8

@@ -583,6 +583,16 @@ def worst(values, kind):
 
 # ---------------------------------------------------------------- CLI helpers
 
+def run_files(names):
+    """Paths of the named files in the run folder, keyed as given; fails on any missing."""
+    rd = run_dir()
+    files = {key: os.path.join(rd, name) for key, name in names.items()}
+    missing = [os.path.basename(f) for f in files.values() if not os.path.isfile(f)]
+    if missing:
+        raise MeasError(f"{len(missing)} missing file(s) in {rd}: {', '.join(missing)}")
+    return files
+
+
 def run_dir():
     """The bench's run folder: $SIGNOFF_DIR, or the current folder if unset."""
     return os.environ.get("SIGNOFF_DIR") or os.getcwd()

@@ -27,12 +27,8 @@ def main():
     ap.add_argument("--amp-min", type=float, default=0.1,
                     help="least differential peak amplitude after settling, V")
     args = ap.parse_args()
-    rd = km.run_dir()
     t_settle = km.env_float("KAWVO_TSETTLE", 60e-9)
-    files = {(c, mv): os.path.join(rd, f"kvco_c{c}_v{mv:04d}.dat") for c in CODES for mv in MV}
-    missing = [os.path.basename(f) for f in files.values() if not os.path.isfile(f)]
-    if missing:
-        raise km.MeasError(f"{len(missing)} missing file(s) in {rd}: {', '.join(missing)}")
+    files = km.run_files({(c, mv): f"kvco_c{c}_v{mv:04d}.dat" for c in CODES for mv in MV})
     var = []
     for c in CODES:
         f = []

@@ -28,12 +28,8 @@ def main():
     ap.add_argument("--amp-min", type=float, default=0.1,
                     help="least differential peak amplitude after settling, V")
     args = ap.parse_args()
-    rd = km.run_dir()
     t_settle = km.env_float("KAWVO_TSETTLE", 60e-9)
-    files = {(c, p): os.path.join(rd, f"tune_c{c}_v{p}.dat") for c in CODES for p in POINTS}
-    missing = [os.path.basename(f) for f in files.values() if not os.path.isfile(f)]
-    if missing:
-        raise km.MeasError(f"{len(missing)} missing file(s) in {rd}: {', '.join(missing)}")
+    files = km.run_files({(c, p): f"tune_c{c}_v{p}.dat" for c in CODES for p in POINTS})
     bands = []
     for c in CODES:
         f_lo, f_mid, f_hi = (km.tank_frequency(files[(c, p)], t_settle, args.amp_min)

@@ -122,20 +122,34 @@ wrdata search.dat v(div4) v(code0) v(code1) v(code2) v(code3) v(busy) v(done) v(
     done = km.vector(d, "v(done)", "search.dat")[-1] > lvl
     err = km.vector(d, "v(error)", "search.dat")[-1] > lvl
     code = int(code_t[-1])
-    # trials: intervals of constant code after cal_start
     div4 = km.vector(d, "v(div4)", "search.dat")
     edges = km.crossings(t, div4, lvl, "rise")
-    trials = []
-    i0 = np.searchsorted(t, 1.0e-6)
-    change = np.flatnonzero(np.diff(code_t[i0:]) != 0) + i0 + 1
-    bounds = [i0] + list(change) + [len(t) - 1]
-    for a, b in zip(bounds[:-1], bounds[1:]):
-        ta, tb = t[a] + 0.3e-6, t[b]  # skip the settling after a code change
-        e = edges[(edges > ta) & (edges < tb)]
-        if len(e) >= 21:
-            f = 4 * (len(e) - 1) / (e[-1] - e[0])
-            trials.append((int(code_t[a]), f))
+    trials = trial_frequencies(t, code_t, edges, t_start=1.0e-6)
     return code, done, err, trials
+
+
+def trial_frequencies(t, code_t, edges, t_start, t_skip=0.3e-6, min_edges=21):
+    """The VCO frequency on each code the logic held after t_start.
+
+    code_t is the code at each time point t; edges are the rising crossings of div4.
+    Each interval of constant code, less its first t_skip (settling), with at least
+    min_edges edges gives (code, 4 x the div4 frequency over its whole cycles), in the
+    order the codes were held. Shorter intervals are left out.
+    """
+    t = np.asarray(t, float)
+    code_t = np.asarray(code_t)
+    edges = np.asarray(edges, float)
+    if len(t) != len(code_t) or len(t) < 2:
+        raise km.MeasError("trial_frequencies: time and code differ in length")
+    i0 = int(np.searchsorted(t, t_start))
+    change = np.flatnonzero(np.diff(code_t[i0:]) != 0) + i0 + 1
+    bounds = [i0] + [int(c) for c in change] + [len(t) - 1]
+    out = []
+    for a, b in zip(bounds[:-1], bounds[1:]):
+        e = edges[(edges > t[a] + t_skip) & (edges < t[b])]
+        if len(e) >= min_edges:
+            out.append((int(code_t[a]), 4 * (len(e) - 1) / (e[-1] - e[0])))
+    return out
 
 
 def band(vdd, code, vctrl, name):

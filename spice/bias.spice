@@ -12,9 +12,9 @@
 *    0.32 V under vddh at every corner, which is the tail's headroom. vbp is pulled to vss
 *    in power-down, so that the pair conducts from the first ns after release.
 *  - Ladder from vddh, its foot open in power-down (no static path): Vk1..Vk3 (0.02, 0.16,
-*    0.30 V: steps at vctrl 0.55, 0.95 and 1.35 V; Vk3 is the
+*    0.30 V: steps at vctrl 0.55, 0.95 and 1.35 V at tt; Vk3 is the
 *    highest that leaves the top tap's source 0.1 V of headroom at 1.71 V, slow and cold) for the varactor taps.
-*  - vmid (about 1.15 V) for the bank's off-state bias: a follower on Vk2.
+*  - vmid (about 1.0 V) for the bank's off-state bias: a follower on Vk1.
 *  - Tap followers: a pfet_01v8 in an n-well at vdd, like the varactor slices, with its gate
 *    on Vk and its source on the tap, fed with 12 uA from a mirror of the tail gate: the tap
 *    is Vk + |Vsg| with the slices' own body effect, so the slice steps where vvar crosses
@@ -88,12 +88,13 @@ xrl2 vk2 vk1 vss sky130_fd_pr__res_high_po w=0.35 l=27.2
 xrl1 vk1 vlb vss sky130_fd_pr__res_high_po w=0.35 l=1.7
 * The ladder's foot opens in PD (no path from vddh to vss); about 7 mV at 5 uA running.
 xlsw vlb pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* vmid, the bank's off-state bias: a pfet_01v8 follower on vk2 (vmid = 0.16 V + Vsg, about
-* 1.15 V at tt, lower at ff where the supply is highest), 16 um x 0.5 um, pulled up by 8 uA
+* vmid, the bank's off-state bias: a pfet_01v8 follower on vk1 (vmid = 0.02 V + Vsg, about
+* 1.0 V at tt, 1.1 V at ss_cold, lower at ff where the supply is highest; on vk2 it gave
+* 2.02 V of gate oxide at ss_cold), 16 um x 0.5 um, pulled up by 8 uA
 * (1.6 um of the tail's density). At release the tank's common-mode step pushes about
 * 4.5 pC through the off units' MIMs into vmid; the follower sinks it at once, where a
 * ladder tap took about 600 ns (docs/failures.md). In PD its gate sits at vddh: off.
-xfm vss vk2 vmid vmid sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xfm vss vk1 vmid vmid sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 xsm vmid vtail vddh vddh sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.46 as=0.46 pd=4.18 ps=4.18
 xcvm vmid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * vmid is held at vdd in PD, so that at release the follower only ever has to pull it

@@ -14,7 +14,7 @@
 *    so the gate sees 0.35 x vctrl).
 *  - A 4-bit binary bank of 15 unit cells (1-2-4-8), each MIM-NMOS switch-MIM across the
 *    tank. A code bit of 1 turns the switch on and puts the unit in. The switch nodes are
-*    biased through res_high_po from vsbk: 0 V when the bit is 1, vmid (about 1.1 V) when
+*    biased through res_high_po from vsbk: 0 V when the bit is 1, vmid (about 1.0 V) when
 *    it is 0, so that an off switch sees at most about 1.7 V on its gate oxide (second
 *    review's case 2: a bias at vdd would give 2.3-2.45 V).
 *  - Tank clamps for power-down and the kick-start live in kawvo_core.
@@ -56,11 +56,11 @@ xcc tank gv sky130_fd_pr__cap_mim_m3_1 w=90 l=90
 * node settles within the wake-up), and about 8.5 kOhm a side after the capacitive divider.
 xrb gv vvar vss sky130_fd_pr__res_high_po w=0.35 l=3.6
 * Slices: 300 um x 1 um each (60 fingers of 5 um): 2.06 pF inverted, 0.56 pF depleted (L 1
-* um against 0.5 um: the same area with less overlap, so a ratio of 3.7 rather than 3.3);
-* the channel's series resistance keeps Q above 50 at 400 MHz. n-well at vdd (inversion
-* mode; accumulation is never reached). Step at vvar = Vk + 0.17 V at tt, ss_cold and
-* ff_hot alike (C-V run with the tap follower, docs/review.md R2). Their size was doubled
-* from 150 um when the first cut's bands reached only 4-5 MHz about 0.9 V (docs/failures.md).
+* um against 0.5 um: the same area with less overlap, so a ratio of 3.7 rather than 3.3;
+* a longer L would add channel resistance). n-well at vdd (inversion mode; accumulation is
+* never reached). Small-signal, one slice on its tap follower steps at vvar = Vk + 0.17 V
+* at tt, ss_cold and ff_hot alike (docs/review.md R2). The slices were doubled from 150 um
+* when the first cut's bands reached only 4-5 MHz about 0.9 V (docs/failures.md).
 xv1 vsd1 gv vsd1 vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=60 ad=43.5 as=43.5 pd=317.4 ps=317.4
 xv2 vsd2 gv vsd2 vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=60 ad=43.5 as=43.5 pd=317.4 ps=317.4
 xv3 vsd3 gv vsd3 vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=60 ad=43.5 as=43.5 pd=317.4 ps=317.4

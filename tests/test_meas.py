@@ -14,36 +14,20 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import kawvo_meas as km  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import signals  # noqa: E402
+
 CASES = os.path.join(ROOT, "tests", "cases", "meas")
 SEED_JITTER = 4001  # named seed of the uneven sampling
 
 
 def uneven_time(t_end, dt, seed=SEED_JITTER):
-    """Sample times 0..t_end with steps uniform in [0.3, 1.7] * dt (fixed seed)."""
-    rng = np.random.default_rng(seed)
-    steps = dt * rng.uniform(0.3, 1.7, int(2 * t_end / dt) + 10)
-    t = np.concatenate([[0.0], np.cumsum(steps)])
-    return t[t <= t_end]
+    return signals.uneven_time(0.0, t_end, dt, seed)
 
 
 def square(t, f, duty_frac, lo=0.0, hi=1.8, tr=20e-12):
-    """Trapezoid wave: high for duty_frac of each period, edges of tr (10-90 free)."""
-    ph = (t * f) % 1.0
-    T = 1.0 / f
-    x = ph * T
-    th = duty_frac * T
-    v = np.where(x < th, hi, lo).astype(float)
-    # linear edges centred on the nominal edge times, so the mid-level duty is exact
-    up = x < tr / 2
-    v[up] = lo + (hi - lo) * (0.5 + x[up] / tr)
-    dn = np.abs(x - th) < tr / 2
-    v[dn] = lo + (hi - lo) * (0.5 - (x[dn] - th) / tr)
-    top = x > T - tr / 2
-    v[top] = lo + (hi - lo) * (0.5 - (T - x[top]) / tr)
-    return v
+    return signals.square(t, f, duty_frac, lo, hi, tr)
 
-
-# ---------------------------------------------------------------- reader
 
 def test_reader_ngspice_ac_complex():
     d = km.read_wrdata(os.path.join(CASES, "ac_rc.dat"))
