@@ -11,7 +11,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: setup main test build signoff pending
+.PHONY: setup main test build signoff pending review-runs datasheet-plots
 
 setup:
 	$(PYTHON) -m pip install --quiet scipy matplotlib pytest
@@ -29,5 +29,15 @@ signoff: build
 
 pending:
 	@cat signoff/pending
+
+# Recorded runs outside CI (docs/review.md): the C-V of the varactor at tt and ss_cold
+# (review R2; the cv bench has no row, so signoff run does not run it).
+review-runs: build
+	signoff sim signoff/kawvo.toml cv --corner tt
+	signoff sim signoff/kawvo.toml cv --corner ss_cold
+
+# docs/img/*.png from the waveforms of the last signoff run (build/signoff/kawvo/spec)
+datasheet-plots:
+	$(PYTHON) scripts/plot_datasheet.py
 
 include mk/*.mk

@@ -39,7 +39,42 @@ code is [f(0.3 V), f(1.5 V)].
 
 ## Results
 
-RESULTS_TABLE
+From the sign-off run of commit 45b8fdf (`signoff run signoff/kawvo.toml`, 2026-12-25, every corner of the lock and 10 seeded mismatch samples at tt). Every figure comes from the schematic netlists ("met on the schematic"); the
+loop row's bench simulates the buffer's own subcircuits, also schematic; rtl rows are
+Icarus runs. The table is the one signoff writes (build/signoff/kawvo/spec/table.md of that
+run), copied here. Verdict of that run: SIGNOFF FAIL before signoff/pending was written;
+everything that failed stands in signoff/pending, which CI prints.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Every frequency from 390 to 410 MHz lies inside the band of some code at control 0.3 to 1.5 V (smallest inside margin) | at least 0 | 6.4825 | MHz | ff_hot | 6.4825 | 8.328 | met on the schematic |
+| Largest deviation of local KVCO from the band's mean KVCO over control 0.4 to 1.4 V | at most 30 | 37.743 | % | ff_hot | 6.4673 | 37.743 | missed on the schematic |
+| Power-down release to the tank envelope staying at or above 90% of its settled amplitude | at most 1000 | 141.05 | ns | ss_cold code=15 | 55.647 | 141.05 | met on the schematic |
+| Peak-to-peak swing of each buffer output into the divider plus 100 fF | at least 1.2 | 1.742 | V | ss_hot code=15 | 1.742 | 1.916 | met on the schematic |
+| Duty cycle of each buffer output into the divider plus 100 fF | at least 45, at most 55 | 48.077 | % | ff_hot code=0 | 48.077 | 51.367 | met on the schematic |
+| Divider output period over buffer output period | at least 3.99, at most 4.01 | 4 |  | ss_hot code=15 | 4 | 4 | met on the schematic |
+| Supply current in power-down, at 85 C | at most 1 | 0.60926 | uA | ff_hot temp=85 | 0.010978 | 0.60926 | met on the schematic |
+| Running power from the supply at code 8 and control 0.9 V | at most 6.5 | 3.08 | mW | tt | 3.08 | 3.08 | met on the schematic |
+| Model: distance of the frequency at control 0.9 V from 400 MHz after the band search (128 reference cycles) | at most 4 |  | MHz |  |  |  | not measured |
+| Model frequency against the transistors at code 8 and control 0.9 V | at most 1 |  | % |  |  |  | not measured |
+| Transistor run of the search: 400 MHz lies inside the chosen code's band at control 0.3 to 1.5 V (smallest inside margin) | at least 0 | 6.543 | MHz | ss_cold | 6.543 | 9.351 | met on the schematic |
+| Smallest margin of the tail's source-drain voltage over its saturation voltage during oscillation | at least 0 | 85.915 | mV | ss_hot | 85.915 | 105.97 | met on the schematic |
+| Whole circuit at code 8 and control 0.9 V: divided output within 4% of 100 MHz at the typical corner | at least 96, at most 104 | 98.421 | MHz | tt | 98.421 | 98.421 | met on the schematic |
+| Whole circuit at code 8 and control 0.9 V: oscillates, buffers and divides by four at every corner | at least 88, at most 112 | 93.792 | MHz | ss_hot | 93.792 | 103.25 | met on the schematic |
+| Power-down release to both buffer outputs swinging 1.2 V peak-to-peak at 45 to 55% duty | at most 1000 | 135.16 | ns | ss_cold code=15 | 47.289 | 135.16 | met on the schematic |
+| Phase margin of the buffer's self-bias feedback loop | at least 60 | 74.35 | deg | ss_cold | 74.35 | 94.992 | met |
+| Duty cycle of each buffer output over 10 seeded mismatch samples at the typical corner | at least 45, at most 55 | 49.039 | % | tt sample 2 | 49.039 | 50.006 | met on the schematic |
+| Failed checks of the band search's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed band search, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed band search, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing, antenna and DRC violations of the routed band search | at most 0 |  |  |  |  |  | not measured |
+| Phase noise at 1 MHz offset, estimated from .noise (an estimate, not a periodic noise analysis) | at most -125 | -135.74 | dBc/Hz | ff_hot | -138.43 | -135.74 | met on the schematic (stretch) |
+| Largest gate-oxide voltage of the varactor slices (gate to channel), the off bank switches and the pair, code 0, control 0.3 V | at most 1.98 | 1.9024 | V | ss_cold | 1.7185 | 1.9024 | met on the schematic |
+
+Corners: tt (1.8 V, 27 C); ss_cold (1.71 V, -40 C, passives high); ss_hot (1.71 V, 85 C,
+passives high); ff_hot (1.89 V, 85 C, passives low); power-down at 85 C at every corner.
+
 
 ## Set-up
 

@@ -33,15 +33,19 @@ schematic runs (ngspice 45, SKY130 `libs.tech/combined`) unless a line says othe
    the power-down release; through the divider's 240 kOhm and a 100 kOhm gate resistor
    the gate nodes (11 pF each) took about 4 us to come back to vvar. Fix: vvar is now the
    output of a unity-gain follower (kawvo_vfol) and the gate resistors are 8 kOhm: the
-   gate nodes settle in about 100 ns. Cost: 40 uA, which takes kawvo_bias to about 97 uA
-   against the plan's 60 uA (running power stays at 3.0 mW against 6.5 mW).
+   gate nodes settle in about 100 ns. Cost: 40 uA; with the faster taps and vmid (below) kawvo_bias
+   draws about 129 uA against the plan's 60 uA (running power 3.1 mW against 6.5 mW).
 7. **The varactor taps rose slowly after release** (4 uA into 1 pF). Fix: in power-down
    the taps are held at vdd with the followers' drains cut from vss (no static path); at
    release the followers pull them down to their value at once.
-8. **A slow residual drift (about 170 ns) on the PMOS gate bias** still moved the
-   frequency by about 0.1 MHz between windows measured from 200 ns. Fix (bench): the osc
-   bench measures from 400 ns; the circuit's time constant stays, and is listed as a
-   known settling time of about 0.5 us for the last 0.1 MHz.
+8. **Slow residual drifts (100-600 ns) on vmid, the taps and the PMOS gate bias** still
+   moved the frequency by 0.1-0.5 MHz between windows. Causes: vmid came from a ladder tap
+   loaded by the bank's nodes (about 600 ns); the taps carry the slices' channels (about
+   12 pF) on followers of 4 uA. Fixes: vmid from a follower, held at vdd in power-down;
+   tap followers at 12 uA. What remains (about 0.1 MHz after 600 ns at ss_cold, code 0)
+   is a known settling of the carrier: the osc bench measures from 900 ns, tune and kvco
+   from 340 ns: their frequencies then sit up to about 0.6 MHz above the settled value
+   (code 0, tt: 441.2 MHz at 340 ns in kvco against 440.7 MHz from 600 ns in osc).
 9. **The first kick-start did not kick.** Cause: two clamps released 6 ns apart, before
    the tail current flowed, while the coil shorts the tank at low frequency: both nodes
    rose together and the carrier started from about 1 mV. Moving the releases later was
@@ -54,38 +58,59 @@ schematic runs (ngspice 45, SKY130 `libs.tech/combined`) unless a line says othe
    t = 3e-18 s with a step too small. Fix: the wake bench has no seed; the kick-start
    alone starts the carrier.
 
+11. **KVCO linearity at ff_hot: 37.9% against 30%** (kvco bench; tt 6.6%, ss_cold 20.3%,
+   ss_hot 22.3%). Cause, as far as the runs show: at ff_hot the slices' steps come at a
+   lower vctrl than at ss, so the top segment (1.3-1.4 V) flattens, while at ss_hot it
+   steepens. The tap followers' overdrive moves with mobility, and the gate's swing is
+   larger at ff. Three attempts, recorded (kvco bench, all four corners, schematic):
+   1. follower 24 um at 12 uA, k = 0.35, Vk3 0.30 V, three equal slices: 37.9% at
+      ff_hot (worst), 22.3% ss_hot, 20.3% ss_cold, 6.6% tt. This is the design kept.
+   2. top slice 1.2 x (360 um) and Vk3 0.33 V: 63.8% at ff_hot, 32.7% at ss_hot.
+   3. followers 96 um (weak inversion) and k = 0.4: 104.5% at ff_hot, where the band
+      stops tuning above 1.2 V (the followers' Vsg falls faster with temperature than the
+      slices' threshold).
+   Not met: listed on signoff/pending with its best figure. Next step, not tried: taps
+   that track the slices' threshold at zero current (a replica slice in a loop), or a
+   fourth slice with the top tap from a supply that does not limit it at 1.71 V.
+12. **Gate oxide of the off bank switches, 2.02 V at ss_cold** (stress bench) with vmid on a
+   follower of Vk2 (1.26 V at ss_cold). Fix: the follower sits on Vk1, vmid about 1.0 V
+   at tt, and the worst oxide at ss_cold is 1.90 V.
+13. **14 uA in power-down** (pd bench, tt, 85 C): the header's leakage into vddh ran down
+   the ladder and the replica branch to vss. Fix: the ladder's foot opens in power-down
+   and the replica branch is cut from vddh; 0.08 uA at tt and 0.61 uA at ff_hot.
+
 ## Buffer and divider
 
-11. **Self-bias loop phase margin too low** (58 deg at tt, 41 deg at ss_cold) with Cc
+14. **Self-bias loop phase margin too low** (58 deg at tt, 41 deg at ss_cold) with Cc
    0.2 pF, Rf 47-100 kOhm and L 0.18 um. Cause: at ss_cold the self-biased inverter idles
    near 1 uA in weak inversion and its output pole falls to about 40 MHz. Fix: L 0.15 um
    (DC gain 14 instead of 27, output pole higher), Rf 150 kOhm: at least 68 deg at the
    corners and crossings (block bench benches/loop.sp).
-12. **Duty 52-53%** with L 0.18 um and P/N 3. Cause: the first inverter's trip point sat
+15. **Duty 52-53%** with L 0.18 um and P/N 3. Cause: the first inverter's trip point sat
    53-89 mV under vdd/2. Fix: L 0.15 um puts it within 7 mV of vdd/2 at tt.
-13. **A release bypass switch across Rf** left 1.27 V of swing while on and 57-59% duty on
+16. **A release bypass switch across Rf** left 1.27 V of swing while on and 57-59% duty on
    opening. Fix: removed; with Rf x Cc of about 40 ns the buffer starts in 27-48 ns
    without it.
-14. **Buffer leakage 0.77 uA in power-down at ff_hot.** Cause: the second inverter's off
+17. **Buffer leakage 0.77 uA in power-down at ff_hot.** Cause: the second inverter's off
    9 um PMOS at Vgs = 0. Fix: a power-down header in series (and a fourth PMOS unit to put
    the trip point back): 0.082 uA.
-15. **Divider leakage 0.21 uA in power-down at ff_hot** (block bench), against a target
+18. **Divider leakage 0.21 uA in power-down at ff_hot** (block bench), against a target
    well under 0.1 uA: the output inverters' PMOS leak about 70 nA each. Open: smaller
    output inverters or stacked resets are the next step; the macro's pd row still has
    its margin (pd bench).
 
 ## Band search logic
 
-16. **Window length off**: W - 1 was written as 15 << win, 120 for W = 128 instead of 127.
+19. **Window length off**: W - 1 was written as 15 << win, 120 for W = 128 instead of 127.
    Fixed to (16 << win) - 1 before the first run.
-17. **A short start pulse was lost**: the clock-gate enable dropped once the request had
+20. **A short start pulse was lost**: the clock-gate enable dropped once the request had
    entered the synchroniser but before the state machine took it (a 120 ns request
    failed in the bench). Fix: the synchroniser's stages are in the enable.
-18. **The reset test saw X for 10 ns**: rst_n was initialised to 0 in its declaration, so
+21. **The reset test saw X for 10 ns**: rst_n was initialised to 0 in its declaration, so
    no negedge event reset the flops. Fix (bench): rst_n is X at time 0 and low from
    0.5 ns.
 
 ## Benches
 
-19. **post_osc refused the first runs as not settled** (two windows 0.12 MHz apart): the
+22. **post_osc refused the first runs as not settled** (two windows 0.12 MHz apart): the
    real cause was failure 6 above, not the measurement.
