@@ -5,7 +5,7 @@
 #   make build     what the sign-off run needs built: the d_cosim image of the logic
 #   make signoff   signoff run signoff/kawvo.toml (every check, every corner)
 #   make pending   print signoff/pending
-# Recorded runs outside CI (docs/review.md): make review-runs
+# Recorded runs outside CI (doc/design_review.rst): make review-runs
 # Block-level decks of the buffer and divider: mk/blocks.mk; logic: mk/rtl.mk.
 
 PYTHON ?= python3
@@ -30,13 +30,13 @@ signoff: build
 pending:
 	@cat signoff/pending
 
-# Recorded runs outside CI (docs/review.md): the C-V of the varactor at tt and ss_cold
+# Recorded runs outside CI (doc/design_review.rst): the C-V of the varactor at tt and ss_cold
 # (review R2; the cv bench has no row, so signoff run does not run it).
 review-runs: build
 	signoff sim signoff/kawvo.toml cv --corner tt
 	signoff sim signoff/kawvo.toml cv --corner ss_cold
 
-# docs/img/*.png from the waveforms of the last signoff run (build/signoff/kawvo/spec)
+# doc/img/*.png from the waveforms of the last signoff run (build/signoff/kawvo/spec)
 datasheet-plots:
 	$(PYTHON) scripts/plot_datasheet.py
 

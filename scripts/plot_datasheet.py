@@ -2,7 +2,7 @@
 """Datasheet plots of Kawvo, from the waveforms a sign-off run left behind.
 
 Reads the run folders under build/signoff/kawvo/spec (or the folder given) and writes
-into docs/img/:
+into doc/img/:
   tune_bands.png  each code's band, f(0.3 V) to f(1.5 V), with f(0.9 V), at each corner
   kvco.png        frequency against control at codes 0, 8 and 15 (tt)
   wake.png        the tank's differential voltage and outp after power-down release (tt, code 0)
@@ -32,7 +32,7 @@ def tank_f(path, t_settle):
 
 def main():
     root = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/kawvo/spec"
-    out = "docs/img"
+    out = "doc/img"
     os.makedirs(out, exist_ok=True)
 
     fig, ax = plt.subplots(figsize=(7, 4))

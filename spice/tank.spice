@@ -1,30 +1,6 @@
-* kawvo_tank: the tank's capacitance, hand-written. SKY130, 1.71-1.89 V.
-*
-* What it is: everything that sits across tankp/tankn except the coil and the active pair.
-*  - A fixed MIM across the tank sets the centre (7.92 pF in all resonates at 400 MHz with
-*    the 20 nH coil).
-*  - Three inversion-mode pfet_01v8 varactor slices per side. The gates of one side share a
-*    node (gvp or gvn) that is AC-coupled to the tank by a MIM and DC-biased from vvar
-*    (0.35 x vctrl, made in kawvo_bias) through res_high_po. Slice k has its source/drain on
-*    tap vsdk, shared by the two sides (an AC ground for the differential mode). kawvo_bias
-*    sets vsdk = Vk + |Vsg| of a replica pfet in the same well, so each slice steps where
-*    vvar crosses its ladder voltage Vk, whatever the corner's threshold: the three steps
-*    are staggered by tap and sum to a near-constant KVCO over 0.4-1.4 V (review R2 and the
-*    second review's case 1: a step can never sit above vdd - |Vtp| with vctrl on the gate,
-*    so the gate sees 0.35 x vctrl).
-*  - A 4-bit binary bank of 15 unit cells (1-2-4-8), each MIM-NMOS switch-MIM across the
-*    tank. A code bit of 1 turns the switch on and puts the unit in. The switch nodes are
-*    biased through res_high_po from vsbk: 0 V when the bit is 1, vmid (about 1.0 V) when
-*    it is 0, so that an off switch sees at most about 1.7 V on its gate oxide (second
-*    review's case 2: a bias at vdd would give 2.3-2.45 V).
-*  - Tank clamps for power-down and the kick-start live in kawvo_core.
-*
-* Budget (architecture, tank and tuning budget; differential, tt): code 0 at 1.5 V
-* <= 6.51 pF, code 15 at 0.3 V >= 9.71 pF, LSB about 0.17 pF, varactor span about 0.65 pF,
-* everything but the coil >= 2.5 kOhm across the tank.
-*
-* Ports: vdd vss tankp tankn vvar vsd1 vsd2 vsd3 vmid code0 code1 code2 code3
-
+* ----------------------------------------------------------------------------
+* tank.spice: varactors, MIM bank and fixed MIM of the Kawvo tank
+* ----------------------------------------------------------------------------
 .subckt kawvo_bank_unit tankp tankn vss gate vsb
 * One LSB unit: MIM - switch - MIM. Two 13.5 um MIMs in series give 0.19 pF across the
 * tank when on; the off switch leaves a few fF of junction in series.
@@ -59,8 +35,8 @@ xrb gv vvar vss sky130_fd_pr__res_high_po w=0.35 l=3.6
 * um against 0.5 um: the same area with less overlap, so a ratio of 3.7 rather than 3.3;
 * a longer L would add channel resistance). n-well at vdd (inversion mode; accumulation is
 * never reached). Small-signal, one slice on its tap follower steps at vvar = Vk + 0.17 V
-* at tt, ss_cold and ff_hot alike (docs/review.md R2). The slices were doubled from 150 um
-* when the first cut's bands reached only 4-5 MHz about 0.9 V (docs/failures.md).
+* at tt, ss_cold and ff_hot alike (doc/design_review.rst, R2). The slices were doubled from 150 um
+* when the first cut's bands reached only 4-5 MHz about 0.9 V (doc/failures.md).
 xv1 vsd1 gv vsd1 vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=60 ad=43.5 as=43.5 pd=317.4 ps=317.4
 xv2 vsd2 gv vsd2 vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=60 ad=43.5 as=43.5 pd=317.4 ps=317.4
 xv3 vsd3 gv vsd3 vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=60 ad=43.5 as=43.5 pd=317.4 ps=317.4
