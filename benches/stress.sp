@@ -1,16 +1,10 @@
 Kawvo stress bench: the largest voltage across a gate oxide in the tank, while running
-* Whole macro at code 0 (every bank switch off: the second review's case 2) and control
-* 0.3 V (the varactor gates lowest under their taps: review R9), woken at 2 ns, measured
-* from 300 ns to 500 ns, once settled. Printed, as magnitudes:
-*  vox_var1..3_v  gate to channel of each varactor slice: the gate node against its tap
-*                 (source and drain), the oxide's voltage while the slice is inverted
-*  vox_varw_v     gate to n-well (vdd) of the slices, for reading only: while a slice is
-*                 depleted the depletion region, not the oxide, takes most of it
-*  vox_bank_v     gate to source or drain of an off bank switch (bit 0's unit)
-*  vox_pair_v     gate to source or drain of the cross-coupled devices
-*  vox_max_v      the largest of vox_var1..3, vox_bank and vox_pair
-* Row: gate_oxide (the project's own, signoff/kawvo.toml): at most 1.98 V, pfet_01v8 and
-* nfet_01v8's 1.8 V rating plus 10%.
+* ----------------------------------------------------------------------------
+* stress.sp: gate-oxide voltages of the tank and pair, running
+* ----------------------------------------------------------------------------
+* vox_var1..3_v: slice gate (gvp, gvn) to its tap; vox_varw_v: gate to n-well, for
+* reading only; vox_bank_v: bit 0's off switch, gate to its nodes (ua0, ub0);
+* vox_pair_v: the pair's devices; vox_max_v: the largest but vox_varw_v.
 .include spice/kawvo.spice
 .include benches/coil.spice
 .include benches/fixture.spice
@@ -26,14 +20,14 @@ vc2 c2_drv 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vc3 c3_drv 0 {vdd*floor(code/8)}
 .control
 set num_threads=1
-save v(tankp) v(tankn) v(vdd) v(code0) v(xdut.xcore.xtank.gvp) v(xdut.xcore.xtank.gvn) v(xdut.vsd1) v(xdut.vsd2) v(xdut.vsd3)
-+ v(xdut.xcore.xtank.xu0_0.a) v(xdut.xcore.xtank.xu0_0.b) v(xdut.xcore.gpp) v(xdut.xcore.gpn) v(xdut.xcore.ps)
+save v(tankp) v(tankn) v(vdd) v(code0) v(xdut.xcore.gvp) v(xdut.xcore.gvn) v(xdut.vsd1) v(xdut.vsd2) v(xdut.vsd3)
++ v(xdut.xcore.ua0) v(xdut.xcore.ub0) v(xdut.xcore.gpp) v(xdut.xcore.gpn) v(xdut.xcore.ps)
 tran 50p 500n
-let g1 = max(abs(v(xdut.xcore.xtank.gvp)-v(xdut.vsd1)), abs(v(xdut.xcore.xtank.gvn)-v(xdut.vsd1)))
-let g2 = max(abs(v(xdut.xcore.xtank.gvp)-v(xdut.vsd2)), abs(v(xdut.xcore.xtank.gvn)-v(xdut.vsd2)))
-let g3 = max(abs(v(xdut.xcore.xtank.gvp)-v(xdut.vsd3)), abs(v(xdut.xcore.xtank.gvn)-v(xdut.vsd3)))
-let gw = max(abs(v(xdut.xcore.xtank.gvp)-v(vdd)), abs(v(xdut.xcore.xtank.gvn)-v(vdd)))
-let gb = max(abs(v(code0)-v(xdut.xcore.xtank.xu0_0.a)), abs(v(code0)-v(xdut.xcore.xtank.xu0_0.b)))
+let g1 = max(abs(v(xdut.xcore.gvp)-v(xdut.vsd1)), abs(v(xdut.xcore.gvn)-v(xdut.vsd1)))
+let g2 = max(abs(v(xdut.xcore.gvp)-v(xdut.vsd2)), abs(v(xdut.xcore.gvn)-v(xdut.vsd2)))
+let g3 = max(abs(v(xdut.xcore.gvp)-v(xdut.vsd3)), abs(v(xdut.xcore.gvn)-v(xdut.vsd3)))
+let gw = max(abs(v(xdut.xcore.gvp)-v(vdd)), abs(v(xdut.xcore.gvn)-v(vdd)))
+let gb = max(abs(v(code0)-v(xdut.xcore.ua0)), abs(v(code0)-v(xdut.xcore.ub0)))
 * NMOS pair: gate on one tank node, drain on the other, source at vss;
 * PMOS pair: gate gpp/gpn, drain on a tank node, source at ps
 let gpn1 = max(abs(v(tankp)-v(tankn)), max(abs(v(tankp)), abs(v(tankn))))

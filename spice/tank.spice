@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * tank.spice: varactors, MIM bank and fixed MIM of the Kawvo tank
 * ----------------------------------------------------------------------------
-.subckt kawvo_bank_unit tankp tankn vss gate vsb
+.subckt kawvo_bank_unit tankp tankn vss gate vsb a b
 * One LSB unit: MIM - switch - MIM. Two 13.5 um MIMs in series give 0.19 pF across the
 * tank when on; the off switch leaves a few fF of junction in series.
 xca tankp a sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
@@ -42,11 +42,14 @@ xv2 vsd2 gv vsd2 vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=60 ad=43.5 as=43.5 pd=
 xv3 vsd3 gv vsd3 vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=60 ad=43.5 as=43.5 pd=317.4 ps=317.4
 .ends kawvo_var_side
 
-.subckt kawvo_tank vdd vss tankp tankn vvar vsd1 vsd2 vsd3 vmid code0 code1 code2 code3
-* Fixed MIM across the tank: sets code 0 at 1.5 V near 441 MHz with the core's and the
-* buffer's capacitance (4.0 pF; two 32 um MIMs in parallel halves the edge term's spread).
-xcf1 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3
-xcf2 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3
+.subckt kawvo_tank vdd vss tankp tankn vvar vsd1 vsd2 vsd3 vmid code0 code1 code2 code3 gvp gvn ua0 ub0
+* gvp, gvn (varactor gates) and ua0, ub0 (bit 0's switch nodes) are ports so that the
+* benches probe them as nets of kawvo_core, on the schematic and the extraction alike.
+* Fixed MIM across the tank: 4.2 pF in two 32.3 um squares (halves the edge term's spread),
+* sized on the extracted core: code 8 at 0.9 V near 394 MHz at tt (34.3 um on the
+* schematic gave 380 MHz once drawn: doc/failures.md).
+xcf1 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=32.3 l=32.3
+xcf2 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=32.3 l=32.3
 * Varactor, both sides
 xvp tankp gvp vvar vsd1 vsd2 vsd3 vdd vss kawvo_var_side
 xvn tankn gvn vvar vsd1 vsd2 vsd3 vdd vss kawvo_var_side
@@ -56,19 +59,19 @@ xbb1 vmid vss code1 vsb1 kawvo_bank_bias
 xbb2 vmid vss code2 vsb2 kawvo_bank_bias
 xbb3 vmid vss code3 vsb3 kawvo_bank_bias
 * Bank: bit 0 one unit, bit 1 two, bit 2 four, bit 3 eight (repeated instances, no m=)
-xu0_0 tankp tankn vss code0 vsb0 kawvo_bank_unit
-xu1_0 tankp tankn vss code1 vsb1 kawvo_bank_unit
-xu1_1 tankp tankn vss code1 vsb1 kawvo_bank_unit
-xu2_0 tankp tankn vss code2 vsb2 kawvo_bank_unit
-xu2_1 tankp tankn vss code2 vsb2 kawvo_bank_unit
-xu2_2 tankp tankn vss code2 vsb2 kawvo_bank_unit
-xu2_3 tankp tankn vss code2 vsb2 kawvo_bank_unit
-xu3_0 tankp tankn vss code3 vsb3 kawvo_bank_unit
-xu3_1 tankp tankn vss code3 vsb3 kawvo_bank_unit
-xu3_2 tankp tankn vss code3 vsb3 kawvo_bank_unit
-xu3_3 tankp tankn vss code3 vsb3 kawvo_bank_unit
-xu3_4 tankp tankn vss code3 vsb3 kawvo_bank_unit
-xu3_5 tankp tankn vss code3 vsb3 kawvo_bank_unit
-xu3_6 tankp tankn vss code3 vsb3 kawvo_bank_unit
-xu3_7 tankp tankn vss code3 vsb3 kawvo_bank_unit
+xu0_0 tankp tankn vss code0 vsb0 ua0 ub0 kawvo_bank_unit
+xu1_0 tankp tankn vss code1 vsb1 ua1_0 ub1_0 kawvo_bank_unit
+xu1_1 tankp tankn vss code1 vsb1 ua1_1 ub1_1 kawvo_bank_unit
+xu2_0 tankp tankn vss code2 vsb2 ua2_0 ub2_0 kawvo_bank_unit
+xu2_1 tankp tankn vss code2 vsb2 ua2_1 ub2_1 kawvo_bank_unit
+xu2_2 tankp tankn vss code2 vsb2 ua2_2 ub2_2 kawvo_bank_unit
+xu2_3 tankp tankn vss code2 vsb2 ua2_3 ub2_3 kawvo_bank_unit
+xu3_0 tankp tankn vss code3 vsb3 ua3_0 ub3_0 kawvo_bank_unit
+xu3_1 tankp tankn vss code3 vsb3 ua3_1 ub3_1 kawvo_bank_unit
+xu3_2 tankp tankn vss code3 vsb3 ua3_2 ub3_2 kawvo_bank_unit
+xu3_3 tankp tankn vss code3 vsb3 ua3_3 ub3_3 kawvo_bank_unit
+xu3_4 tankp tankn vss code3 vsb3 ua3_4 ub3_4 kawvo_bank_unit
+xu3_5 tankp tankn vss code3 vsb3 ua3_5 ub3_5 kawvo_bank_unit
+xu3_6 tankp tankn vss code3 vsb3 ua3_6 ub3_6 kawvo_bank_unit
+xu3_7 tankp tankn vss code3 vsb3 ua3_7 ub3_7 kawvo_bank_unit
 .ends kawvo_tank

@@ -1,0 +1,18 @@
+# ----------------------------------------------------------------------------
+# plot_core.py: PNG of the drawn core from its GDS (KLayout view)
+# ----------------------------------------------------------------------------
+# Run with $PYTHON_EXE layout/plot_core.py GDS PNG
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+lv = lay.LayoutView()
+lv.set_config("background-color", "#ffffff")
+lv.set_config("grid-visible", "false")
+lv.set_config("text-visible", "false")
+lv.load_layout(gds, True)
+lv.load_layer_props("/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.lyp")
+lv.max_hier()
+lv.zoom_fit()
+lv.save_image(png, 700, 1100)

@@ -114,3 +114,52 @@ schematic runs (ngspice 45, SKY130 `libs.tech/combined`) unless a line says othe
 
 22. **post_osc refused the first runs as not settled** (two windows 0.12 MHz apart): the
    real cause was failure 6 above, not the measurement.
+
+## Repairs after the review of the landed circuit (R10-R17)
+
+23. **The kick-start could let go before the tail conducts** (review R17). Cause: the
+   clamp's release came from an RC of res_high_po and MIM (182 kOhm x 0.22 pF with res
+   low), about 30 ns, while the tail starts to conduct after about 43 ns at ss_cold.
+   Fix: the release timer is a 1 um x 0.5 um copy of a tail unit, gate on vtail, charging
+   0.17 pF from vddh; the clamp lets go about 30 ns after the tail conducts, at every
+   passive corner. Wake (schematic, `signoff sim` of the wake deck, code 15): 88 ns at tt,
+   138 ns at ss_cold, 122 ns at ss -40 C with passives low, 85 ns at ss 85 C with
+   passives low; code 0 at ss -40 C with passives low 91 ns.
+24. **The tail's V_SD,sat was read from a device of the macro** (@m of one tail unit),
+   which an extracted netlist renumbers (review R15). Fix: the osc deck holds its own copy
+   of one tail unit, biased by E sources at the tail's node voltages (vtail, vddh, ps),
+   and reads that copy's vdsat; the same figure at tt (93.6 against 93.7 mV).
+
+## The drawn core
+
+25. **The extracted core ran 3.3-3.8% slow** (code 8, 0.9 V, tt: 380.1 MHz against 393.7
+   MHz on the schematic; `signoff sim` of the osc deck on the extraction). Causes: Magic's
+   extraction in this kit counts met4 over met3 across each MIM's own area (about 84
+   aF/um2) beside the MIM device: 687 fF beside each 16 pF coupling MIM, 198 fF across the
+   tank from the fixed MIMs, 81 fF per PMOS gate MIM; and the first drawing's full met4
+   tank planes put about 340 fF on each tank net. In silicon the capm plate stands
+   between met4 and met3, so that part of the figure is pessimistic. Fixes: the tank nets
+   run on mirrored met4 spines (68 and 110 fF to vss; 376.0 to 381.5 MHz), and the fixed
+   MIMs were re-sized on the extraction, 34.3 to 32.3 um squares: 393.6 MHz at tt.
+26. **The extracted core simulated six times slower** (osc deck at tt: 9 min 55 s against
+   1 min 37 s on the schematic). Cause: Magic writes every finger as a device (584 MOS
+   against 62). Fix: layout/merge_fingers.py merges parallel fingers of the same gate,
+   bulk, L and finger width (W, junction areas and nf add); the merged netlist, which
+   signoff matches against the schematic, keeps all of Magic's capacitance: 2 min 13 s,
+   and the frequency moves by 0.02% (380.04 against 380.12 MHz).
+27. **Varactor well shorted to vsd3 (LVS).** Cause: the tap ring was placed from the bus
+   heights and ran under the top row's gate bar. Fix: the well ends just above the gate
+   bars, and the ring is li only, so the met1 gate stubs cross it.
+28. **Open poly contact on the release timer's current source, found only by LVS** (the
+   npc check); neither DRC deck reported it. Cause: the NPC band covered only the stub
+   contacts. Fix: it covers every poly contact.
+29. **First DRC pass**: ring corners with overlapping contacts, NPC over tap contacts, and
+   latch-up LU.2/LU.3 errors (bank switches, tail, header and timer more than 15 um from a
+   tap). Fix: ring strips that abut, NPC only over gates, p-taps beside each switch and
+   under the timer, n-taps under the tail and beside the header.
+30. **Probes of the tank's inner nets did not reach the extraction through the macro.**
+   signoff maps v(xdut.xtank.gvp) to the extraction's xtank_gvp only for a cell that the
+   deck instantiates itself; through spice/kawvo.spice, v(xdut.xcore.xtank.gvp) stayed
+   unresolved. Fix: the varactor gates (gvp, gvn) and bit 0's switch nodes (ua0, ub0) are
+   ports of kawvo_tank, so they are nets of kawvo_core, labelled in the layout, and the
+   benches probe v(xdut.xcore.gvp) on the schematic and the extraction alike.
