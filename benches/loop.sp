@@ -1,52 +1,99 @@
-Kawvo loop bench: loop gain of the output buffer's self-bias loop, broken at Rf
-* One side of kawvo_buf, built from the same pieces: kawvo_buf_ac (Cc and Rf, the one source
-* of their sizes), kawvo_buf_inv1 (the self-biased inverter, running: pd low) loaded by
-* kawvo_buf_inv2, which drives the divider-side load of the buffer output (100 fF + 20 fF of
-* wire + about 5 fF of divider clock gates). The tank side of Cc sits at the tank's common
-* mode (0.75 V) through the tank's 290 Ohm.
-* The loop is broken where Rf leaves the inverter's output (node mid -> node rfo) by the
-* textbook DC-closing fixture, which is a measurement fixture of this bench and no part of
-* the IP: Lbrk (1 MH) closes the DC path so that the operating point is the closed loop's,
-* Cinj (1 F) injects the AC test signal at rfo. Rf then no longer loads the inverter's
-* output for AC: Rf (about 47 kOhm) is several times the inverter's output resistance at
-* its trip point, so the error is a small shift of the output pole.
-* Loop gain t = -v(mid)/v(rfo): positive real at low frequency (the inverter inverts),
-* phase margin pm_deg = 180 + angle(t) at |t| = 1 (ugf_mhz). Also printed: t0_db (loop
-* gain at 1 kHz), ph_10g_deg (angle(t) at 10 GHz).
-* Writes loop.dat (frequency, real and imaginary t).
+Kawvo loop bench: loop gains of the buffer's self-bias and the vvar follower
+* ----------------------------------------------------------------------------
+* loop.sp: loop gains of the buffer and the vvar follower
+* ----------------------------------------------------------------------------
+* Rows: buf_loop_pm (loop.pm_deg), vvar_loop_pm (loop.vvar_pm_deg); scripts/post_loop.py.
+* Also printed: vi_pm_deg, the replica's V-I converter (no row).
 * Corner: tt, 1.8 V, 27 C as written.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-* (temperature: set by the corner)
 .include ../spice/buffer.spice
+.include ../spice/bias.spice
+.include ../spice/tank.spice
 
 .param vdd=1.8
 .param vcm=0.75
 .param rs=290
+.param vctrl=0.9
+.csparam vbyp_on={vdd}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+
+* ---- 1. buffer: one side of kawvo_buf from its pieces (kawvo_buf_ac, kawvo_buf_inv1
+* running, kawvo_buf_inv2 into the divider-side load), broken where Rf leaves the
+* inverter's output (mid -> rfo). Rf is several times the inverter's output resistance
+* at its trip point, so leaving it off the output for AC only moves the output pole a
+* little. t = -v(mid)/v(rfo): positive real at low frequency; pm_deg = 180 + angle(t)
+* at |t| = 1 (ugf_mhz); t0_db at 1 kHz; ph_10g_deg, angle(t) at 10 GHz.
 * pd low (running), through a driver resistance
 Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
-
 * tank side of Cc at the common mode through the tank's impedance
 Vcm vcmsrc 0 {vcm}
 Rtk vcmsrc tank {rs}
-
-* the loop: Cc and Rf, first inverter, second inverter with its load
 Xac tank in rfo vss kawvo_buf_ac
 Xi1 vdd vss in mid pd kawvo_buf_inv1
+* second inverter into the divider-side load: 100 fF + 20 fF wire + 5 fF of clock gates
 Xi2 vdd vss mid out pd kawvo_buf_inv2
 Cload out 0 125f
-
-* loop-break fixture (bench only)
+* loop-break fixture (bench only): Lbrk closes DC, Cinj injects AC
 Lbrk mid rfo 1e6
 Cinj rfo inj 1
 Vinj inj 0 DC 0 AC 1
 
+* ---- 2. vvar follower (kawvo_vfol) with its real load, broken at its inverting input.
+* A running kawvo_bias (10 uA into iref) gives vtail and the three taps with their own
+* followers and MIMs. The follower under test is a second kawvo_vfol on that vtail, its
+* input at 0.35 vctrl through the divider's 0.68 MOhm; its output drives kawvo_vflt
+* (bypass open: byp low; or on, as through the wake-up) and the two varactor sides of
+* kawvo_tank (4.5 kOhm, gate node, 16 pF to the tank, slices on the taps). The tank
+* nodes sit at their common mode through the pair's common-mode impedance (rs).
+* The loop is broken at the inverting input, after kawvo_vflt's servo network (1.5 MOhm
+* from vvar, 3 pF from vvf): t = -v(vfb)/v(fbk).
+Iref 0 irefp 10u
+Xbias vdd vss irefp pdf vdd vtail vbp vctrlb vvarb vsd1 vsd2 vsd3 vmid kawvo_bias
+Vpdf pdfs 0 0
+Rpdf pdfs pdf 1k
+Vcb vctrlb 0 {vctrl}
+Vin vins 0 {0.35*vctrl}
+Rin vins vin 680k
+Xvut vdd vss vin fbk vvf vtail kawvo_vfol
+Vbyp bypsrc 0 0
+Rbyp bypsrc byp 1k
+Xflt vss vvf vvar byp vfb kawvo_vflt
+Vtcm tcms 0 {vcm}
+Rtp tcms tankp {rs}
+Rtn tcms tankn {rs}
+Xvp tankp gvp vvar vsd1 vsd2 vsd3 vdd vss kawvo_var_side
+Xvn tankn gvn vvar vsd1 vsd2 vsd3 vdd vss kawvo_var_side
+* loop-break fixture (bench only), at the follower's inverting input
+Lbrf vfb fbk 1e6
+Cinf fbk injf 1
+Vinf injf 0 DC 0 AC 0
+
+* ---- 3. the replica's V-I converter (kawvo_vi) on that vtail, its reference at Vk2
+* through the ladder's Thevenin (about 50 kOhm), its sink's drain on the replica as in
+* kawvo_bias (five 8 kOhm units from vddh, the 1.28 um pfet diode, 1 pF); broken between
+* vx and the amplifier's inverting input: t = -v(vxv)/v(fbv). Printed only (vi_pm_deg).
+Vk2 vk2s 0 {0.16*vdd/1.8}
+Rk2 vk2s vk2 50k
+Xvi vdd vss vk2 fbv vxv vbq vtail kawvo_vi
+Xrq1 vdd rq1 vss sky130_fd_pr__res_high_po w=0.35 l=7.6
+Xrq2 rq1 rq2 vss sky130_fd_pr__res_high_po w=0.35 l=7.6
+Xrq3 rq2 rq3 vss sky130_fd_pr__res_high_po w=0.35 l=7.6
+Xrq4 rq3 rq4 vss sky130_fd_pr__res_high_po w=0.35 l=7.6
+Xrq5 rq4 vpq vss sky130_fd_pr__res_high_po w=0.35 l=7.6
+Xpq vbq vbq vpq vpq sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.37 as=0.37 pd=3.14 ps=3.14
+Xcq vbq vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* loop-break fixture (bench only)
+Lbrv vxv fbv 1e6
+Cinv fbv injv 1
+Vinv injv 0 DC 0 AC 0
+
 .control
 set num_threads=1
+* ---- 1. buffer
 op
 let vmid_dc_v = v(mid)
 let vin_dc_v = v(in)
@@ -73,5 +120,28 @@ echo "pm_deg = $&pm_deg"
 * 10 GHz, so no gain margin is measured; the phase there is printed instead
 meas ac ph_top find tph at=10e9
 echo "ph_10g_deg = $&ph_top"
+* ---- 2. vvar follower: bypass open (running) and on (wake-up), at vctrl 0.3, 0.9, 1.5 V;
+* post_loop.py reads vfol_filt_*.dat and vfol_byp_*.dat
+alter Vinj ac = 0
+alter Vinf ac = 1
+foreach vc 0.3 0.9 1.5
+  alter Vcb dc = $vc
+  let vdivx = 0.35*$vc
+  alter Vin dc = $&vdivx
+  alter Vbyp dc = 0
+  ac dec 40 10 1g
+  let t = -v(vfb)/v(fbk)
+  wrdata vfol_filt_{$vc}.dat t
+  alter Vbyp dc = $&vbyp_on
+  ac dec 40 10 1g
+  let t = -v(vfb)/v(fbk)
+  wrdata vfol_byp_{$vc}.dat t
+end
+* ---- 3. V-I converter
+alter Vinf ac = 0
+alter Vinv ac = 1
+ac dec 40 10 1g
+let t = -v(vxv)/v(fbv)
+wrdata vi.dat t
 .endc
 .end

@@ -1,13 +1,27 @@
 #!/usr/bin/env python3
-"""Post-process the loop bench: phase margin of a broken feedback loop.
+# ----------------------------------------------------------------------------
+# post_loop.py: phase margins of the loop bench's broken loops
+# ----------------------------------------------------------------------------
+"""Post-process the loop bench: phase margins of broken feedback loops.
 
-Reads loop.dat from $SIGNOFF_DIR (or the current folder): an .ac wrdata
-file whose scale is frequency and which holds the complex return ratio T
-(two columns of one name; --vec, default 't'). Convention: the loop is
-1/(1 + T), so T is positive real at low frequency for negative feedback.
-Prints pm_deg (180 + angle of T where |T| first falls through 1) and
-ugf_mhz (that frequency). Exits 2 when |T| never crosses 1, the vector is
-real or missing, or the file is unreadable.
+Reads, from $SIGNOFF_DIR (or the current folder), .ac wrdata files whose
+scale is frequency and which hold the complex return ratio T (two columns of
+one name; --vec, default 't'). Convention: the loop is 1/(1 + T), so T is
+positive real at low frequency for negative feedback.
+
+loop.dat, the buffer's self-bias loop: pm_deg (180 + angle of T where |T|
+first falls through 1) and ugf_mhz (that frequency).
+
+vfol_STATE_VCTRL.dat, the vvar follower's loop, STATE filt (bypass open) and
+byp (bypass on), VCTRL 0.3 0.9 1.5: for each state the worst margin over the
+control voltages, vvar_pm_filt_deg and vvar_pm_byp_deg, with the unity-gain
+frequency of that worst case (vvar_ugf_filt_mhz, vvar_ugf_byp_mhz), then
+vvar_pm_deg, the worse of the two states.
+
+vi.dat, the replica's V-I converter: vi_pm_deg and vi_ugf_mhz (no row).
+
+Exits 2 when a file is missing or unreadable, |T| never crosses 1, or the
+vector is real or missing (the buffer's figures are printed first).
 """
 import argparse
 import os
@@ -18,22 +32,50 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kawvo_meas as km  # noqa: E402
 
+VFOL_STATES = ("filt", "byp")
+VFOL_VCTRL = ("0.3", "0.9", "1.5")
+
+
+def loop_gain(path, vec):
+    """Frequency and complex T of one .ac wrdata file."""
+    d = km.read_wrdata(path)
+    scale = next(iter(d))
+    if scale.lower() != "frequency":
+        raise km.MeasError(f"{path}: scale is '{scale}', not frequency (an .ac run)")
+    T = km.vector(d, vec, path)
+    if not np.iscomplexobj(T):
+        raise km.MeasError(f"{path}: vector '{vec}' is real; write the complex loop gain")
+    return d[scale], T
+
+
+def margin(path, vec):
+    """(phase margin in deg, unity-gain frequency in Hz) of one file."""
+    f, T = loop_gain(path, vec)
+    try:
+        return km.phase_margin(f, T), km.unity_gain_frequency(f, T)
+    except km.MeasError as exc:
+        raise km.MeasError(f"{path}: {exc}") from None
+
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--vec", default="t", help="name of the complex loop-gain vector")
     args = ap.parse_args()
-    path = os.path.join(km.run_dir(), "loop.dat")
-    d = km.read_wrdata(path)
-    scale = next(iter(d))
-    if scale.lower() != "frequency":
-        raise km.MeasError(f"{path}: scale is '{scale}', not frequency (an .ac run)")
-    T = km.vector(d, args.vec, path)
-    if not np.iscomplexobj(T):
-        raise km.MeasError(f"{path}: vector '{args.vec}' is real; write the complex loop gain")
-    f = d[scale]
-    km.figure("pm_deg", km.phase_margin(f, T))
-    km.figure("ugf_mhz", km.unity_gain_frequency(f, T) / 1e6)
+    rd = km.run_dir()
+    pm, fu = margin(os.path.join(rd, "loop.dat"), args.vec)
+    km.figure("pm_deg", pm)
+    km.figure("ugf_mhz", fu / 1e6)
+    worst = {}
+    for st in VFOL_STATES:
+        runs = [margin(os.path.join(rd, f"vfol_{st}_{vc}.dat"), args.vec) for vc in VFOL_VCTRL]
+        worst[st] = min(runs, key=lambda r: r[0])
+    for st in VFOL_STATES:
+        km.figure(f"vvar_pm_{st}_deg", worst[st][0])
+        km.figure(f"vvar_ugf_{st}_mhz", worst[st][1] / 1e6)
+    km.figure("vvar_pm_deg", km.worst([worst[st][0] for st in VFOL_STATES], "min"))
+    pm, fu = margin(os.path.join(rd, "vi.dat"), args.vec)
+    km.figure("vi_pm_deg", pm)
+    km.figure("vi_ugf_mhz", fu / 1e6)
 
 
 if __name__ == "__main__":

@@ -1,87 +1,133 @@
-* kawvo_bias: mirror bias with power-down and fast start, hand-written. SKY130, 1.71-1.89 V.
-*
-* What it is:
-*  - iref (10 uA from the system, off in power-down) into an NMOS diode whose gate is held
-*    at vss in power-down (review R1). Mirrors: x2 into the tail's PMOS diode (20 uA, the
-*    tail is 75 x that diode: 1.5 mA) and x1 into the replica branch.
-*  - Fast start (review R5): vtail is held at vdd in power-down; at release a MIM that was
-*    held at vss shares its charge with the tail gate and drops vtail near its running value
-*    in a few ns, where 20 uA alone would take about 40 ns.
-*  - Replica for vbp: a 1/75 copy of one side of the PMOS pair, its source 32 kOhm under
-*    vddh at 10 uA, gives vbp = vddh - 0.32 V - Vsg_p. The pair's common source then sits
-*    0.32 V under vddh at every corner, which is the tail's headroom. vbp is pulled to vss
-*    in power-down, so that the pair conducts from the first ns after release.
-*  - Ladder from vddh, its foot open in power-down (no static path): Vk1..Vk3 (0.02, 0.16,
-*    0.30 V: steps at vctrl 0.55, 0.95 and 1.35 V at tt; Vk3 is the
-*    highest that leaves the top tap's source 0.1 V of headroom at 1.71 V, slow and cold) for the varactor taps.
-*  - vmid (about 1.0 V) for the bank's off-state bias: a follower on Vk1.
-*  - Tap followers: a pfet_01v8 in an n-well at vdd, like the varactor slices, with its gate
-*    on Vk and its source on the tap, fed with 12 uA from a mirror of the tail gate: the tap
-*    is Vk + |Vsg| with the slices' own body effect, so the slice steps where vvar crosses
-*    Vk at every corner.
-*  - vvar = 0.35 x vctrl (second review, case 1): a 1 MOhm res_high_po divider, always
-*    connected, then a unity-gain follower (kawvo_vfol) that settles the varactor gates
-*    within about 100 ns of release.
-*  - pdb, the inverse of pd, for the PD pull-up of vtail.
-*
-* Budget: reference 10, tail diode 20, replica 10, ladder 5, tap followers 36, vmid 8 and
-* the vvar follower 40: 129 uA, over the plan's 60 uA (docs/failures.md); running power
-* keeps its margin (3 mW against 6.5 mW).
-*
-* Ports: vdd vss iref pd vddh vtail vbp vctrl vvar vsd1 vsd2 vsd3 vmid
+* ----------------------------------------------------------------------------
+* bias.spice: mirror bias of the Kawvo VCO, with power-down
+* ----------------------------------------------------------------------------
 
-.subckt kawvo_vfol vddh vss inp out vtail
-* Unity-gain follower for vvar (0.1-0.53 V): a PMOS-input two-stage amplifier, its output
-* an NMOS that sinks the gate nodes' charge at release with as much current as it needs.
-* Runs from vddh (dead in power-down) on mirrors of the tail gate: 10 uA and 30 uA.
-* Input pair 4 um x 1 um: 10 uA near weak inversion, offset about 3 mV (1 sigma).
-xm1 d1 out s1 s1 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* kawvo_vfol: two-stage Miller amplifier, PMOS input, NMOS sink output.
+* inp non-inverting, inm inverting; a unity follower when inm is tied to out.
+* Runs from vddh (dead in PD) on mirrors of the tail gate: 10 uA and 30 uA.
+.subckt kawvo_vfol vddh vss inp inm out vtail
+* input pair 4 um x 1 um: 10 uA near weak inversion, offset about 3 mV (1 sigma)
+xm1 d1 inm s1 s1 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2 d2 inp s1 s1 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Tail source 2 um x 0.5 um of the tail's density: 10 uA.
+* tail source 2 um x 0.5 um of the tail's density: 10 uA
 xm5 s1 vtail vddh vddh sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Mirror load 2 um x 1 um.
+* mirror load 2 um x 1 um
 xm3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Output: NMOS 12 um x 0.5 um at 30 uA (6 x the load's density); PMOS source 6 um x 0.5 um.
+* output: NMOS 12 um x 0.5 um at 30 uA (sinks the gate nodes' charge at release)
 xm6 out d2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* output source 6 um x 0.5 um: 30 uA
 xm7 out vtail vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* Miller compensation 0.5 pF with a 5 kOhm zero-nulling resistor.
+* Miller 0.5 pF with a 5 kOhm zero-nulling resistor
 xcm d2 cmz sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 xrz cmz out vss sky130_fd_pr__res_high_po w=0.35 l=4.1
 .ends kawvo_vfol
 
+* kawvo_vflt: low-pass of the varactor gate bias, with its bypass and DC servo.
+* Tuning port (review R13): 100 kOhm into the gate nodes (2 x 22 pF behind the tank's
+* 4.5 kOhm) and 2 pF here, inside the follower's servo: vctrl to the gate nodes -3 dB at
+* 67 kHz at tt, 54-82 kHz at ss_hot, ss_cold, ff_hot, 1/26 at 1 MHz (.ac, schematic).
+* A PLL around the VCO sees this pole. During the first 2-4 us after release the bypass
+* shorts the 100 kOhm (pole about 1.6 MHz, the gate nodes alone).
+* DC servo: the oscillating slices draw about 0.26 uA from their gate nodes (tt, 1.1 V
+* peak); across the bare 100 kOhm that would leave the gates 23 mV low (kawvo_bias with
+* a driven tank, 30 us). fb, the follower's inverting input, takes out's DC through
+* 1.5 MOhm and in's AC through 3 pF (crossover about 35 kHz): out sits at the follower's
+* input at DC, in is what the follower holds at 1 MHz. Left: about 8 mV of sag 2-10 us
+* after the bypass opens, back within 1 mV by 20 us (same run).
+.subckt kawvo_vflt vss in out byp fb
+* 100 kOhm: the follower's noise reaches the gates at about 3 nV/rtHz at 1 MHz
+xrf in out vss sky130_fd_pr__res_high_po w=0.35 l=100.3
+* bypass: Ron about 250 Ohm at vvar <= 0.55 V; 2 fC of channel charge is 0.05 mV here
+xbp in byp out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2 pF: holds vvar against the gate nodes' 2f0 common mode
+xcf out vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* servo: 1.5 MOhm from out, 3 pF from in
+xrs out fb vss sky130_fd_pr__res_high_po w=0.35 l=1500
+xcs in fb sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+.ends kawvo_vflt
 
+* kawvo_vi: sink of vk / Ra, the replica's current (R10); inm tied to vx in use.
+.subckt kawvo_vi vddh vss vk inm vx vd vtail
+* amplifier: holds vx at vk
+xvi vddh vss vk inm vgvi vtail kawvo_vfol
+* sink 4 um x 0.5 um: works down to V_DS 0.1 V (vbp 0.35 V at ss_cold)
+xnvi vd vgvi vx vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Ra: two 8 kOhm units (Rb in kawvo_bias is five)
+xra1 vx vra1 vss sky130_fd_pr__res_high_po w=0.35 l=7.6
+xra2 vra1 vss vss sky130_fd_pr__res_high_po w=0.35 l=7.6
+.ends kawvo_vi
+
+* kawvo_bias. Current: reference 10, tail diode 20, replica 10, ladder 5, taps 36, vmid 8,
+* vvar follower 40, replica's V-I amplifier 40: 169 uA (plan 60 uA, docs/failures.md).
 .subckt kawvo_bias vdd vss iref pd vddh vtail vbp vctrl vvar vsd1 vsd2 vsd3 vmid
-* pdb inverter: it drives the vtail and tap pull-ups' gates and the followers' drain switch.
-xipb pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* pdb inverter; PMOS 2.5 um at L 0.5: off in PD with vdd across it (32 nA at 0.84/0.15,
+* ff_hot); it lifts about 0.1 pF of switch gates within about 2 ns of release
+xipb pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xinb pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* Reference diode: 4 um x 1 um (long L for matching and output resistance of the mirrors).
-xnd iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PD hold of the diode gate at vss (R1): the reference is off in PD, so this carries nothing.
-xndpd iref pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* Mirror x2 into the tail diode (20 uA).
-xnm1 vtail iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* Tail diode: 4 um x 0.5 um, the tail's unit density (tail 300 um: x75).
-xpd vtail vtail vddh vddh sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* vtail pull-up in PD (pdb low): the tail is off and its gate not left floating.
-xpu vtail pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Fast start: 0.9 pF held at vss in PD, shared with the tail gate (about 1.2 pF) at release.
-xcfs xfs vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xnfs xfs pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpfs vtail pd xfs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Replica: 32 kOhm, then 1.28 um x 0.15 um of pfet in its own well (1/75 of a pair side),
-* sunk by a x1 mirror (10 uA).
-* The replica's branch is cut from vddh in PD: vbp is held at vss then, and the header's
-* leakage into vddh (about 14 uA at 85 C) would otherwise flow down this branch.
-xrsw vrt pd vddh vddh sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrdr vrt vpsr vss sky130_fd_pr__res_high_po w=0.35 l=31.2
+* iref pin switch, open in PD: the system's off reference then sees no path (R12)
+xnis iref pdb nref vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reference diode 4 um x 1 um (long L for matching and the mirrors' output resistance)
+xnd nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PD hold of the diode gate at vss (R1)
+xndpd nref pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* mirror x2 into the tail diode (20 uA)
+xnm1 vtd nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* tail diode 4 um x 0.5 um: the tail's unit density (tail 300 um: x75); vtd also feeds
+* the bias's own mirrors
+xpd vtd vtd vddh vddh sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Tail gate filter (review R13): the mirrors' noise on vtd (73 nV/rtHz at 1 MHz, tt)
+* moved the tank's common mode and, through the coupling MIMs, the varactor gates.
+* 3 MOhm into the tail gate's own 1.2 pF: pole about 42 kHz; 6 nV/rtHz left at 1 MHz
+* with the resistor's own (.noise, tt; a MIM here would slow the fast start below).
+* Bypassed by a transmission gate through the wake-up, as the gate-bias filter.
+xrt vtd vtail vss sky130_fd_pr__res_high_po w=0.35 l=3000
+* 4 um each: about 1 kOhm, so the fast start reaches vtd too; their channel charges
+* cancel in part at the opening
+xtgn vtd byp vtail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtgp vtd pa vtail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vtail pull-up in PD: the tail is off and its gate not left floating; L 0.5: off
+* while running, its leakage lands on the filtered gate (10 nA at L 0.15, ff_hot)
+xpu vtail pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fast start: 1.8 pF held at vss in PD, shared at release with the tail gate (about
+* 1.2 pF) and vtd's mirrors (about 0.3 pF, through the bypass): vtail lands near 0.8 V
+* at 1.71 V, under the bypass's dead zone (0.8-1.1 V at ss_cold)
+xcfs xfs vss sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+* its hold in PD; L 0.5, as its leakage lands on the filtered gate while running
+xnfs xfs pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* share switch: two 6 um x 0.15 um in series, the drive of one 3 um (L 0.5 shared too
+* slowly); the stack cuts the off leakage (80 nA at ff_hot in PD for one 2 um device)
+xpfs vtail pd xfsm vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpfs2 xfsm pd xfs vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* NMOS share 2 um x 0.5 um: the PMOS stops near |Vtp| + body effect (about 1.15 V at
+* ss_cold); this one carries the share on down to the landing value
+xnsh vtail pdb xfs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the same for vtd and its mirrors (about 0.3 pF): 0.4 pF, so that no share crosses the
+* bypass, which barely conducts between 0.8 and 1.1 V at ss_cold
+xcfd xfd vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xnfd xfd pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpfd vtd pd xfd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnsd vtd pdb xfd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Replica (R10): vddh, 40 kOhm, a 1/75 copy of a pair side, sunk by a V-I converter of
+* Vk2 over 16 kOhm of the same res_high_po units: drop = 2.5 x Vk2 = 0.40 V at 1.8 V,
+* at every res corner, so the pair's common source sits 0.40 V under vddh.
+* branch cut from vddh in PD (vbp is held at vss then); L 0.5 for its leakage
+xrsw vrt pd vddh vddh sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Rb: five 8 kOhm units
+xrb1 vrt vrb1 vss sky130_fd_pr__res_high_po w=0.35 l=7.6
+xrb2 vrb1 vrb2 vss sky130_fd_pr__res_high_po w=0.35 l=7.6
+xrb3 vrb2 vrb3 vss sky130_fd_pr__res_high_po w=0.35 l=7.6
+xrb4 vrb3 vrb4 vss sky130_fd_pr__res_high_po w=0.35 l=7.6
+xrb5 vrb4 vpsr vss sky130_fd_pr__res_high_po w=0.35 l=7.6
+* replica: 1.28 um x 0.15 um in its own well (1/75 of a pair side at 10 uA)
 xprep vbp vbp vpsr vpsr sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.37 as=0.37 pd=3.14 ps=3.14
-xnrep vbp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* vbp: 1 pF of decoupling, and a pull-down in PD.
+* V-I sink of Vk2 / Ra (kawvo_vi below)
+xvic vddh vss vk2 vx vx vbp vtd kawvo_vi
+* vbp: 1 pF of decoupling, and a pull-down in PD
 xcbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xnbp vbp pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Ladder, 355 kOhm from vddh: 5 uA. It only feeds gates, so nothing the tank does at
-* release reaches it.
+* Ladder, 355 kOhm from vddh: 5 uA. Vk1..Vk3 (0.02, 0.16, 0.30 V): steps at vctrl
+* 0.55, 0.95 and 1.35 V at tt. It only feeds gates.
 xrl4 vddh vk3 vss sky130_fd_pr__res_high_po w=0.35 l=297.2
 xrl3 vk3 vk2 vss sky130_fd_pr__res_high_po w=0.35 l=27.2
 xrl2 vk2 vk1 vss sky130_fd_pr__res_high_po w=0.35 l=27.2
@@ -89,21 +135,17 @@ xrl1 vk1 vlb vss sky130_fd_pr__res_high_po w=0.35 l=1.7
 * The ladder's foot opens in PD (no path from vddh to vss); about 7 mV at 5 uA running.
 xlsw vlb pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vmid, the bank's off-state bias: a pfet_01v8 follower on vk1 (vmid = 0.02 V + Vsg, about
-* 1.0 V at tt, 1.1 V at ss_cold, lower at ff where the supply is highest; on vk2 it gave
-* 2.02 V of gate oxide at ss_cold), 16 um x 0.5 um, pulled up by 8 uA
-* (1.6 um of the tail's density). At release the tank's common-mode step pushes about
-* 4.5 pC through the off units' MIMs into vmid; the follower sinks it at once, where a
-* ladder tap took about 600 ns (docs/failures.md). In PD its gate sits at vddh: off.
+* 1.0 V at tt, 1.1 V at ss_cold; on vk2 it gave 2.02 V of gate oxide at ss_cold),
+* 16 um x 0.5 um, pulled up by 8 uA (1.6 um of the tail's density); sinks the bank's
+* 4.5 pC at release at once
 xfm vss vk1 vmid vmid sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xsm vmid vtail vddh vddh sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.46 as=0.46 pd=4.18 ps=4.18
+xsm vmid vtd vddh vddh sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.46 as=0.46 pd=4.18 ps=4.18
 xcvm vmid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* vmid is held at vdd in PD, so that at release the follower only ever has to pull it
-* down, which it does strongly (8 uA would take about 0.5 us to lift the bank's nodes).
+* vmid held at vdd in PD: the follower then only pulls down at release
 xpvm vmid pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Tap followers: 24 um x 1 um pfet (the slices' L), n-well at vdd (as the slices); 12 uA
-* sources, 2.4 um of the tail's density (1.5 mA x 2.4 / 300); 1 pF of decoupling on each
-* tap. Each tap also carries the channels of six slices (about 12 pF): 12 uA rather than
-* the first cut's 4 uA brings the tap's settling from about 200 ns to about 70 ns.
+* Tap followers: 24 um x 1 um pfet (the slices' L), n-well at vdd (as the slices);
+* 12 uA sources (2.4 um of the tail's density) on the filtered tail gate (on vtd, the
+* mirrors' noise put 29 of the tap's 36 nV/rtHz at 1 MHz, tt); 1 pF on each tap
 xf1 fdrn vk1 vsd1 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=3.48 as=3.48 pd=25.74 ps=25.74
 xs1 vsd1 vtail vddh vddh sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
 xc1 vsd1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -113,20 +155,38 @@ xc2 vsd2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xf3 fdrn vk3 vsd3 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=3.48 as=3.48 pd=25.74 ps=25.74
 xs3 vsd3 vtail vddh vddh sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
 xc3 vsd3 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* Tap fast start: in PD the taps are held at vdd and the followers' drains are cut off
-* from vss (no static path); at release the followers pull the taps down to their value
-* at once, where the 4 uA sources alone would take about 150 ns to lift them.
+* tap fast start: taps held at vdd in PD, followers' drains cut from vss
 xfsw fdrn pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpt1 vsd1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpt2 vsd2 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpt3 vsd3 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* vvar divider: 650 kOhm over 350 kOhm, k = 0.35: it draws 1.5 uA from the control pin
-* at 1.5 V. Its output vdiv drives the varactor gates through the follower below.
-xrv1 vctrl vdiv vss sky130_fd_pr__res_high_po w=0.35 l=651.7
-xrv2 vdiv vss vss sky130_fd_pr__res_high_po w=0.35 l=350.5
-* vvar follower: the varactor gates are AC-coupled to the tank, whose common mode steps
-* from 0 to 0.75 V at release and pushes about 12 pC into each gate node; through the divider's
-* 240 kOhm that would take 4 us to leave (docs/failures.md). The follower takes it out
-* in about 100 ns.
-xvb vddh vss vdiv vvar vtail kawvo_vfol
+* vvar divider, k = 0.35 (R11): 1.95 MOhm over 1.05 MOhm, 0.5 uA from the control pin at
+* 1.5 V; its foot opens in PD.
+xrv1 vctrl vdiv vss sky130_fd_pr__res_high_po w=0.35 l=1955.1
+xrv2 vdiv vft vss sky130_fd_pr__res_high_po w=0.35 l=1051.5
+* foot switch 2 um x 0.5 um: 1 kOhm (0.1% of the ratio), little leakage at L 0.5
+xvft vft pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Wake divider: 390 kOhm over 208 kOhm and two 1 kOhm foot switches, its tap joined to
+* vdiv, on from release until the bypass opens: vdiv settles in about 15 ns where the
+* 3 MOhm alone takes about 0.4 us. It draws 2.5 uA from the control pin at 1.5 V for
+* those 2-4 us only; then its tap is cut from vdiv and its foot opens.
+xrw1 vctrl vwt vss sky130_fd_pr__res_high_po w=0.35 l=391
+xrw2 vwt vwf vss sky130_fd_pr__res_high_po w=0.35 l=209.1
+xvw1 vwf byp vwm vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvw2 vwm pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tap switch: carries only the two ratios' difference while on
+xvwt vwt byp vdiv vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vvar follower: sinks the 12 pC that the tank's common-mode step pushes into each gate
+* node at release, through the bypass of the filter
+xvb vddh vss vdiv vfb vvf vtd kawvo_vfol
+xvf vss vvf vvar byp vfb kawvo_vflt
+* Bypass hold: pd through 2 MOhm into 1.5 pF (tau 3 us), a low-threshold inverter
+* (weak PMOS) and a second inverter: byp falls 2-4 us after release, after every bench's
+* window. No static path in PD (both inputs at a rail; off devices at L >= 0.5).
+xrd pd rd vss sky130_fd_pr__res_high_po w=0.35 l=2000
+xcd rd vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xida pa rd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xina pa rd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xidb byp pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinb2 byp pa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends kawvo_bias

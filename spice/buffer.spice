@@ -1,4 +1,6 @@
-* Kawvo output buffer: kawvo_buf and its pieces (hand-written).
+* ----------------------------------------------------------------------------
+* buffer.spice: self-biased output buffer of the Kawvo VCO
+* ----------------------------------------------------------------------------
 *
 * kawvo_buf vdd vss tankp tankn pd outp outn
 *   Per side: MIM Cc from the tank node to the first inverter's input, the first inverter
@@ -58,9 +60,10 @@ Xrf out in vss sky130_fd_pr__res_high_po w=0.35 l=160
 *   is off, so no static path; the second inverter sees a high input and drives its output
 *   low.
 .subckt kawvo_buf_inv1 vdd vss in out pd
-* PD inverter: minimum size, it switches once per power cycle.
+* PD inverter: it switches once per power cycle; PMOS at L 0.5, off in PD with vdd
+* across it (32 nA a side at L 0.15, ff_hot).
 Xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * The inverter: unit devices (see above).
 Xn1 out in nf vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xn2 out in nf vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,15 +1,7 @@
-* Kawvo divide-by-four: kawvo_div and its TSPC stage (hand-written).
-*
-* kawvo_div vdd vss clk clkd pd div4
-*   Two TSPC divide-by-2 stages in cascade from clk (buffer output outp); clkd is a dummy
-*   input on outn with the first stage's clock gate load, so both buffer outputs see equal
-*   loads. div4 (about 100 MHz) drives 15 fF of wire plus a logic input (about 5 fF).
-*   pd high: every stage's output node is held high (its complement low), the clock is low
-*   (the buffer holds outp low in PD), and every node of the stage is then driven: no static
-*   path, div4 low. On release the stages start from that known state.
-*   Budget: divides by exactly 4 from 340 to 480 MHz at tt, ss_hot, ss_cold, ff_hot;
-*   about 0.3 mW running; PD current in the nA range at ff_hot.
-*
+* ----------------------------------------------------------------------------
+* divider.spice: TSPC divide-by-four of the Kawvo VCO
+* ----------------------------------------------------------------------------
+
 * Devices: one finger each, ad = as = 0.29*w, pd = ps = 2*(w+0.29) (w, l in um).
 
 * ---------------------------------------------------------------------------------------
@@ -22,8 +14,9 @@
 *   0.84 um so the evaluate paths are as fast as the PMOS precharge paths at 1.0 um.
 *   The output inverter (N 0.84, P 1.68) drives the next stage's clock or the div4 load
 *   (20 fF) with edges under 0.2 ns, so the next stage is clocked cleanly.
-*   PD reset: a PMOS (gate pdb) holds qb high. With ck low: x = 0 (MN3 on, MP1 off),
-*   y = 1 (MP4 precharges, MN6 off), qb = 1 (MP7 and MN8 off, reset PMOS on), q = 0.
+*   PD reset: the stages' rail is cut in PD (kawvo_div); a PMOS (gate pdb) holds qb high
+*   while it comes back at release. With ck low: x = 0 (MN3 on, MP1 off), y = 1 (MP4
+*   precharges, MN6 off), qb = 1 (MP7 and MN8 off, reset PMOS on), q = 0.
 .subckt kawvo_div_tspc vdd vss ck q pdb
 * stage 1: x = not qb while ck is low
 Xp1 a1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,14 +49,21 @@ Xn8 vss ckd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 .ends kawvo_div_dummy
 
 * ---------------------------------------------------------------------------------------
-* kawvo_div: PD inverter, two stages, dummy.
+* kawvo_div: PD inverter, header, two stages, dummy.
 .subckt kawvo_div vdd vss clk clkd pd div4
-* PD inverter: minimum size, it switches once per power cycle.
+* PD inverter; PMOS at L 0.5: off in PD with vdd across it (32 nA at L 0.15, ff_hot)
 Xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* PD header of the stages (R12): 60 um x 0.5 um, about 150 Ohm on (25 mV at the
+* 0.17 mA mean); at L 0.5 it leaks pA where the stages' off devices leaked 0.18 uA
+Xhd vdi pd vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=8.7 pd=62.58 ps=62.58
+* 2 pF on the stages' rail: an edge's charge moves it by about 10 mV
+Xcd vdi vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * clk -> div2 (200 MHz) -> div4 (100 MHz)
-Xs1 vdd vss clk div2 pdb kawvo_div_tspc
-Xs2 vdd vss div2 div4 pdb kawvo_div_tspc
+Xs1 vdi vss clk div2 pdb kawvo_div_tspc
+Xs2 vdi vss div2 div4 pdb kawvo_div_tspc
+* div4 held low in PD (the stages' rail is off): minimum NMOS
+Xd4 div4 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * matched dummy clock load on clkd
 Xdm vdd vss clkd kawvo_div_dummy
 .ends kawvo_div
