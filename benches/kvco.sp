@@ -1,8 +1,7 @@
-Kawvo kvco bench: codes 0, 8 and 15, control 0.4 to 1.4 V in 0.1 V steps
-* Whole macro with the coil and the loads. Each run starts powered down, wakes at 2 ns
-* and is measured by post_kvco.py from 340 ns on; local KVCO on each 0.1 V segment
-* against the band's mean KVCO over 0.4-1.4 V.
-* Row: kvco_linearity (kvco.var_pct); review R2.
+* ----------------------------------------------------------------------------
+* kvco.sp: codes 0, 8 and 15 at control 0.4 to 1.4 V
+* ----------------------------------------------------------------------------
+* row kvco_linearity (kvco.var_pct); reviews R2, R16
 .include spice/kawvo.spice
 .include benches/coil.spice
 .include benches/fixture.spice
@@ -45,7 +44,8 @@ foreach cs 0 8 15
  foreach mv 0400 0500 0600 0700 0800 0900 1000 1100 1200 1300 1400
   let vcv = $mv/1000
   alter vvc dc = $&vcv
-  tran 25p 420n
+  * woken at 2 ns; window 1100-1170 ns (KAWVO_TSETTLE): >= 23 cycles at 338 MHz
+  tran 25p 1170n
   wrdata kvco_c{$cs}_v{$mv}.dat v(tankp) v(tankn)
   destroy
  end

@@ -1,8 +1,7 @@
-Kawvo tune bench: one short run per code at control 0.3, 0.9 and 1.5 V
-* Whole macro with the coil and the loads. Each run starts powered down, wakes at 2 ns
-* and is measured by post_tune.py from 340 ns on (about 30 cycles); the band of code k is
-* [f(0.3 V), f(1.5 V)], and the run at 0.9 V gives its reach below and above 0.9 V.
-* Row: tune_cover (tune.cover_mhz); review R3 and R4 (band ends and reach are printed).
+* ----------------------------------------------------------------------------
+* tune.sp: band ends of every code at control 0.3 and 1.5 V
+* ----------------------------------------------------------------------------
+* row tune_cover (tune.cover_mhz); reviews R3, R16
 .include spice/kawvo.spice
 .include benches/coil.spice
 .include benches/fixture.spice
@@ -38,16 +37,15 @@ foreach b3 0 1
     alter vc1 dc = $&v1
     alter vc2 dc = $&v2
     alter vc3 dc = $&v3
-    foreach vc 0.3 0.9 1.5
+    * band ends: lo = 0.3 V, hi = 1.5 V
+    foreach vc 0.3 1.5
      alter vvc dc = $vc
-     set vn = mid
+     set vn = hi
      if $vc < 0.5
       set vn = lo
      end
-     if $vc > 1.2
-      set vn = hi
-     end
-     tran 25p 420n
+     * woken at 2 ns; window 1100-1170 ns (KAWVO_TSETTLE): >= 23 cycles at 338 MHz
+     tran 25p 1170n
      wrdata tune_c{$cs}_v{$vn}.dat v(tankp) v(tankn)
      destroy
     end

@@ -1,12 +1,10 @@
-"""Kawvo measurements: the definitions behind the benches' printed figures.
+# ----------------------------------------------------------------------------
+# kawvo_meas.py: the measurements behind the Kawvo benches' figures
+# ----------------------------------------------------------------------------
+"""Kawvo measurements on ngspice wrdata arrays.
 
-Every function works on plain numpy arrays as ngspice writes them with
-``wrdata`` (``set wr_singlescale``, ``set wr_vecnames``). Anything that cannot
-be measured raises MeasError with a message that says why; a post script turns
-that into a non-zero exit and a line on stderr, never into a figure.
-
-Units are SI throughout (s, Hz, V); the post scripts convert to the printed
-units (ns, MHz, mV).
+Anything that cannot be measured raises MeasError, which a post script turns
+into exit 2 and a line on stderr, never into a figure. Units are SI (s, Hz, V).
 """
 
 import math
@@ -17,9 +15,10 @@ import numpy as np
 
 __all__ = [
     "MeasError", "read_wrdata", "vector", "crossings", "frequency",
-    "two_window_check", "swing_pp", "duty", "envelope", "settled_value",
+    "two_window_check", "half_windows", "drift", "largest_drift",
+    "swing_pp", "duty", "envelope", "settled_value",
     "t_settle_90", "t_first_gain", "check_oscillating",
-    "tank_frequency", "t_outputs_ok", "kvco_var_pct",
+    "tank_frequency", "tank_run", "t_outputs_ok", "kvco_var_pct",
     "cover_margin", "band_reach", "search_margin", "phase_margin",
     "unity_gain_frequency", "worst", "run_dir", "env_float", "supply", "figure",
     "cli_main",
@@ -210,13 +209,12 @@ def frequency(t, v, t_start, min_cycles=20, level=None):
     return n / (tc[-1] - tc[0])
 
 
-def two_window_check(t, v, t_start, tol_hz=0.1e6, min_cycles=20, level=None):
-    """Frequencies in two successive windows after t_start, and their agreement.
+def half_windows(t, v, t_start, min_cycles, level=None):
+    """Frequencies of the two halves of the window t >= t_start: (f1, f2).
 
-    The rising crossings after t_start (level as in frequency()) are split
-    into two runs of whole cycles, the first N//2 and the remaining
-    N - N//2 cycles; each must hold at least min_cycles. Returns
-    (f1, f2, ok) with ok = |f1 - f2| <= tol_hz.
+    level as in frequency(). The N whole cycles (rising crossings) of the
+    window are split into the first N//2 and the remaining N - N//2 cycles;
+    each half must hold at least min_cycles.
     """
     tw, vw = _window(t, v, t_start)
     if level is None:
@@ -227,9 +225,32 @@ def two_window_check(t, v, t_start, tol_hz=0.1e6, min_cycles=20, level=None):
     if m < min_cycles or n - m < min_cycles:
         raise MeasError(f"{max(n, 0)} whole cycles after t = {t_start:g} s, "
                         f"need 2 x {min_cycles} for two windows")
-    f1 = m / (tc[m] - tc[0])
-    f2 = (n - m) / (tc[n] - tc[m])
+    return m / (tc[m] - tc[0]), (n - m) / (tc[n] - tc[m])
+
+
+def two_window_check(t, v, t_start, tol_hz=0.1e6, min_cycles=20, level=None):
+    """Frequencies in two successive windows after t_start, and their agreement.
+
+    half_windows() with min_cycles a half. Returns (f1, f2, ok) with
+    ok = |f1 - f2| <= tol_hz.
+    """
+    f1, f2 = half_windows(t, v, t_start, min_cycles, level)
     return f1, f2, abs(f1 - f2) <= tol_hz
+
+
+def drift(t, v, t_start, min_cycles=10, level=None):
+    """Drift of the frequency over the measurement window t >= t_start, Hz.
+
+    f2 - f1 of half_windows(): the second half's frequency less the first's
+    (negative while the carrier still falls). Each half needs min_cycles.
+    """
+    f1, f2 = half_windows(t, v, t_start, min_cycles, level)
+    return f2 - f1
+
+
+def largest_drift(drifts):
+    """The largest drift in magnitude over runs (a non-negative number)."""
+    return worst(np.abs(np.asarray(list(drifts), dtype=float)), "max")
 
 
 def swing_pp(t, v, t_start):
@@ -401,12 +422,22 @@ def tank_frequency(path, t_settle, amp_min=0.1):
     The differential amplitude there must stay >= amp_min
     (check_oscillating); the frequency is frequency() with 20 cycles.
     """
+    return tank_run(path, t_settle, amp_min)[0]
+
+
+def tank_run(path, t_settle, amp_min=0.1):
+    """Frequency and drift of v(tankp) - v(tankn) over t >= t_settle: (f, drift).
+
+    The window runs from t_settle to the end of the record. The differential
+    amplitude there must stay >= amp_min (check_oscillating); f is frequency()
+    over >= 20 whole cycles and drift is drift() with >= 10 cycles a half.
+    """
     d = read_wrdata(path)
     t = d[next(iter(d))]
     v = vector(d, "v(tankp)", path) - vector(d, "v(tankn)", path)
     check_oscillating(t, v, t_settle, amp_min, path)
     try:
-        return frequency(t, v, t_settle)
+        return frequency(t, v, t_settle), drift(t, v, t_settle)
     except MeasError as exc:
         raise MeasError(f"{path}: {exc}") from None
 

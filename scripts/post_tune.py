@@ -1,16 +1,11 @@
 #!/usr/bin/env python3
-"""Post-process the tune bench: bands per code and coverage of 390-410 MHz.
+# ----------------------------------------------------------------------------
+# post_tune.py: band ends and 390-410 MHz cover of the tune bench
+# ----------------------------------------------------------------------------
+"""Post-process the tune bench (or, with --reach, the reach bench).
 
-Reads tune_c{code}_v{lo,mid,hi}.dat (code 0..15; vctrl lo = 0.3 V,
-mid = 0.9 V, hi = 1.5 V) from $SIGNOFF_DIR (or the current folder), each
-with columns time, v(tankp), v(tankn). The frequency of v(tankp) - v(tankn)
-is timed after $KAWVO_TSETTLE (s, default 60e-9) over >= 20 whole cycles,
-and the differential amplitude there must be at least --amp-min (a tank
-that has stopped still rings at its own frequency, which is no band).
-
-Prints per code f_lo_c{k}_mhz, f_mid_c{k}_mhz, f_hi_c{k}_mhz,
-reach_dn_c{k}_mhz, reach_up_c{k}_mhz, then cover_mhz. A missing file, a
-band with f_hi <= f_lo (printed first) or anything unmeasurable exits 2.
+Files tune_c{code}_v{lo,hi}.dat (and v{mid} with --reach) in $SIGNOFF_DIR,
+columns time, v(tankp), v(tankn); window from $KAWVO_TSETTLE to the end.
 """
 import argparse
 import os
@@ -20,31 +15,41 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kawvo_meas as km  # noqa: E402
 
 CODES = range(16)
-POINTS = ("lo", "mid", "hi")
+DRIFT_MAX_HZ = 0.1e6  # settling budget of a run's two half-windows
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--amp-min", type=float, default=0.1,
-                    help="least differential peak amplitude after settling, V")
+                    help="least differential peak amplitude in the window, V")
+    ap.add_argument("--reach", action="store_true",
+                    help="also the 0.9 V runs: each band's reach about 0.9 V (review R4)")
     args = ap.parse_args()
+    points = ("lo", "mid", "hi") if args.reach else ("lo", "hi")
     t_settle = km.env_float("KAWVO_TSETTLE", 60e-9)
-    files = km.run_files({(c, p): f"tune_c{c}_v{p}.dat" for c in CODES for p in POINTS})
-    bands = []
+    files = km.run_files({(c, p): f"tune_c{c}_v{p}.dat" for c in CODES for p in points})
+    bands, drifts = [], []
     for c in CODES:
-        f_lo, f_mid, f_hi = (km.tank_frequency(files[(c, p)], t_settle, args.amp_min)
-                             for p in POINTS)
-        dn, up = km.band_reach(f_lo, f_mid, f_hi)
-        km.figure(f"f_lo_c{c}_mhz", f_lo / 1e6)
-        km.figure(f"f_mid_c{c}_mhz", f_mid / 1e6)
-        km.figure(f"f_hi_c{c}_mhz", f_hi / 1e6)
-        km.figure(f"reach_dn_c{c}_mhz", dn / 1e6)
-        km.figure(f"reach_up_c{c}_mhz", up / 1e6)
-        if not f_hi > f_lo:
-            raise km.MeasError(f"code {c}: band [{f_lo / 1e6:.3f}, {f_hi / 1e6:.3f}] MHz "
-                               "has f_hi <= f_lo (KVCO not positive)")
-        bands.append((f_lo, f_hi))
+        f = {}
+        for p in points:
+            f[p], dr = km.tank_run(files[(c, p)], t_settle, args.amp_min)
+            drifts.append(dr)
+            km.figure(f"f_{p}_c{c}_mhz", f[p] / 1e6)
+            km.figure(f"drift_{p}_c{c}_mhz", dr / 1e6)
+        if args.reach:
+            dn, up = km.band_reach(f["lo"], f["mid"], f["hi"])
+            km.figure(f"reach_dn_c{c}_mhz", dn / 1e6)
+            km.figure(f"reach_up_c{c}_mhz", up / 1e6)
+        if not f["hi"] > f["lo"]:
+            raise km.MeasError(f"code {c}: band [{f['lo'] / 1e6:.3f}, {f['hi'] / 1e6:.3f}] "
+                               "MHz has f_hi <= f_lo (KVCO not positive)")
+        bands.append((f["lo"], f["hi"]))
     km.figure("cover_mhz", km.cover_margin(bands) / 1e6)
+    worst = km.largest_drift(drifts)
+    km.figure("drift_mhz", worst / 1e6)
+    if worst > DRIFT_MAX_HZ:
+        raise km.MeasError(f"not settled: a run drifts {worst / 1e6:.4f} MHz between the "
+                           f"halves of its window, more than {DRIFT_MAX_HZ / 1e6:g} MHz")
 
 
 if __name__ == "__main__":

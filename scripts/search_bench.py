@@ -1,22 +1,13 @@
 #!/usr/bin/env python3
-"""The search bench: the band search on the transistor macro, through d_cosim.
+# ----------------------------------------------------------------------------
+# search_bench.py: band search on the transistor macro, through d_cosim
+# ----------------------------------------------------------------------------
+"""The search bench (signoff command bench; row search_band).
 
-Run by signoff as a command bench (cell = the macro's leaf cells), once per corner,
-from the project's root, with $SIGNOFF_HEADER (models, corner), $SIGNOFF_NETLIST (the
-cells), $SIGNOFF_DIR (the run folder) and $SIGNOFF_VDD set.
-
-1. search.sp: the whole macro with the coil and the loads, and kawvo_cal (rtl/, built by
-   `make cosim`) in d_cosim, its code outputs on the macro's code pins and div4 on its
-   div_clk input. The macro starts powered down and wakes at 2 ns; the logic leaves reset
-   at 0.3 us; cal_start rises at 1 us, with a window of 16 reference cycles of a 10 MHz
-   reference and control held at 0.9 V. The run ends 2 us after the longest search.
-2. band_lo.sp and band_hi.sp: the macro on the chosen code at control 0.3 and 1.5 V.
-
-Prints: search_code, search_done, search_error, the divided frequency measured by this
-script on each code the logic tried (trial_N_code and trial_N_mhz, the VCO frequency, from
-div4 edges inside that code's interval), f_lo_mhz and f_hi_mhz of the chosen code, and
-margin_mhz = min(f_hi - 400, 400 - f_lo). Exits non-zero when a simulation fails, the
-search does not end with done and without error, or a figure cannot be measured.
+search.sp: the macro with kawvo_cal (16 reference cycles) in d_cosim, stopped
+when done rises; band_lo.sp and band_hi.sp: the chosen code at 0.3 and 1.5 V.
+Exits non-zero when a run fails, the search ends without done or with error,
+or a figure cannot be measured.
 """
 import os
 import re
@@ -30,7 +21,17 @@ import kawvo_meas as km  # noqa: E402
 
 ROOT = os.getcwd()
 F0 = 400e6
-T_END = 17.5e-6  # a W = 16 search takes at most 14.3 us from 1 us
+# logic: reset released at 20 ns, before the first clock edge (50 ns); its pd/reset
+# event clears by the edge at 550 ns, so a start raised at 600 ns is taken at 650 ns
+T_RST = 20e-9
+T_START = 600e-9
+# cap: busy at 0.85 us, 6 windows of at most 25 cycles: done by 15.95 us; the run
+# stops when done rises
+T_END = 16.5e-6
+# band runs: settled window 1100-1170 ns (as the tune bench, review R16)
+T_BAND = 1170e-9
+T_BAND_SETTLE = 1100e-9
+DRIFT_MAX_HZ = 0.1e6
 
 
 def env(name):
@@ -88,9 +89,9 @@ rc3 c3_drv 0 1g
 * reference clock 10 MHz, 100 ps edges through 1 kOhm; reset; start; window 16
 vclk clk_s 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
 rclk clk_s clk_ref 1k
-vrst rst_s 0 pwl(0 0 300n 0 300.1n {vdd})
+vrst rst_s 0 pwl(0 0 {T_RST * 1e9:g}n 0 {T_RST * 1e9 + 0.1:g}n {vdd})
 rrst rst_s rst_n 1k
-vcs cs_s 0 pwl(0 0 1u 0 1.0001u {vdd} 1.5u {vdd} 1.5001u 0)
+vcs cs_s 0 pwl(0 0 {T_START * 1e9:g}n 0 {T_START * 1e9 + 0.1:g}n {vdd} {T_START * 1e9 + 500:g}n {vdd} {T_START * 1e9 + 500.1:g}n 0)
 rcs cs_s cal_start 1k
 rw0 win0 0 1k
 rw1 win1 0 1k
@@ -104,6 +105,8 @@ rl3 lc3 code3 1
 .control
 set num_threads=1
 save v(div4) v(code0) v(code1) v(code2) v(code3) v(busy) v(done) v(error)
+* end soon after done: the run stops when done rises
+stop when v(done) > {vdd / 2}
 tran 50p {T_END}
 set wr_singlescale
 set wr_vecnames
@@ -124,7 +127,7 @@ wrdata search.dat v(div4) v(code0) v(code1) v(code2) v(code3) v(busy) v(done) v(
     code = int(code_t[-1])
     div4 = km.vector(d, "v(div4)", "search.dat")
     edges = km.crossings(t, div4, lvl, "rise")
-    trials = trial_frequencies(t, code_t, edges, t_start=1.0e-6)
+    trials = trial_frequencies(t, code_t, edges, t_start=T_START)
     return code, done, err, trials
 
 
@@ -162,7 +165,8 @@ vvc vctrl_drv 0 {vctrl}
 .control
 set num_threads=1
 save v(tankp) v(tankn)
-tran 25p 420n
+* woken at 2 ns; window {T_BAND_SETTLE * 1e9:g}-{T_BAND * 1e9:g} ns
+tran 25p {T_BAND * 1e9:g}n
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.dat v(tankp) v(tankn)
@@ -173,8 +177,8 @@ wrdata {name}.dat v(tankp) v(tankn)
     dd = km.read_wrdata(os.path.join(env("SIGNOFF_DIR"), f"{name}.dat"))
     t = dd[next(iter(dd))]
     v = km.vector(dd, "v(tankp)", name) - km.vector(dd, "v(tankn)", name)
-    km.check_oscillating(t, v, 340e-9, 0.1, name)
-    return km.frequency(t, v, 340e-9)
+    km.check_oscillating(t, v, T_BAND_SETTLE, 0.1, name)
+    return km.frequency(t, v, T_BAND_SETTLE), km.drift(t, v, T_BAND_SETTLE)
 
 
 def main():
@@ -189,11 +193,18 @@ def main():
     if not done or err:
         raise km.MeasError(f"the search did not end cleanly (done {int(done)}, "
                            f"error {int(err)})")
-    f_lo = band(vdd, code, 0.3, "band_lo")
-    f_hi = band(vdd, code, 1.5, "band_hi")
+    f_lo, d_lo = band(vdd, code, 0.3, "band_lo")
+    f_hi, d_hi = band(vdd, code, 1.5, "band_hi")
     print(f"f_lo_mhz = {f_lo / 1e6:.3f}")
     print(f"f_hi_mhz = {f_hi / 1e6:.3f}")
+    print(f"drift_lo_mhz = {d_lo / 1e6:.4f}")
+    print(f"drift_hi_mhz = {d_hi / 1e6:.4f}")
     print(f"margin_mhz = {km.search_margin(f_lo, f_hi, F0) / 1e6:.3f}")
+    worst = km.largest_drift([d_lo, d_hi])
+    print(f"drift_mhz = {worst / 1e6:.4f}")
+    if worst > DRIFT_MAX_HZ:
+        raise km.MeasError(f"band runs not settled: drift {worst / 1e6:.4f} MHz between "
+                           f"the halves of the window, more than {DRIFT_MAX_HZ / 1e6:g} MHz")
 
 
 if __name__ == "__main__":

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# test_meas.py: known-answer tests of kawvo_meas.py
+# ----------------------------------------------------------------------------
 """Tests of scripts/kawvo_meas.py on signals with known answers.
 
 Each test is tight enough to catch a factor of 2, a swapped edge or a
@@ -118,6 +121,74 @@ def test_two_window_check_steady_and_drifting():
     assert not ok and 0.5e6 < f2 - f1 < 1.5e6
     with pytest.raises(km.MeasError, match="two windows"):
         km.two_window_check(t[t < 100e-9], v[t < 100e-9], 10e-9)
+
+
+DT_BENCH = 25e-12  # the tune and kvco benches' step: 100 points a cycle at 400 MHz
+
+
+@pytest.mark.parametrize("slope", [+5e12, -5e12])
+def test_drift_known_chirp_both_signs(slope):
+    # f = 400 MHz + slope t over the window 100-200 ns: the halves' centres lie ~50 ns
+    # apart, so the drift is slope x 50 ns = +-0.25 MHz (a factor of 2 or a sign fails)
+    t = uneven_time(200e-9, DT_BENCH)
+    ph = 2 * np.pi * (400e6 * t + 0.5 * slope * t ** 2)
+    v = 0.45 * np.sin(ph)
+    d = km.drift(t, v, 100e-9)
+    assert d == pytest.approx(slope * 50e-9, rel=0.05)
+    f1, f2 = km.half_windows(t, v, 100e-9, 10)
+    assert (f2 - f1) == pytest.approx(d) and f1 == pytest.approx(400e6 + slope * 125e-9, abs=0.02e6)
+
+
+def test_drift_settled_is_zero_and_settling_is_negative():
+    t = uneven_time(400e-9, DT_BENCH)
+    assert abs(km.drift(t, np.sin(2 * np.pi * 400e6 * t), 300e-9)) < 2e3
+    # a carrier falling to 400 MHz as 2 MHz x exp(-t / 100 ns): over 300-400 ns the
+    # halves' mean frequencies are f(t) averaged over each half
+    tau, a = 100e-9, 2e6
+    ph = 2 * np.pi * (400e6 * t - a * tau * np.exp(-t / tau))
+    d = km.drift(t, np.sin(ph), 300e-9)
+    want = (a * tau * (np.exp(-3.5) - np.exp(-4.0)) - a * tau * (np.exp(-3.0) - np.exp(-3.5))) / 50e-9
+    assert d < 0 and d == pytest.approx(want, rel=0.05)
+
+
+def test_drift_too_short_or_dead():
+    t = uneven_time(200e-9, DT_BENCH)
+    v = np.sin(2 * np.pi * 400e6 * t)
+    # 200 - 160 ns holds 16 whole cycles: 8 a half, fewer than 10
+    with pytest.raises(km.MeasError, match="need 2 x 10"):
+        km.drift(t, v, 160e-9)
+    with pytest.raises(km.MeasError, match="fewer than 2 points"):
+        km.drift(t, v, 1e-6)
+
+
+@pytest.mark.parametrize("vals, want", [((-0.3e6, 0.2e6), 0.3e6), ((0.2e6, -0.3e6), 0.3e6),
+                                        ((0.05e6, -0.01e6, 0.04e6), 0.05e6)])
+def test_largest_drift_by_magnitude_both_orders(vals, want):
+    assert km.largest_drift(vals) == want
+    with pytest.raises(km.MeasError):
+        km.largest_drift([])
+    with pytest.raises(km.MeasError):
+        km.largest_drift([0.1e6, float("nan")])
+
+
+def test_tank_run_on_files(tmp_path):
+    t = uneven_time(200e-9, DT_BENCH)
+    ph = 2 * np.pi * (380e6 * t - 1e12 * 0.5 * t ** 2)   # falling 1 MHz/us
+    s = 0.3 * np.sin(ph)
+    path = tmp_path / "run.dat"
+    with open(path, "w") as fh:
+        fh.write(" time v(tankp) v(tankn)\n")
+        np.savetxt(fh, np.column_stack([t, 0.75 + s, 0.75 - s]), fmt=" %.10e")
+    f, d = km.tank_run(path, 100e-9)
+    assert f == pytest.approx(380e6 - 1e12 * 150e-9, abs=0.01e6)
+    assert d == pytest.approx(-1e12 * 50e-9, rel=0.1)
+    assert km.tank_frequency(path, 100e-9) == f
+    for name, msg in (("garbled.dat", "not a number"), ("missing_file.dat", "no such file"),
+                      ("tran_rc.dat", "no vector")):
+        with pytest.raises(km.MeasError, match=msg):
+            km.tank_run(os.path.join(CASES, name), 0.0)
+    with pytest.raises(km.MeasError, match="need 20"):   # too short a window
+        km.tank_run(path, 170e-9)
 
 
 def test_swing_pp():

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# test_posts.py: tests of the benches' post scripts
+# ----------------------------------------------------------------------------
 """Tests of the benches' post scripts (scripts/post_*.py).
 
 Each test writes small wrdata files of synthetic signals with known answers
@@ -81,14 +84,21 @@ def tune_f(code, point, dn=7.0, up=9.0):
     return {"lo": mid - dn, "mid": mid, "hi": mid + up}[point] * MHZ
 
 
-def write_tune(d, dn=7.0, up=9.0, skip=None, amp=lambda c, p: 1.0):
+def chirp_cols(t, f, amp_diff, slope):
+    """time, v(tankp), v(tankn) of a differential sine whose frequency is f + slope t."""
+    s = 0.5 * amp_diff * np.sin(2 * np.pi * (f * t + 0.5 * slope * t * t))
+    return [("time", t), ("v(tankp)", 0.9 + s), ("v(tankn)", 0.9 - s)]
+
+
+def write_tune(d, dn=7.0, up=9.0, skip=None, amp=lambda c, p: 1.0,
+               points=("lo", "hi"), slope=lambda c, p: 0.0):
     t = uneven_time(0.0, 80e-9, 1 / 400e6 / 20)
     for c in range(16):
-        for p in ("lo", "mid", "hi"):
+        for p in points:
             if (c, p) == skip:
                 continue
             f = tune_f(c, p, dn, up)
-            cols = tank_cols(t, f, 1.0)
+            cols = chirp_cols(t, f, 1.0, slope(c, p))
             a = amp(c, p)
             if a != 1.0:  # a tank that dies: amplitude falls as a(t)
                 s = 0.5 * np.sin(2 * np.pi * f * t) * a(t)
@@ -105,14 +115,46 @@ def test_post_tune_known_bands(tmp_path):
     write_tune(tmp_path)
     p, figs = run("post_tune.py", tmp_path, env=TUNE_ENV)
     assert p.returncode == 0, p.stderr
-    assert [n for n, _ in figs][:5] == ["f_lo_c0_mhz", "f_mid_c0_mhz", "f_hi_c0_mhz",
-                                        "reach_dn_c0_mhz", "reach_up_c0_mhz"]
-    assert len(figs) == 16 * 5 + 1 and figs[-1][0] == "cover_mhz"
+    assert [n for n, _ in figs][:4] == ["f_lo_c0_mhz", "drift_lo_c0_mhz",
+                                        "f_hi_c0_mhz", "drift_hi_c0_mhz"]
+    assert len(figs) == 16 * 4 + 2 and [n for n, _ in figs[-2:]] == ["cover_mhz", "drift_mhz"]
     assert fig(figs, "cover_mhz") == pytest.approx(5.85, abs=0.01)
     assert fig(figs, "f_lo_c3_mhz") == pytest.approx(440 - 12.9 - 7, abs=0.005)
     assert fig(figs, "f_hi_c3_mhz") == pytest.approx(440 - 12.9 + 9, abs=0.005)
+    assert fig(figs, "drift_mhz") < 0.02  # interpolation of 20-25 points a cycle
+    assert not any(n.startswith("reach") or "_mid_" in n for n, _ in figs)
+
+
+def test_post_tune_reach_option(tmp_path):
+    write_tune(tmp_path, points=("lo", "mid", "hi"))
+    p, figs = run("post_tune.py", tmp_path, "--reach", env=TUNE_ENV)
+    assert p.returncode == 0, p.stderr
+    assert len(figs) == 16 * 8 + 2
+    assert fig(figs, "f_mid_c9_mhz") == pytest.approx(440 - 4.3 * 9, abs=0.005)
     assert fig(figs, "reach_dn_c9_mhz") == pytest.approx(7.0, abs=0.01)
     assert fig(figs, "reach_up_c9_mhz") == pytest.approx(9.0, abs=0.01)
+    assert fig(figs, "cover_mhz") == pytest.approx(5.85, abs=0.01)
+    # the reach bench needs its 0.9 V runs
+    os.remove(tmp_path / "tune_c5_vmid.dat")
+    p, figs = run("post_tune.py", tmp_path, "--reach", env=TUNE_ENV)
+    assert p.returncode != 0 and "tune_c5_vmid.dat" in p.stderr and not figs
+
+
+@pytest.mark.parametrize("runs", [((2, "lo"), (7, "hi")), ((7, "hi"), (2, "lo"))])
+def test_post_tune_drift_largest_and_over_budget(tmp_path, runs):
+    # a chirp of -2 MHz/us over the window 5-80 ns: halves ~37 ns apart, drift ~ -0.075 MHz;
+    # +4 MHz/us gives ~ +0.15 MHz, over the 0.1 MHz budget: figures first, then exit 2
+    small, big = runs
+    slopes = {small: -2e12, big: 4e12}
+    write_tune(tmp_path, slope=lambda c, p: slopes.get((c, p), 0.0))
+    p, figs = run("post_tune.py", tmp_path, env=TUNE_ENV)
+    assert p.returncode != 0 and "not settled" in p.stderr
+    d_small = fig(figs, f"drift_{small[1]}_c{small[0]}_mhz")
+    d_big = fig(figs, f"drift_{big[1]}_c{big[0]}_mhz")
+    assert -0.10 < d_small < -0.05 if slopes[small] < 0 else 0.12 < d_small < 0.18
+    assert 0.12 < d_big < 0.18 if slopes[big] > 0 else -0.10 < d_big < -0.05
+    assert fig(figs, "drift_mhz") == pytest.approx(abs(d_big), abs=1e-6)
+    assert fig(figs, "cover_mhz") == pytest.approx(5.85, abs=0.1)
 
 
 def test_post_tune_gap_is_negative(tmp_path):
@@ -141,10 +183,10 @@ def test_post_tune_inverted_band(tmp_path):
 
 def test_post_tune_dead_tank(tmp_path):
     write_tune(tmp_path, amp=lambda c, p: (lambda t: np.exp(-t / 10e-9))
-               if (c, p) == (4, "mid") else 1.0)
+               if (c, p) == (4, "hi") else 1.0)
     p, _ = run("post_tune.py", tmp_path, env=TUNE_ENV)
     assert p.returncode != 0 and "not oscillating" in p.stderr
-    assert "tune_c4_vmid.dat" in p.stderr
+    assert "tune_c4_vhi.dat" in p.stderr
 
 
 def test_post_tune_default_settle_too_long(tmp_path):
@@ -159,14 +201,15 @@ def test_post_tune_default_settle_too_long(tmp_path):
 KVCO_MV = range(400, 1401, 100)
 
 
-def write_kvco(d, bs):
+def write_kvco(d, bs, slope=lambda code, mv: 0.0):
     """f = 380 MHz + 13 MHz/V v + b v^2 per code; var = 0.9|b| / (13 + 1.8 b) * 100."""
     t = uneven_time(0.0, 120e-9, 1 / 400e6 / 25)
     for code, b in zip((0, 8, 15), bs):
         for mv in KVCO_MV:
             v = mv / 1000.0
             f = 380e6 + 13e6 * v + b * 1e6 * v * v
-            write_dat(d / f"kvco_c{code}_v{mv:04d}.dat", tank_cols(t, f, 1.2))
+            write_dat(d / f"kvco_c{code}_v{mv:04d}.dat",
+                      chirp_cols(t, f, 1.2, slope(code, mv)))
 
 
 def var(b):
@@ -178,12 +221,36 @@ def test_post_kvco_worst_over_codes(tmp_path, bs):
     write_kvco(tmp_path, bs)
     p, figs = run("post_kvco.py", tmp_path, env={"KAWVO_TSETTLE": "5e-9"})
     assert p.returncode == 0, p.stderr
-    assert len(figs) == 3 * 11 + 3 + 1 and figs[-1][0] == "var_pct"
+    assert len(figs) == 3 * 11 * 2 + 3 + 2
+    assert [n for n, _ in figs[-2:]] == ["var_pct", "drift_mhz"]
     v8 = 0.8
     assert fig(figs, "f_c8_v0800_mhz") == pytest.approx(380 + 13 * v8 + bs[1] * v8 ** 2, abs=0.003)
     for code, b in zip((0, 8, 15), bs):
         assert fig(figs, f"var_c{code}_pct") == pytest.approx(var(b), abs=0.3)
     assert fig(figs, "var_pct") == pytest.approx(max(var(b) for b in bs), abs=0.3)
+    assert fig(figs, "drift_mhz") < 0.02  # interpolation of 20-25 points a cycle
+
+
+@pytest.mark.parametrize("order", [(-1.0, 0.5), (0.5, -1.0)])
+def test_post_kvco_drift_signs_and_largest(tmp_path, order):
+    # windows 5-120 ns, halves ~57 ns apart: -1 MHz/us gives ~ -0.057 MHz, +0.5 MHz/us
+    # ~ +0.029 MHz; the figure is the larger magnitude, within the budget
+    s0, s15 = order
+    write_kvco(tmp_path, (1.0, 1.0, 1.0),
+               slope=lambda c, mv: {(0, 600): s0 * 1e12, (15, 1300): s15 * 1e12}.get((c, mv), 0.0))
+    p, figs = run("post_kvco.py", tmp_path, env={"KAWVO_TSETTLE": "5e-9"})
+    assert p.returncode == 0, p.stderr
+    d0, d15 = fig(figs, "drift_c0_v0600_mhz"), fig(figs, "drift_c15_v1300_mhz")
+    for d, s in ((d0, s0), (d15, s15)):
+        assert d == pytest.approx(s * 0.0575, rel=0.15)
+    assert fig(figs, "drift_mhz") == pytest.approx(max(abs(d0), abs(d15)), abs=1e-6)
+
+
+def test_post_kvco_drift_over_budget_fails(tmp_path):
+    write_kvco(tmp_path, (1.0, 1.0, 1.0), slope=lambda c, mv: -3e12 if (c, mv) == (8, 900) else 0.0)
+    p, figs = run("post_kvco.py", tmp_path, env={"KAWVO_TSETTLE": "5e-9"})
+    assert p.returncode != 0 and "not settled" in p.stderr
+    assert fig(figs, "drift_mhz") == pytest.approx(0.17, rel=0.15)
 
 
 def test_post_kvco_missing_and_garbled(tmp_path):
@@ -327,21 +394,113 @@ def loop_freq():
     return np.logspace(3, 10, 7 * 100 + 1)
 
 
+def two_pole(f, a0, p1, p2):
+    return a0 / ((1 + 1j * f / p1) * (1 + 1j * f / p2))
+
+
+def two_pole_answer(a0, p1, p2):
+    """Exact UGF (Hz) and PM (deg) of a0 / ((1 + jf/p1)(1 + jf/p2)), from |T| = 1."""
+    a, b, c = 1 / (p1 * p2) ** 2, 1 / p1 ** 2 + 1 / p2 ** 2, 1 - a0 ** 2
+    fu = np.sqrt((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return fu, 180 - np.degrees(np.arctan(fu / p1) + np.arctan(fu / p2))
+
+
+VFOL_VC = ("0.3", "0.9", "1.5")
+
+
+def write_loop(d, vec="t", buf=(100, 1e6, 100e6), filt=None, byp=None, vi=(300, 1e5, 50e6),
+               skip=None, extra=()):
+    """loop.dat, the six vfol_STATE_VCTRL.dat files and vi.dat of two-pole loop gains."""
+    f = loop_freq()
+    filt = filt or [(1e4, 1e3, 30e6)] * 3
+    byp = byp or [(1e4, 1e3, 30e6)] * 3
+    files = {"loop.dat": buf, "vi.dat": vi}
+    for st, ps in (("filt", filt), ("byp", byp)):
+        for vc, p in zip(VFOL_VC, ps):
+            files[f"vfol_{st}_{vc}.dat"] = p
+    for name, p in files.items():
+        if name != skip:
+            write_dat(d / name, [("frequency", f), (vec, two_pole(f, *p))] + list(extra))
+
+
 def test_post_loop_two_pole(tmp_path):
     # hand-computed in tests/test_meas.py: UGF 78.611 MHz, PM 52.558 deg
-    f = loop_freq()
-    T = 100 / ((1 + 1j * f / 1e6) * (1 + 1j * f / 100e6))
-    write_dat(tmp_path / "loop.dat", [("frequency", f), ("t", T), ("vdb(x)", np.abs(T))])
+    write_loop(tmp_path, extra=[("vdb(x)", np.ones(len(loop_freq())))])
     p, figs = run("post_loop.py", tmp_path)
     assert p.returncode == 0, p.stderr
     assert fig(figs, "pm_deg") == pytest.approx(52.558, abs=0.05)
     assert fig(figs, "ugf_mhz") == pytest.approx(78.611, rel=2e-3)
 
 
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_post_loop_vvar_worst_of_each_state(tmp_path, order):
+    # second pole 8, 20, 40 MHz (filter in) and 5, 12, 25 MHz (bypass): the worst of
+    # each state, wherever it stands, and the worse state overall
+    fp = [(1e4, 1e3, 8e6), (1e4, 1e3, 20e6), (1e4, 1e3, 40e6)]
+    bp = [(3e3, 1e3, 5e6), (3e3, 1e3, 12e6), (3e3, 1e3, 25e6)]
+    write_loop(tmp_path, filt=[fp[i] for i in order], byp=[bp[i] for i in order])
+    p, figs = run("post_loop.py", tmp_path)
+    assert p.returncode == 0, p.stderr
+    fu_f, pm_f = two_pole_answer(*fp[0])
+    fu_b, pm_b = two_pole_answer(*bp[0])
+    assert pm_f < 60 and pm_b > pm_f + 10  # the filter state is the worse one here
+    assert [n for n, _ in figs] == ["pm_deg", "ugf_mhz", "vvar_pm_filt_deg",
+                                    "vvar_ugf_filt_mhz", "vvar_pm_byp_deg",
+                                    "vvar_ugf_byp_mhz", "vvar_pm_deg", "vi_pm_deg",
+                                    "vi_ugf_mhz"]
+    assert fig(figs, "vvar_pm_filt_deg") == pytest.approx(pm_f, abs=0.05)
+    assert fig(figs, "vvar_ugf_filt_mhz") == pytest.approx(fu_f / 1e6, rel=2e-3)
+    assert fig(figs, "vvar_pm_byp_deg") == pytest.approx(pm_b, abs=0.05)
+    assert fig(figs, "vvar_ugf_byp_mhz") == pytest.approx(fu_b / 1e6, rel=2e-3)
+    assert fig(figs, "vvar_pm_deg") == pytest.approx(pm_f, abs=0.05)
+
+
+def test_post_loop_vvar_worse_state_either_way(tmp_path):
+    # the bypass state worse: vvar_pm_deg follows it
+    write_loop(tmp_path, filt=[(1e4, 1e3, 40e6)] * 3, byp=[(1e4, 1e3, 8e6)] * 3)
+    p, figs = run("post_loop.py", tmp_path)
+    assert p.returncode == 0, p.stderr
+    _, pm_b = two_pole_answer(1e4, 1e3, 8e6)
+    assert fig(figs, "vvar_pm_deg") == pytest.approx(pm_b, abs=0.05)
+    assert fig(figs, "vvar_pm_filt_deg") > pm_b + 10
+
+
+def test_post_loop_vvar_missing_file(tmp_path):
+    write_loop(tmp_path, skip="vfol_byp_0.9.dat")
+    p, figs = run("post_loop.py", tmp_path)
+    assert p.returncode != 0 and "vfol_byp_0.9.dat: no such file" in p.stderr
+    assert [n for n, _ in figs] == ["pm_deg", "ugf_mhz"]  # the buffer's, printed first
+
+
+def test_post_loop_vi_known_and_missing(tmp_path):
+    write_loop(tmp_path, vi=(300, 1e5, 50e6))
+    p, figs = run("post_loop.py", tmp_path)
+    assert p.returncode == 0, p.stderr
+    fu, pm = two_pole_answer(300, 1e5, 50e6)
+    assert fig(figs, "vi_pm_deg") == pytest.approx(pm, abs=0.05)
+    assert fig(figs, "vi_ugf_mhz") == pytest.approx(fu / 1e6, rel=2e-3)
+    write_loop(tmp_path, skip="vi.dat")
+    (tmp_path / "vi.dat").unlink()
+    p, figs = run("post_loop.py", tmp_path)
+    assert p.returncode != 0 and "vi.dat: no such file" in p.stderr
+    assert not any(n.startswith("vi_") for n, _ in figs)
+
+
+def test_post_loop_vvar_garbled_and_no_crossing(tmp_path):
+    write_loop(tmp_path)
+    (tmp_path / "vfol_filt_1.5.dat").write_text(" frequency t t\n 1e3 1 0\n 2e3 x 0\n")
+    p, figs = run("post_loop.py", tmp_path)
+    assert p.returncode != 0 and "vfol_filt_1.5.dat:3: not a number" in p.stderr
+    assert not any(n.startswith("vvar") for n, _ in figs)
+    write_loop(tmp_path, byp=[(1e4, 1e3, 8e6), (0.5, 1e3, 8e6), (1e4, 1e3, 8e6)])
+    p, figs = run("post_loop.py", tmp_path)
+    assert p.returncode != 0 and "vfol_byp_0.9.dat" in p.stderr
+    assert "no unity-gain crossing" in p.stderr
+
+
 def test_post_loop_vec_option_and_failures(tmp_path):
-    f = loop_freq()
-    T = 1000 / (1 + 1j * f / 1e6)
-    write_dat(tmp_path / "loop.dat", [("frequency", f), ("lg", T), ("mg", np.abs(T))])
+    write_loop(tmp_path, vec="lg", buf=(1000, 1e6, 1e15),
+               extra=[("mg", np.ones(len(loop_freq())))])
     p, figs = run("post_loop.py", tmp_path, "--vec", "lg")
     assert p.returncode == 0, p.stderr
     assert fig(figs, "pm_deg") == pytest.approx(90.057, abs=0.05)

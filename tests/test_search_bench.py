@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# test_search_bench.py: tests of the search bench's measurement and deck
+# ----------------------------------------------------------------------------
 """Tests of the search bench's own measurement: the frequency on each trial code."""
 import os
 import sys
@@ -42,3 +45,31 @@ def test_before_start_and_short_intervals_left_out():
 def test_mismatched_input_fails():
     with pytest.raises(km.MeasError):
         sb.trial_frequencies([0.0, 1.0], [0], [], t_start=0.0)
+
+
+class _Stop(Exception):
+    pass
+
+
+def test_search_deck_timing(monkeypatch, tmp_path):
+    # the deck as written: reset released before the first reference edge (50 ns), the
+    # start raised between the edges at 550 and 650 ns (the logic's pd/reset event is
+    # cleared by 550 ns; an earlier start is refused), and the run stopped at done
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(k, str(tmp_path))
+    decks = {}
+
+    def fake_run(name, text):
+        decks[name] = text
+        raise _Stop
+
+    monkeypatch.setattr(sb, "run", fake_run)
+    with pytest.raises(_Stop):
+        sb.search(1.8)
+    d = decks["search.sp"]
+    assert "vrst rst_s 0 pwl(0 0 20n 0 20.1n 1.8)" in d
+    assert "vcs cs_s 0 pwl(0 0 600n 0 600.1n 1.8 1100n 1.8 1100.1n 0)" in d
+    assert "vclk clk_s 0 pulse(0 1.8 50n 100p 100p 49.9n 100n)" in d
+    assert "stop when v(done) > 0.9" in d
+    # cap: start taken at 650 ns, busy from 850 ns, 6 windows of at most 25 cycles
+    assert sb.T_END >= 0.85e-6 + 6 * 25 * 100e-9 + 100e-9

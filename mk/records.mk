@@ -1,0 +1,31 @@
+# ----------------------------------------------------------------------------
+# records.mk: recorded runs outside CI (reach, crossings, mismatch)
+# ----------------------------------------------------------------------------
+# Each run keeps its own folder under $(RECORDS_OUT); a missed row is a result to
+# record, so the crossings go on past a failing bench (make prints it as ignored).
+
+RECORDS_OUT ?= build/records
+RECORDS_J   ?= 2
+CROSS       := records/crossings.toml
+SIM         := signoff sim
+CROSS_SIM   = $(SIM) $(CROSS) $(1) --samples 0 -j $(RECORDS_J) --out $(RECORDS_OUT)/crossings/$(1)
+
+.PHONY: reach crossings mismatch-ss-cold
+
+# review R4: each band's reach about 0.9 V (48 runs a corner), locked corners
+reach:
+	$(SIM) signoff/kawvo.toml reach --corner tt,ss_cold,ss_hot,ff_hot --samples 0 \
+	  -j $(RECORDS_J) --out $(RECORDS_OUT)/reach
+
+# each block's shortest bench once at the crossings that bear on it
+crossings:
+	-$(call CROSS_SIM,osc) --corner ss_cold_low,ss_hot_low,ff_hot_lowv,sf,fs
+	-$(call CROSS_SIM,wake) --corner ss_cold_low,ss_hot_low,ff_hot_lowv,sf,fs --at code=15
+	-$(call CROSS_SIM,stress) --corner ff_cold,ss_cold_low,ff_hot_lowv
+	-$(call CROSS_SIM,pd) --corner ss_hot_low,ff_hot_lowv,sf,fs
+	-$(call CROSS_SIM,loop) --corner ss_cold_low,ss_hot_low,ff_hot_lowv,ff_cold,sf,fs
+
+# the osc bench's mismatch run at the slow cold corner: 10 seeded samples
+mismatch-ss-cold:
+	$(SIM) signoff/kawvo.toml osc --corner ss_cold --samples 10 -j $(RECORDS_J) \
+	  --out $(RECORDS_OUT)/mismatch_ss_cold

@@ -163,3 +163,44 @@ schematic runs (ngspice 45, SKY130 `libs.tech/combined`) unless a line says othe
    unresolved. Fix: the varactor gates (gvp, gvn) and bit 0's switch nodes (ua0, ub0) are
    ports of kawvo_tank, so they are nets of kawvo_core, labelled in the layout, and the
    benches probe v(xdut.xcore.gvp) on the schematic and the extraction alike.
+
+## Bias repairs (R10-R14)
+
+31. **The tail's headroom was a resistor drop that shrank with the passives** (review R10).
+   Cause: 10 uA x 32 kOhm followed res_high_po's corner; at ss, 1.71 V, 85 C, passives
+   low the margin was 18.0 mV. Fix: the replica's current is Vk2 / Ra (kawvo_vi, an
+   amplifier and an NMOS on two 8 kOhm res_high_po units) and its drop is five matched
+   units of the same resistor, 2.5 x Vk2 = 0.40 V at 1.8 V at every resistor corner.
+   Margin (osc deck, schematic core, one run each): 125.2 mV at ss 85 C passives low,
+   172.0 mV at ss -40 C passives low, 84-214 mV over the four locked corners.
+32. **The fast start's share switch at L 0.5 slowed the start.** Cause: it was moved from
+   2/0.15 to 6/0.5 to cut 80 nA of power-down leakage; the envelope at 60 ns fell from
+   0.76 V to 0.25 V (tt). Fix: two 6/0.15 devices in series (3 nA).
+33. **The wake-up divider's top resistor stayed on the divider node.** Cause: only its
+   foot opened, so vdiv went to 0.76 x vctrl and osc at ss, -40 C, passives low drifted
+   0.25 MHz between its windows. Fix: the wake-up divider has its own tap, joined by a
+   switch on the bypass signal.
+34. **The gate-bias bypass let go inside the osc window.** Cause: 1 MOhm x 1.4 pF released
+   it at 1.03 us at ss, -40 C, passives low. Fix: 2 MOhm x 1.5 pF, 2.2-3.8 us.
+35. **A tail-filter MIM referred to vddh broke the start.** Cause: vddh jumps about 0.5 V
+   at release and lifted the tail gate (ss_cold code 15 t90 368 ns). Fix: no MIM; 3 MOhm
+   into the tail gate's own capacitance.
+36. **The tail filter's bypass had a dead zone.** Cause: a transmission gate at 1.71 V
+   hardly conducts between 0.8 and 1.1 V at ss_cold, so the start's charge could not
+   cross it (t90 158 ns). Fix: NMOS share switches and a second share on each side of the
+   filter (143.6 ns).
+37. **Leakage into the filtered tail gate.** Cause: the L 0.15 pull-up and hold devices put
+   9 nA into 3 MOhm, 28 mV at ff_hot. Fix: L 0.5 (23 uV).
+38. **The slices rectify their swing into the gate filter.** Cause: about 0.26 uA DC from
+   the gate nodes; 52 mV across 200 kOhm in a test with ideal taps. Fix: a DC servo on the
+   follower's inverting input, and 100 kOhm. Open: about 8 mV of sag 2-10 us after the
+   bypass opens (kawvo_bias with a driven tank, not the whole macro), back within 1 mV by
+   20 us; no CI bench runs past the opening.
+39. **Power-down current with every pin counted was 2.25 uA at ff_hot** (review R11, R12:
+   the control divider 1.645 uA, divider 0.213, core 0.119, bias 0.113, buffer 0.082,
+   iref pin 0.079). Fix: the divider's foot opens on pdb and it is 3 MOhm; L 0.5 or
+   stacked devices wherever a device holds the full supply in power-down; the iref pin's
+   path opens in power-down. Breakdown after (benches/blocks/pd_split.sp, ff_hot, 85 C,
+   control 1.5 V, codes 0 / 15): core 0.081 uA (the release timer's second inverter),
+   bias 0.004 / 0.017, buffer 0.019, divider 0.00002, iref pin 0.00002, vctrl 0.00004:
+   0.104 / 0.117 uA; pd deck 0.1155 uA.
