@@ -74,17 +74,17 @@ Vinf injf 0 DC 0 AC 0
 
 * ---- 3. the replica's V-I converter (kawvo_vi) on that vtail, its reference at Vk2
 * through the ladder's Thevenin (about 50 kOhm), its sink's drain on the replica as in
-* kawvo_bias (five 8 kOhm units from vddh, the 1.28 um pfet diode, 1 pF); broken between
+* kawvo_bias (five 2 kOhm units from vddh, the 5.12 um pfet diode, 1 pF); broken between
 * vx and the amplifier's inverting input: t = -v(vxv)/v(fbv). Printed only (vi_pm_deg).
 Vk2 vk2s 0 {0.16*vdd/1.8}
 Rk2 vk2s vk2 50k
 Xvi vdd vss vk2 fbv vxv vbq vtail kawvo_vi
-Xrq1 vdd rq1 vss sky130_fd_pr__res_high_po w=0.35 l=7.6
-Xrq2 rq1 rq2 vss sky130_fd_pr__res_high_po w=0.35 l=7.6
-Xrq3 rq2 rq3 vss sky130_fd_pr__res_high_po w=0.35 l=7.6
-Xrq4 rq3 rq4 vss sky130_fd_pr__res_high_po w=0.35 l=7.6
-Xrq5 rq4 vpq vss sky130_fd_pr__res_high_po w=0.35 l=7.6
-Xpq vbq vbq vpq vpq sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.37 as=0.37 pd=3.14 ps=3.14
+Xrq1 vdd rq1 vss sky130_fd_pr__res_high_po w=0.35 l=1.9
+Xrq2 rq1 rq2 vss sky130_fd_pr__res_high_po w=0.35 l=1.9
+Xrq3 rq2 rq3 vss sky130_fd_pr__res_high_po w=0.35 l=1.9
+Xrq4 rq3 rq4 vss sky130_fd_pr__res_high_po w=0.35 l=1.9
+Xrq5 rq4 vpq vss sky130_fd_pr__res_high_po w=0.35 l=1.9
+Xpq vbq vbq vpq vpq sky130_fd_pr__pfet_01v8 w=5.12 l=0.15 nf=2 ad=0.74 as=1.48 pd=5.86 ps=11.72
 Xcq vbq vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * loop-break fixture (bench only)
 Lbrv vxv fbv 1e6

@@ -47,8 +47,8 @@ foreach b3 0 1
      if $vc > 1.2
       set vn = hi
      end
-     * woken at 2 ns; window 1100-1170 ns (KAWVO_TSETTLE): >= 23 cycles at 338 MHz
-     tran 25p 1170n
+     * woken at 2 ns; window 750-820 ns (KAWVO_TSETTLE): >= 23 cycles at 338 MHz
+     tran 25p 820n
      wrdata tune_c{$cs}_v{$vn}.dat v(tankp) v(tankn)
      destroy
     end

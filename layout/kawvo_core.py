@@ -570,12 +570,12 @@ c.via(-30.4, vw[1] + 0.505, "li", "m1")
 # ring to vdd: riser from the header's vdd bus
 vbus(-30.4, ybh["vdd"], vw[1] + 0.5)
 c.via(-30.4, ybh["vdd"], "m1", "m2")
-# gate risers and bias resistors (4.5 kOhm, 3.6 um) to vvar
+# gate risers and bias resistors (2.25 kOhm, 1.8 um: xrb of tank.spice) to vvar
 VV_Y = VY0 - 3.0
 for sgn, net in ((-1, "gvp"), (1, "gvn")):
     xr = sgn * 86.0
     vbus(xr, vrows[0][net], VTOP + 3.0)
-    hd = c.res_hpo(sgn * 90.0 - 0.175, VY0 + 2.0, 1, 3.6)
+    hd = c.res_hpo(sgn * 90.0 - 0.175, VY0 + 2.0, 1, 1.8)
     (xb_, yb_), (xt_, yt_) = hd
     c.via(xb_, yb_, "li", "m1")
     c.via(xt_, yt_, "li", "m1")

@@ -28,9 +28,9 @@ T_START = 600e-9
 # cap: busy at 0.85 us, 6 windows of at most 25 cycles: done by 15.95 us; the run
 # stops when done rises
 T_END = 16.5e-6
-# band runs: settled window 1100-1170 ns (as the tune bench, review R16)
-T_BAND = 1170e-9
-T_BAND_SETTLE = 1100e-9
+# band runs: settled window 750-820 ns (as the tune bench, review R16)
+T_BAND = 820e-9
+T_BAND_SETTLE = 750e-9
 DRIFT_MAX_HZ = 0.1e6
 
 

@@ -25,7 +25,7 @@ xrz cmz out vss sky130_fd_pr__res_high_po w=0.35 l=4.1
 
 * kawvo_vflt: low-pass of the varactor gate bias, with its bypass and DC servo.
 * Tuning port (review R13): 100 kOhm into the gate nodes (2 x 22 pF behind the tank's
-* 4.5 kOhm) and 2 pF here, inside the follower's servo: vctrl to the gate nodes -3 dB at
+* 2.25 kOhm) and 2 pF here, inside the follower's servo: vctrl to the gate nodes -3 dB at
 * 67 kHz at tt, 54-82 kHz at ss_hot, ss_cold, ff_hot, 1/26 at 1 MHz (.ac, schematic).
 * A PLL around the VCO sees this pole. During the first 2-4 us after release the bypass
 * shorts the 100 kOhm (pole about 1.6 MHz, the gate nodes alone).
@@ -51,15 +51,15 @@ xcs in fb sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 .subckt kawvo_vi vddh vss vk inm vx vd vtail
 * amplifier: holds vx at vk
 xvi vddh vss vk inm vgvi vtail kawvo_vfol
-* sink 4 um x 0.5 um: works down to V_DS 0.1 V (vbp 0.35 V at ss_cold)
-xnvi vd vgvi vx vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Ra: two 8 kOhm units (Rb in kawvo_bias is five)
-xra1 vx vra1 vss sky130_fd_pr__res_high_po w=0.35 l=7.6
-xra2 vra1 vss vss sky130_fd_pr__res_high_po w=0.35 l=7.6
+* sink 16 um x 0.5 um (40 uA): works down to V_DS 0.1 V (vbp 0.29 V at ss_cold)
+xnvi vd vgvi vx vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+* Ra: two 2 kOhm units (Rb in kawvo_bias is five): 40 uA at Vk2
+xra1 vx vra1 vss sky130_fd_pr__res_high_po w=0.35 l=1.9
+xra2 vra1 vss vss sky130_fd_pr__res_high_po w=0.35 l=1.9
 .ends kawvo_vi
 
-* kawvo_bias. Current: reference 10, tail diode 20, replica 10, ladder 5, taps 36, vmid 8,
-* vvar follower 40, replica's V-I amplifier 40: 169 uA (plan 60 uA, docs/failures.md).
+* kawvo_bias. Current: reference 10, tail diode 20, replica 40, ladder 5, taps 36, vmid 32,
+* vvar follower 40, replica's V-I amplifier 40: 223 uA (plan 60 uA, doc/failures.md).
 .subckt kawvo_bias vdd vss iref pd vddh vtail vbp vctrl vvar vsd1 vsd2 vsd3 vmid
 * pdb inverter; PMOS 2.5 um at L 0.5: off in PD with vdd across it (32 nA at 0.84/0.15,
 * ff_hot); it lifts about 0.1 pF of switch gates within about 2 ns of release
@@ -108,19 +108,21 @@ xcfd xfd vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xnfd xfd pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpfd vtd pd xfd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnsd vtd pdb xfd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Replica (R10): vddh, 40 kOhm, a 1/75 copy of a pair side, sunk by a V-I converter of
-* Vk2 over 16 kOhm of the same res_high_po units: drop = 2.5 x Vk2 = 0.40 V at 1.8 V,
+* Replica (R10): vddh, 10 kOhm, a 4/75 copy of a pair side, sunk by a V-I converter of
+* Vk2 over 4 kOhm of the same res_high_po units: drop = 2.5 x Vk2 = 0.40 V at 1.8 V,
 * at every res corner, so the pair's common source sits 0.40 V under vddh.
-* branch cut from vddh in PD (vbp is held at vss then); L 0.5 for its leakage
-xrsw vrt pd vddh vddh sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Rb: five 8 kOhm units
-xrb1 vrt vrb1 vss sky130_fd_pr__res_high_po w=0.35 l=7.6
-xrb2 vrb1 vrb2 vss sky130_fd_pr__res_high_po w=0.35 l=7.6
-xrb3 vrb2 vrb3 vss sky130_fd_pr__res_high_po w=0.35 l=7.6
-xrb4 vrb3 vrb4 vss sky130_fd_pr__res_high_po w=0.35 l=7.6
-xrb5 vrb4 vpsr vss sky130_fd_pr__res_high_po w=0.35 l=7.6
-* replica: 1.28 um x 0.15 um in its own well (1/75 of a pair side at 10 uA)
-xprep vbp vbp vpsr vpsr sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.37 as=0.37 pd=3.14 ps=3.14
+* branch cut from vddh in PD (vbp is held at vss then); L 0.5 for its leakage, 16 um
+* so that its drop at 40 uA stays a few mV
+xrsw vrt pd vddh vddh sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+* Rb: five 2 kOhm units; 40 uA rather than 10 uA: vbp settles with tau about 0.15 us
+* where 40 kOhm took 0.37 us (doc/failures.md)
+xrb1 vrt vrb1 vss sky130_fd_pr__res_high_po w=0.35 l=1.9
+xrb2 vrb1 vrb2 vss sky130_fd_pr__res_high_po w=0.35 l=1.9
+xrb3 vrb2 vrb3 vss sky130_fd_pr__res_high_po w=0.35 l=1.9
+xrb4 vrb3 vrb4 vss sky130_fd_pr__res_high_po w=0.35 l=1.9
+xrb5 vrb4 vpsr vss sky130_fd_pr__res_high_po w=0.35 l=1.9
+* replica: 5.12 um x 0.15 um in its own well (4/75 of a pair side at 40 uA)
+xprep vbp vbp vpsr vpsr sky130_fd_pr__pfet_01v8 w=5.12 l=0.15 nf=2 ad=0.74 as=1.48 pd=5.86 ps=11.72
 * V-I sink of Vk2 / Ra (kawvo_vi below)
 xvic vddh vss vk2 vx vx vbp vtd kawvo_vi
 * vbp: 1 pF of decoupling, and a pull-down in PD
@@ -136,10 +138,11 @@ xrl1 vk1 vlb vss sky130_fd_pr__res_high_po w=0.35 l=1.7
 xlsw vlb pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vmid, the bank's off-state bias: a pfet_01v8 follower on vk1 (vmid = 0.02 V + Vsg, about
 * 1.0 V at tt, 1.1 V at ss_cold; on vk2 it gave 2.02 V of gate oxide at ss_cold),
-* 16 um x 0.5 um, pulled up by 8 uA (1.6 um of the tail's density); sinks the bank's
+* 16 um x 0.5 um, pulled up by 32 uA (6.4 um of the tail's density; 8 uA settled
+* in 0.35 us at code 0); sinks the bank's
 * 4.5 pC at release at once
 xfm vss vk1 vmid vmid sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xsm vmid vtd vddh vddh sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.46 as=0.46 pd=4.18 ps=4.18
+xsm vmid vtd vddh vddh sky130_fd_pr__pfet_01v8 w=6.4 l=0.5 ad=1.86 as=1.86 pd=13.38 ps=13.38
 xcvm vmid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * vmid held at vdd in PD: the follower then only pulls down at release
 xpvm vmid pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

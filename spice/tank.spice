@@ -28,9 +28,10 @@ xn vsb code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * Coupling MIM 16 pF (90 um square): 2.6 x the three slices' largest capacitance, so the
 * tank still sees about half of the slices' swing.
 xcc tank gv sky130_fd_pr__cap_mim_m3_1 w=90 l=90
-* Gate bias 4.5 kOhm from the vvar follower: tau 100 ns with the gate node's 22 pF (the
-* node settles within the wake-up), and about 8.5 kOhm a side after the capacitive divider.
-xrb gv vvar vss sky130_fd_pr__res_high_po w=0.35 l=3.6
+* Gate bias 2.25 kOhm from the vvar filter: tau 50 ns with the gate node's 22 pF, so the
+* gate settles within about 0.35 us of the kick-start's common-mode step (4.5 kOhm took
+* about 0.6 us: doc/failures.md); about 4.2 kOhm a side after the capacitive divider.
+xrb gv vvar vss sky130_fd_pr__res_high_po w=0.35 l=1.8
 * Slices: 300 um x 1 um each (60 fingers of 5 um): 2.06 pF inverted, 0.56 pF depleted (L 1
 * um against 0.5 um: the same area with less overlap, so a ratio of 3.7 rather than 3.3;
 * a longer L would add channel resistance). n-well at vdd (inversion mode; accumulation is

@@ -204,3 +204,30 @@ schematic runs (ngspice 45, SKY130 `libs.tech/combined`) unless a line says othe
    control 1.5 V, codes 0 / 15): core 0.081 uA (the release timer's second inverter),
    bias 0.004 / 0.017, buffer 0.019, divider 0.00002, iref pin 0.00002, vctrl 0.00004:
    0.104 / 0.117 uA; pd deck 0.1155 uA.
+
+## Settling and run time (R16)
+
+40. **tune and kvco read the carrier while the bias still settled** (review R16). Cause:
+   after release vbp (tau about 0.37 us) and, at code 0, vmid (tau about 0.35 us) recover
+   slowly at ss_cold, and the varactor gate nodes (4.5 kOhm x 22 pF, 0.1 us) take about
+   0.6 us to forget the kick-start's common-mode step; the 340-420 ns window read up to
+   3.5 MHz high (ss_cold, code 0, 0.3 V, extracted) against a 0.1 MHz budget. A window at
+   1100-1170 ns held (error +0.08 MHz there), at 2.8 times the run time: about 75 minutes
+   of CI. Fix: the replica runs at 40 uA on 2 kOhm units (vbp tau about 0.15 us), vmid's
+   pull-up at 32 uA, the gate resistors 2.25 kOhm (tau 50 ns); the window is 750-820 ns,
+   where the worst of ss_cold code 0 at 0.3 V, ss_cold code 15 at 1.5 V, ff_hot code 0 at
+   1.5 V and tt sits within 0.03 MHz of the frequency at 1.2 us (osc deck, extracted core,
+   one run each). Each run prints its half-window drift; the benches fail above 0.1 MHz.
+41. **A half-window drift cannot show a slow settle.** At 850-920 ns, ss_cold, the drift was
+   -0.03 MHz while the frequency sat 0.20 MHz high. Fix: the window was chosen on the error
+   against long runs, not on the drift.
+42. **A search start raised before 550 ns is refused** (the logic's reset event clears by the
+   550 ns edge). Fix: reset released at 20 ns, start raised at 600 ns, checked in Icarus.
+43. **The carrier moves after the wake-up bypass opens** (open). The slices draw about
+   0.26 uA from their gate nodes while oscillating; once the bypass opens (2.2-3.8 us after
+   release) that current flows through the filter and the servo takes it back over some
+   20 us: at tt, code 8, vvar fell 0.3143 to 0.2944 V and the frequency 393.15 to 392.09
+   MHz by 7.6 us (8 us run, bias of that morning, before the servo's final values), and
+   the search bench's later windows count a carrier that drifts about 0.25 MHz/us. tune,
+   kvco and the search's band runs measure the bypassed state. Not solved here: a
+   bypass that opens slowly, or a servo as fast as the bypass.
