@@ -1,12 +1,8 @@
-# Kawvo: 400 MHz LC VCO macro in SKY130. Targets (README.md):
-#   make setup     Python packages the project imports (scipy, matplotlib, pytest)
-#   make main      the main job: the whole circuit at typical (osc bench, tt, schematic)
-#   make test      the project's own tests: measurement code, logic benches, d_cosim hook
-#   make build     what the sign-off run needs built: the d_cosim image of the logic
-#   make signoff   signoff run signoff/kawvo.toml (every check, every corner)
-#   make pending   print signoff/pending
-# Recorded runs outside CI (doc/design_review.rst): make review-runs
-# Block-level decks of the buffer and divider: mk/blocks.mk; logic: mk/rtl.mk.
+# ----------------------------------------------------------------------------
+# Makefile: build, test and sign off the Kawvo VCO macro
+# ----------------------------------------------------------------------------
+# setup main test build signoff pending; recorded runs: review-runs, datasheet-plots,
+# mk/records.mk (reach, crossings, mismatch-ss-cold), mk/blocks.mk, mk/layout.mk, mk/rtl.mk
 
 PYTHON ?= python3
 export TMPDIR ?= /tmp
@@ -25,6 +21,7 @@ test: rtl-selftest rtl-test rtl-lint cosim-smoke
 build: cosim
 
 signoff: build
+	signoff run signoff/core.toml
 	signoff run signoff/kawvo.toml
 
 pending:

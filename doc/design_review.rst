@@ -1,52 +1,196 @@
-Second review of the plan: the cases that held
-================================================
+.. ----------------------------------------------------------------------------
+.. design_review.rst: the findings of Kawvo's reviews and what covers them
+.. ----------------------------------------------------------------------------
 
-The second review read the plan and the specification and simulated nothing. Each case
-below was checked by the shortest run that shows it; this page keeps the ones that held
-for the plan, in short, with what the design does about them. The runs and their results
-are in docs/review.md.
+Kawvo design review table
+=========================
 
-1. Varactor steps above vdd - \|Vtp\|
--------------------------------------
+Every finding of the three reviews: the plan's first review (R1-R9), its second review
+(cases 1-5) and the review of the first landed circuit (R10-R17). Severity: *high* breaks a
+binding row or the part's function at some corner; *medium* breaks a required showing
+(stability, a figure's validity) or a reliability limit; *low* narrows a margin.
 
-With vctrl on the varactor gates, a slice steps at vctrl = Vtap - \|Vtp\|, and no tap can
-sit above vdd: at 1.71 V nothing steps above about 0.85 V, so KVCO would collapse in the
-upper half of the range. It held for the plan. The gates now see vvar = 0.35 x vctrl (a
-res_high_po divider and a unity-gain follower), and each tap is a pfet follower that tracks
-the slices' threshold, so the three steps sit at vctrl of about 0.55, 0.95 and 1.35 V at
-every corner. Kept as the kvco row (locked) and the cv bench.
+Runs named below:
 
-2. Gate oxide of the off bank switches
---------------------------------------
+- **full run**: ``signoff run signoff/kawvo.toml`` and ``signoff run signoff/core.toml`` in
+  the CI run of f7474ac (fresh clone, empty HOME, 2026-12-25 11:44-12:49 UTC), every locked corner, the
+  core drawn and extracted (merged-finger Magic extraction), the other blocks schematic.
+- **crossings**: ``make crossings`` and ``make mismatch-ss-cold`` (records/crossings.toml,
+  extracted core), recorded in doc/crossings.md.
+- **one-corner run**: ``signoff sim`` of one bench at one corner while the repair was made,
+  named with its corner; doc/failures.md keeps the figures before each fix.
 
-With the switch nodes of an off unit biased at vdd, the tank's swing lifts them to
-2.3-2.45 V against a gate at 0 V, and no row checked it. It held for the plan. The off
-nodes are biased at vmid, about 1.15 V (a follower, lower at the fast corner), and the
-project's own row gate_oxide (stress bench, code 0, control 0.3 V) holds every oxide of
-the tank and the pair at 1.98 V or less at every corner.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 6 24 20 18
 
-3. Power-down current without the logic
----------------------------------------
-
-The pd bench measures the analog macro alone; kawvo_cal, with clk_ref still running,
-would add its clock tree and leakage. It held. The logic stops clk_ref at its first gate
-(the kit's clock gate, enabled only with work to do and never in power-down). The pd
-bench with the synthesised logic as kit-cell transistors needs the logic's flow, which is
-not built yet: the case stands on the pending list.
-
-4. A short power-down during a search
--------------------------------------
-
-A 2 us pulse of pd inside a window loses counts without any timeout firing, and the
-search would end with done, no error and a wrong band. It held for the plan. pd is
-captured by an asynchronously set flag while busy: any pulse aborts the search with
-error and the old code. Kept as Icarus cases (2 us and 40 ns pulses).
-
-5. Code 0 never counted
------------------------
-
-When the SAR ends at 0000, the final compare of code 0 against code 1 would use a count
-that was never taken on code 0. It held for the plan. The final step counts both codes in
-this search (the sum of the two windows against twice the target), whatever the SAR
-result. Kept as Icarus cases with f(0) = 404.5 MHz and f(1) = 399.6 MHz, on a first and a
-repeated search.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Figure (run)
+   * - R1
+     - The 10 uA reference keeps feeding the NMOS diode in power-down (>= 10 uA against
+       1 uA), or drives the iref pin far off if the diode opens.
+     - high
+     - The system's reference is off in power-down; the bench models it as a pfet_01v8
+       source gated by pd; the diode gate is held at vss and the iref pin's path opens.
+     - pd bench: supply, iref, vctrl and code-pin currents, the iref pin's voltage.
+     - pd.idd_ua 0.115 uA at ff_hot, 0.015 uA at tt (row 1 uA); iref pin 1.889 V in power-down at ff_hot (the pin floats to the supply once its path opens; the system source is off) (full run)
+   * - R2
+     - With the varactor's source and drain on vctrl nothing tunes below about 0.75 V.
+     - high
+     - Gates AC-coupled to the tank and biased at 0.35 x vctrl; taps from
+       threshold-tracking followers near vdd; three slices staggered by tap.
+     - cv bench (``make review-runs``, tt and ss_cold); kvco bench, every corner.
+     - kvco.var_pct 6.9-12.7% over the four corners (row 30%, met; 37.7% before the settling repairs, doc/failures.md items 11 and 40) (full run); cv not run again on the drawn core
+   * - R3
+     - The planned range misses 390-410 MHz at the cap corners; code 8 sits above
+       mid-range.
+     - high
+     - Bank LSB about 0.17 pF, code 0 at 1.5 V above 441 MHz and code 15 at 0.3 V below
+       361 MHz at tt; the fixed MIM sized on the extracted core.
+     - tune bench prints every band's ends at every corner; row tune_cover.
+     - tt: code 0 at 1.5 V 455.5 MHz, code 15 at 0.3 V 354.2 MHz; code 8 at 0.9 V 393.7 MHz (osc); tune.cover_mhz 6.89 MHz worst (ff_hot) (full run)
+   * - R4
+     - The 16-cycle search's pick can sit half a step plus a count from 400 MHz, beyond a
+       band's reach about 0.9 V.
+     - high
+     - Each band reaches at least 7 MHz each side of its 0.9 V point (planned); final
+       nearest-of-two step.
+     - search bench prints code, counts, f_lo, f_hi; reach bench (``make reach``) prints
+       each band's reach about 0.9 V.
+     - search.margin_mhz 6.27 MHz worst (ss_hot); codes 7 (tt), 4 (ss_cold), 3 (ss_hot), 10 (ff_hot) (full run); make reach not run on the drawn core
+   * - R5
+     - The 1 mV seed has died before the tail conducts; the start rests on solver residue.
+     - high
+     - Fast-start bias and a kick-start clamp whose release leaves a differential kick.
+     - wake bench, no seed at all: t90, buf, first gain and the amplitude then.
+     - wake.t90_ns 30.3-176.1 ns, wake.buf_ns 32.2-177.6 ns over the corners and codes 0 and 15; first gain 1.0-55.2 ns after release (full run)
+   * - R6
+     - At ss, 1.71 V, -40 C the DC-coupled stack leaves the tail no headroom.
+     - high
+     - PMOS pair AC-coupled and replica-biased in its own well; short-L PMOS.
+     - osc bench at ss_cold: tail margin and amplitude; row tail_saturation.
+     - ss_cold, code 8: tail margin 136.3 mV, amplitude 1.05 V peak differential (full run); tail_saturation 72.8 mV worst (ss_hot)
+   * - R7
+     - The logic clocks in power-down; a wait on div_clk never ends without it.
+     - high
+     - pd synchronised, clk_ref gated by the kit's ICG, reference-cycle timeouts with
+       error and the old code.
+     - Icarus cases "PD mid-search" and "no div_clk" (rtl bench); the pd bench with the
+       synthesised logic is not built (signoff/pending: pd_with_logic).
+     - rtl.failures = 0 (full run); pd with the logic: not run.
+   * - R8
+     - A model fitted on the bare tank leaves out the pair, buffer and wires (1.3-1.6%).
+     - high
+     - Parameters from the running macro (.ac at the tank, DC sweep of the pair).
+     - Not built: the model comes with the next issue (signoff/pending: model).
+     - not run
+   * - R9
+     - A tap at vdd with the gate swing puts about 2.0 V on a slice's oxide.
+     - medium
+     - Top tap below vdd by the swing's excess; no oxide above 1.98 V at any corner.
+     - stress bench, code 0, control 0.3 V; the project's row gate_oxide.
+     - ff_hot: slices 1.44, 1.58, 1.72 V; worst slice 1.83 V (ss_cold); stress.vox_max_v 1.919 V worst (ss_cold, the off bank switch) against 1.98 V (full run)
+   * - second review 1
+     - With vctrl on the gates no step can sit above vdd - \|Vtp\|.
+     - high
+     - As R2: the gates see 0.35 x vctrl and the taps track the slices' threshold.
+     - As R2.
+     - As R2.
+   * - second review 2
+     - Off bank switches biased at vdd see 2.3-2.45 V of gate oxide.
+     - medium
+     - The off nodes are biased at vmid (a follower on Vk1, about 1.0-1.25 V).
+     - stress bench: vox_bank_v, inside the row gate_oxide.
+     - off bank switch 1.919 V at ss_cold, 1.668 V at ff_hot (full run)
+   * - second review 3
+     - The pd bench leaves out the logic, which clocks in power-down.
+     - high
+     - The logic stops clk_ref at its first gate; the pd bench with the logic needs the
+       synthesised netlist.
+     - Not built (signoff/pending: pd_with_logic).
+     - not run
+   * - second review 4
+     - A short pd pulse inside a window loses counts and ends with a wrong band.
+     - high
+     - pd is captured asynchronously while busy; any pulse aborts with error and the old
+       code.
+     - Icarus cases: a 2 us and a 40 ns pulse mid-search (rtl bench).
+     - both abort with error and the old code (full run, rtl bench)
+   * - second review 5
+     - When the SAR ends at 0000, code 0 is compared on a count never taken.
+     - medium
+     - The final step counts both codes in every search.
+     - Icarus cases, f(0) = 404.5 and f(1) = 399.6 MHz, first and repeated search.
+     - code 1, the nearer, both times (full run, rtl bench)
+   * - R10
+     - The replica's drop (10 uA x 32 kOhm) shrinks with the passives: 18 mV of tail
+       margin at ss, 85 C, passives low.
+     - high
+     - The replica's current is Vk2 / Ra and its drop five matched units of the same
+       res_high_po (2.5 x Vk2 at every resistor corner); 40 uA on 2 kOhm units.
+     - osc bench at ss with passives low, -40 and 85 C (crossings); row tail_saturation.
+     - ss with passives low: 100.7-119.8 mV at 85 C, 156.7-172.9 mV at -40 C (codes 15, 8, 0; crossings); 18 and 41 mV before; 72.8 mV worst at the locked corners (full run)
+   * - R11
+     - The 1 MOhm control divider is always connected: 1.7 uA in power-down at ff_hot,
+       and the pd figure left it out.
+     - high
+     - 3 MOhm divider whose foot opens on pdb; a 600 kOhm wake divider only for the first
+       2-4 us; pd.idd_ua sums every pin.
+     - pd bench: each pin's current and the sum.
+     - vctrl pin in power-down 4e-5 uA at ff_hot (1.645 uA before); running, 3 MOhm: about 0.5 uA at 1.5 V by design, not measured by a bench (full run for power-down)
+   * - R12
+     - The analog macro drew 0.61 uA (2.25 uA with every pin) of the 1 uA row, leaving the
+       logic nothing.
+     - high
+     - L 0.5 or stacked devices wherever the full supply sits across an off device; the
+       divider's stages behind a header; the iref path open in power-down.
+     - pd bench; breakdown by block in benches/blocks/pd_split.sp
+       (``make -f mk/blocks.mk blocks-pd-split``), recorded in doc/failures.md item 39.
+     - 0.115 uA at ff_hot with every pin (2.25 uA before), of which the core 0.081 uA (doc/failures.md item 39) (full run)
+   * - R13
+     - The phase-noise estimate leaves out the tuning path: the gate node's noise, about
+       -104 dBc/Hz through KVCO.
+     - medium (stretch row)
+     - 100 kOhm and 2 pF after the vvar follower with a DC servo, and 3 MOhm into the
+       tail gate, each bypassed through the wake-up (tuning port -3 dB at 54-82 kHz);
+       the pn bench adds the baseband term. Open: the carrier drifts after the bypass
+       opens (doc/failures.md item 43), and the taps' noise is not in the estimate.
+     - pn bench: tank term, baseband term and their sum, labelled an estimate.
+     - pn at tt: tank term -136.9, baseband term -129.9, sum -129.1 dBc/Hz; -127.6 dBc/Hz worst (ff_hot); gate node 8.9 nV/rtHz at 1 MHz, K_vvar 51.0 MHz/V (full run); an estimate
+   * - R14
+     - The vvar follower's stability is not shown.
+     - medium
+     - A loop-gain bench of the follower with its real load, filter bypassed and in, at
+       control 0.3, 0.9 and 1.5 V; the locked row vvar_loop_pm.
+     - loop bench: loop.vvar_pm_deg at every corner.
+     - loop.vvar_pm_deg 60.7 deg (ff_hot) to 68.1 deg (full run); 59.5 and 57.9 deg at two crossings (pending: crossing_vvar_pm)
+   * - R15
+     - tail_saturation read @m of a tail unit and gate_oxide inner nets of the tank, which
+       an extraction renumbers or drops.
+     - high
+     - The osc deck holds its own copy of a tail unit, biased by E sources at the tail's
+       node voltages, and reads its vdsat; gvp, gvn, ua0, ub0 are ports of kawvo_tank and
+       nets of kawvo_core; every probed net is labelled in the layout.
+     - osc and stress benches on the extracted core; benches/core.sp prints the probed
+       nets' means.
+     - tail_saturation and gate_oxide ran on the extracted core at every corner (72.8 mV, 1.919 V worst) (full run); core.sp prints the probed nets on the extraction (signoff/core.toml)
+   * - R16
+     - tune and kvco read before the bias settled (up to 0.6 MHz high); 0.9 V runs feed no
+       row; the search started at 1 us and ran 2 us past done; CI 42 minutes.
+     - medium
+     - Faster bias (replica 40 uA, vmid 32 uA, gate resistors 2.25 kOhm) and a
+       750-820 ns window; each run prints its half-window drift and fails above 0.1 MHz;
+       reach runs in ``make reach``; the search starts at 0.6 us and stops at done.
+     - tune.drift_mhz, kvco.drift_mhz, search.drift_mhz; CI wall time in doc/ci_time.md.
+     - tune.drift_mhz 0.087 MHz worst (ss_cold), kvco.drift_mhz 0.011, search 0.058; CI 65 minutes on 8 cores, doc/ci_time.md (full run)
+   * - R17
+     - With resistors low the kick-start lets go before the tail conducts.
+     - low
+     - The release timer is a copy of a tail unit charging 0.17 pF: it lets go about
+       30 ns after the tail conducts, at every passive corner.
+     - wake bench at ss with passives low (crossings).
+     - wake code 15: 154.9 ns at ss -40 C and 70.8 ns at ss 85 C with passives low (crossings); 122 ns and 85 ns on the schematic core when the timer went in (one-corner runs)

@@ -1,14 +1,8 @@
 #!/usr/bin/env python3
-"""Datasheet plots of Kawvo, from the waveforms a sign-off run left behind.
-
-Reads the run folders under build/signoff/kawvo/spec (or the folder given) and writes
-into doc/img/:
-  tune_bands.png  each code's band, f(0.3 V) to f(1.5 V), with f(0.9 V), at each corner
-  kvco.png        frequency against control at codes 0, 8 and 15 (tt)
-  wake.png        the tank's differential voltage and outp after power-down release (tt, code 0)
-Every figure comes from the schematic netlists of that run (transistor level). The PNGs
-are generated files: this script is their generator.
-"""
+# ----------------------------------------------------------------------------
+# plot_datasheet.py: datasheet plots from a sign-off run's waveforms
+# ----------------------------------------------------------------------------
+# python3 scripts/plot_datasheet.py [RUN/spec] ; writes doc/img/*.png (generated files)
 import os
 import sys
 
@@ -21,6 +15,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kawvo_meas as km  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+T_SETTLE = 750e-9  # the tune and kvco window (signoff/kawvo.toml)
 
 
 def tank_f(path, t_settle):
@@ -41,16 +36,15 @@ def main():
         if not os.path.isdir(d):
             raise SystemExit(f"plot_datasheet: no tune run at {corner} in {root}")
         for code in range(16):
-            f = [tank_f(os.path.join(d, f"tune_c{code}_v{v}.dat"), 340e-9) / 1e6
-                 for v in ("lo", "mid", "hi")]
+            f = [tank_f(os.path.join(d, f"tune_c{code}_v{v}.dat"), T_SETTLE) / 1e6
+                 for v in ("lo", "hi")]
             x = code + (k - 1.5) * 0.18
-            ax.plot([x, x], [f[0], f[2]], color=f"C{k}", lw=2,
+            ax.plot([x, x], [f[0], f[1]], color=f"C{k}", lw=2,
                     label=corner if code == 0 else None)
-            ax.plot(x, f[1], "k.", ms=3)
     ax.axhspan(390, 410, color="0.85", zorder=0)
     ax.set_xlabel("code")
     ax.set_ylabel("VCO frequency (MHz)")
-    ax.set_title("Bands: control 0.3 to 1.5 V (dot: 0.9 V); schematic")
+    ax.set_title("Bands: control 0.3 to 1.5 V; extracted core")
     ax.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "tune_bands.png"), dpi=90)
@@ -60,11 +54,11 @@ def main():
     d = os.path.join(root, "kvco", "tt")
     for code in (0, 8, 15):
         vs = np.arange(400, 1401, 100)
-        f = [tank_f(os.path.join(d, f"kvco_c{code}_v{v:04d}.dat"), 340e-9) / 1e6 for v in vs]
+        f = [tank_f(os.path.join(d, f"kvco_c{code}_v{v:04d}.dat"), T_SETTLE) / 1e6 for v in vs]
         ax.plot(vs / 1000, f, "o-", label=f"code {code}")
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("VCO frequency (MHz)")
-    ax.set_title("Tuning at tt; schematic")
+    ax.set_title("Tuning at tt; extracted core")
     ax.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "kvco.png"), dpi=90)
@@ -79,7 +73,7 @@ def main():
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 4), sharex=True)
     a1.plot((t[m] - 2e-9) * 1e9, v[m], lw=0.5)
     a1.set_ylabel("tank (V)")
-    a1.set_title("Wake-up at tt, code 0 (pd released at 0 ns); schematic")
+    a1.set_title("Wake-up at tt, code 0 (pd released at 0 ns); extracted core")
     a2.plot((t[m] - 2e-9) * 1e9, o[m], lw=0.5, color="C1")
     a2.set_ylabel("outp (V)")
     a2.set_xlabel("time after release (ns)")

@@ -7,9 +7,11 @@ tune it; a mirror bias with power-down wakes it, kick-started, within about 0.1 
 self-biased buffer gives rail-to-rail outputs and a TSPC divider gives VCO/4 to a
 SystemVerilog band search that picks the bank code after wake-up.
 
-Status: first-cut transistors, simulated as schematics (no block is drawn yet). The
-Verilog-A model, the layout of the core, the logic's place-and-route flow and the planted
-faults are not built yet: they stand in `signoff/pending`, with every row not met.
+Status: the core (kawvo_core with its tank) is drawn by a klayout.db script, clean in
+Magic and KLayout DRC and matched in netgen LVS, and every bench simulates its extraction;
+the bias, buffer and divider are transistor schematics. The Verilog-A model, the logic's
+place-and-route flow, the power-down bench with the logic and the datasheet's final form
+are not built yet: they stand in `signoff/pending` with every row not met.
 
 ## Block diagram
 
@@ -32,84 +34,111 @@ faults are not built yet: they stand in `signoff/pending`, with every row not me
  clk_ref 10 MHz, pd ─► kawvo_cal (rtl/kawvo_cal.sv: SAR band search) ─► code[3:0] ─► bank
 ```
 
-The macro is `spice/kawvo.spice` (leaf blocks plus estimated wire loads). Ports: vdd vss
+The macro is `spice/kawvo.spice` (leaf blocks, and estimated wire loads for the blocks
+still in schematic). Ports: vdd vss
 tankp tankn vctrl iref pd code0 code1 code2 code3 outp outn div4. A code bit of 1 switches
 capacitance in, so frequency falls as the code rises; KVCO is positive and the band of a
 code is [f(0.3 V), f(1.5 V)].
 
 ## Results
 
-From the sign-off run of commit 45b8fdf (`signoff run signoff/kawvo.toml`, 2026-12-25, every corner of the lock and 10 seeded mismatch samples at tt). Every figure comes from the schematic netlists ("met on the schematic"); the
-loop row's bench simulates the buffer's own subcircuits, also schematic; rtl rows are
-Icarus runs. The table is the one signoff writes (build/signoff/kawvo/spec/table.md of that
-run), copied here. Verdict of that run: SIGNOFF FAIL before signoff/pending was written;
-everything that failed stands in signoff/pending, which CI prints.
+From the CI run of commit f7474ac (fresh clone, empty HOME, `.ci/run`, 2026-12-25
+11:44-12:49 UTC, 65 minutes on 8 cores; doc/ci_time.md): every corner of the lock and 10
+seeded mismatch samples at tt. In `signoff/kawvo.toml` the core is the drawn one,
+extracted (Magic, capacitance only, parallel fingers merged by layout/merge_fingers.py and
+matched against the schematic by signoff); bias, buffer and divider are schematics, so
+signoff labels every row of the whole macro "on the schematic". The rtl rows are Icarus
+runs. The table is the one signoff wrote (build/signoff/kawvo/spec/table.md of that run).
+That run's verdict was SIGNOFF FAIL for one reason only: kvco_linearity, listed on
+signoff/pending as missed, was met, and signoff refuses a pending row under which nothing
+fails; the row has left the list since. Every other failure is a row of a part not built
+yet, listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Every frequency from 390 to 410 MHz lies inside the band of some code at control 0.3 to 1.5 V (smallest inside margin) | at least 0 | 6.4825 | MHz | ff_hot | 6.4825 | 8.328 | met on the schematic |
-| Largest deviation of local KVCO from the band's mean KVCO over control 0.4 to 1.4 V | at most 30 | 37.743 | % | ff_hot | 6.4673 | 37.743 | missed on the schematic |
-| Power-down release to the tank envelope staying at or above 90% of its settled amplitude | at most 1000 | 141.05 | ns | ss_cold code=15 | 55.647 | 141.05 | met on the schematic |
-| Peak-to-peak swing of each buffer output into the divider plus 100 fF | at least 1.2 | 1.742 | V | ss_hot code=15 | 1.742 | 1.916 | met on the schematic |
-| Duty cycle of each buffer output into the divider plus 100 fF | at least 45, at most 55 | 48.077 | % | ff_hot code=0 | 48.077 | 51.367 | met on the schematic |
-| Divider output period over buffer output period | at least 3.99, at most 4.01 | 4 |  | ss_hot code=15 | 4 | 4 | met on the schematic |
-| Supply current in power-down, at 85 C | at most 1 | 0.60926 | uA | ff_hot temp=85 | 0.010978 | 0.60926 | met on the schematic |
-| Running power from the supply at code 8 and control 0.9 V | at most 6.5 | 3.08 | mW | tt | 3.08 | 3.08 | met on the schematic |
+| Every frequency from 390 to 410 MHz lies inside the band of some code at control 0.3 to 1.5 V (smallest inside margin) | at least 0 | 6.8852 | MHz | ff_hot | 6.8852 | 7.9526 | met on the schematic |
+| Largest deviation of local KVCO from the band's mean KVCO over control 0.4 to 1.4 V | at most 30 | 12.669 | % | ss_cold | 6.9453 | 12.669 | met on the schematic |
+| Power-down release to the tank envelope staying at or above 90% of its settled amplitude | at most 1000 | 176.1 | ns | ss_cold code=15 | 30.273 | 176.1 | met on the schematic |
+| Peak-to-peak swing of each buffer output into the divider plus 100 fF | at least 1.2 | 1.7419 | V | ss_hot code=15 | 1.7419 | 1.9161 | met on the schematic |
+| Duty cycle of each buffer output into the divider plus 100 fF | at least 45, at most 55 | 48.052 | % | ff_hot code=0 | 48.052 | 51.191 | met on the schematic |
+| Divider output period over buffer output period | at least 3.99, at most 4.01 | 4 |  | ff_hot code=0 | 4 | 4 | met on the schematic |
+| Supply current in power-down, at 85 C | at most 1 | 0.11547 | uA | ff_hot temp=85 | 0.0020543 | 0.11547 | met on the schematic |
+| Running power from the supply at code 8 and control 0.9 V | at most 6.5 | 3.2276 | mW | tt | 3.2276 | 3.2276 | met on the schematic |
 | Model: distance of the frequency at control 0.9 V from 400 MHz after the band search (128 reference cycles) | at most 4 |  | MHz |  |  |  | not measured |
 | Model frequency against the transistors at code 8 and control 0.9 V | at most 1 |  | % |  |  |  | not measured |
-| Transistor run of the search: 400 MHz lies inside the chosen code's band at control 0.3 to 1.5 V (smallest inside margin) | at least 0 | 6.543 | MHz | ss_cold | 6.543 | 9.351 | met on the schematic |
-| Smallest margin of the tail's source-drain voltage over its saturation voltage during oscillation | at least 0 | 85.915 | mV | ss_hot | 85.915 | 105.97 | met on the schematic |
-| Whole circuit at code 8 and control 0.9 V: divided output within 4% of 100 MHz at the typical corner | at least 96, at most 104 | 98.421 | MHz | tt | 98.421 | 98.421 | met on the schematic |
-| Whole circuit at code 8 and control 0.9 V: oscillates, buffers and divides by four at every corner | at least 88, at most 112 | 93.792 | MHz | ss_hot | 93.792 | 103.25 | met on the schematic |
-| Power-down release to both buffer outputs swinging 1.2 V peak-to-peak at 45 to 55% duty | at most 1000 | 135.16 | ns | ss_cold code=15 | 47.289 | 135.16 | met on the schematic |
-| Phase margin of the buffer's self-bias feedback loop | at least 60 | 74.35 | deg | ss_cold | 74.35 | 94.992 | met |
-| Duty cycle of each buffer output over 10 seeded mismatch samples at the typical corner | at least 45, at most 55 | 49.039 | % | tt sample 2 | 49.039 | 50.006 | met on the schematic |
+| Transistor run of the search: 400 MHz lies inside the chosen code's band at control 0.3 to 1.5 V (smallest inside margin) | at least 0 | 6.267 | MHz | ss_hot | 6.267 | 10.651 | met on the schematic |
+| Smallest margin of the tail's source-drain voltage over its saturation voltage during oscillation | at least 0 | 72.79 | mV | ss_hot | 72.79 | 197.05 | met on the schematic |
+| Whole circuit at code 8 and control 0.9 V: divided output within 4% of 100 MHz at the typical corner | at least 96, at most 104 | 98.436 | MHz | tt | 98.436 | 98.436 | met on the schematic |
+| Whole circuit at code 8 and control 0.9 V: oscillates, buffers and divides by four at every corner | at least 88, at most 112 | 94.149 | MHz | ss_hot | 94.149 | 102.89 | met on the schematic |
+| Power-down release to both buffer outputs swinging 1.2 V peak-to-peak at 45 to 55% duty | at most 1000 | 177.61 | ns | ss_cold code=15 | 32.193 | 177.61 | met on the schematic |
+| Phase margin of the buffer's self-bias feedback loop | at least 60 | 74.35 | deg | ss_cold | 74.35 | 94.992 | met on the schematic |
+| Phase margin of the varactor gate-bias follower's feedback loop, with its real load | at least 60 | 60.687 | deg | ff_hot | 60.687 | 68.122 | met on the schematic |
+| Duty cycle of each buffer output over 10 seeded mismatch samples at the typical corner | at least 45, at most 55 | 48.835 | % | tt sample 6 | 48.835 | 49.836 | met on the schematic |
 | Failed checks of the band search's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed band search, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed band search, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing, antenna and DRC violations of the routed band search | at most 0 |  |  |  |  |  | not measured |
-| Phase noise at 1 MHz offset, estimated from .noise (an estimate, not a periodic noise analysis) | at most -125 | -135.74 | dBc/Hz | ff_hot | -138.43 | -135.74 | met on the schematic (stretch) |
-| Largest gate-oxide voltage of the varactor slices (gate to channel), the off bank switches and the pair, code 0, control 0.3 V | at most 1.98 | 1.9024 | V | ss_cold | 1.7185 | 1.9024 | met on the schematic |
+| Phase noise at 1 MHz offset, estimated from .noise (an estimate, not a periodic noise analysis) | at most -125 | -127.58 | dBc/Hz | ff_hot | -130.79 | -127.58 | met on the schematic (stretch) |
+| Largest gate-oxide voltage of the varactor slices (gate to channel), the off bank switches and the pair, code 0, control 0.3 V | at most 1.98 | 1.9192 | V | ss_cold | 1.7169 | 1.9192 | met on the schematic |
+
+The core alone (`signoff/core.toml`, same run, kind analog: DRC in Magic and KLayout 0
+errors, LVS match, area 96,527 um2, the layout fault caught), on the extracted core with
+the other blocks as schematics:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Tank frequency at code 8 and control 0.9 V with the coil, extracted core, other blocks as schematics | at least 352, at most 448 | 378.08 | MHz | ss_cold | 378.08 | 411.59 | met |
 
 Corners: tt (1.8 V, 27 C); ss_cold (1.71 V, -40 C, passives high); ss_hot (1.71 V, 85 C,
 passives high); ff_hot (1.89 V, 85 C, passives low); power-down at 85 C at every corner.
-
+Crossings outside CI (passives against transistors, fast and cold): doc/crossings.md.
 
 ## Set-up
 
-Two commands, from the project's root (signoff, ngspice 45, Icarus, Verilator and Yosys
-must be on PATH; Python 3.11 with numpy):
+Two commands, from the project's root (signoff, ngspice 45 with d_cosim, Icarus,
+Verilator, Yosys, Magic, Netgen and KLayout's Python module must be there; `.ci/run`
+installs what a package manager has):
 
     make setup && make main     # the main job: the whole circuit at typical (osc bench, tt)
     make setup && make test     # the project's own tests
 
-`make main` builds the logic's d_cosim image and runs `signoff sim signoff/kawvo.toml osc
---corner tt`: the whole macro at code 8 and 0.9 V, printing the VCO and divided frequency,
-each output's swing and duty, the divide ratio and the running power. `make test` runs the
-measurement code's tests (pytest), the band search's Icarus benches and reset test, the
-figure reader's known-answer cases, the lint and synthesis of the logic and the d_cosim
-smoke run.
+`make main` builds the logic's d_cosim image, draws the core (`make layout`), extracts it
+(`make pex`) and runs `signoff sim signoff/kawvo.toml osc --corner tt`: the whole macro at
+code 8 and 0.9 V on the extracted core, printing the VCO and divided frequency, each
+output's swing and duty, the divide ratio, the running power and the tail's margin.
+`make test` runs the measurement code's tests (pytest), the band search's Icarus benches
+and reset test, the figure reader's known-answer cases, the lint and synthesis of the
+logic and the d_cosim smoke run.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool (`signoff help`). `make signoff` runs
-`signoff run signoff/kawvo.toml`: every bench at the corners of the locked limits
-(`signoff/kawvo.limits.toml`, a copy of the specification's lock), with the mismatch run
-and the project's own rows. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF
-OPEN` means that all that failed stands in `signoff/pending` with its reason. CI
-(`.ci/run`) installs what it uses, runs `make test`, the whole sign-off run, and prints
-`signoff/pending`.
+The project needs `signoff`, the sign-off tool (`signoff help`). Two configurations:
+
+- `signoff/core.toml` (kind analog): the drawn core alone, DRC in Magic and KLayout, LVS,
+  extraction, its own row core_f0 (the tank's frequency at code 8 and 0.9 V on the
+  extracted core) at tt, ss_cold and ff_hot, and the planted layout fault.
+- `signoff/kawvo.toml` (kind models): every locked row (`signoff/kawvo.limits.toml`, a copy
+  of the specification's lock) at every locked corner on the whole macro with the
+  extracted core, the mismatch run, the project's own row gate_oxide and the planted
+  circuit and logic faults.
+
+`make signoff` runs both. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+means that all that failed stands in `signoff/pending` with its reason. CI (`.ci/run`)
+installs what it uses, builds, runs `make test`, runs both configurations and prints
+`signoff/pending`. Runs outside CI, with their results recorded: `make reach`,
+`make crossings`, `make mismatch-ss-cold` (doc/crossings.md), `make review-runs`.
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
 | spice/ | the blocks, one a file, hand-written: core.spice, tank.spice, bias.spice, buffer.spice, divider.spice; kawvo.spice, the macro |
-| benches/ | ngspice decks of the sign-off benches (osc, tune, kvco, wake, pd, loop, pn, stress, cv), fixture.spice (the bench around the macro), coil.spice, cosim/ (the logic in d_cosim), blocks/ (block-level decks of the buffer and divider) |
-| scripts/ | kawvo_meas.py (the measurements), post_*.py (the benches' post-processing), search_bench.py (the search bench) |
+| layout/ | kawvo_core.py (the drawn core, klayout.db), merge_fingers.py (the extraction with parallel fingers merged), extract.toml (Magic's extraction), plot_core.py |
+| benches/ | ngspice decks of the sign-off benches (osc, tune, kvco, wake, pd, loop, pn, stress, core) and of recorded runs (reach, cv), fixture.spice, coil.spice, cosim/, blocks/ |
+| scripts/ | kawvo_meas.py (the measurements), post_*.py (the benches' post-processing), search_bench.py, plot_datasheet.py |
 | rtl/ | kawvo_cal.sv (the band search), kawvo_cal_cosim.sv (its d_cosim wrapper) |
-| tests/ | pytest tests of the measurements, rtl/ (Icarus benches), cases/ (own test inputs) |
-| signoff/ | kawvo.toml (configuration), kawvo.limits.toml (locked copy), pending |
-| docs/ | datasheet.md, review.md (design-review findings and their tests), failures.md, crossings.md |
-| doc/ | design_review.rst (cases of the second review that held) |
+| tests/ | pytest tests of the measurements, rtl/ (Icarus benches), cases/ (own test inputs), faults/ (planted faults) |
+| signoff/ | kawvo.toml, core.toml, kawvo.limits.toml (locked copy), pending |
+| records/ | crossings.toml (the crossings, outside CI) |
+| doc/ | datasheet.md, design_review.rst (the review table), failures.md, crossings.md, ci_time.md, img/ |

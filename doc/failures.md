@@ -69,9 +69,10 @@ schematic runs (ngspice 45, SKY130 `libs.tech/combined`) unless a line says othe
    3. followers 96 um (weak inversion) and k = 0.4: 104.5% at ff_hot, where the band
       stops tuning above 1.2 V (the followers' Vsg falls faster with temperature than the
       slices' threshold).
-   Not met: listed on signoff/pending with its best figure. Next step, not tried: taps
-   that track the slices' threshold at zero current (a replica slice in a loop), or a
-   fourth slice with the top tap from a supply that does not limit it at 1.71 V.
+   Met since the settling repairs (item 40): 12.7% worst (ss_cold), 9.3% at ff_hot, in
+   the CI run of the drawn core. The runs above measured at 340-420 ns, while the gate
+   nodes and vbp still settled by an amount that changed with vctrl, so part of the
+   37.9% was the bias's settling and not the tuning curve.
 12. **Gate oxide of the off bank switches, 2.02 V at ss_cold** (stress bench) with vmid on a
    follower of Vk2 (1.26 V at ss_cold). Fix: the follower sits on Vk1, vmid about 1.0 V
    at tt, and the worst oxide at ss_cold is 1.90 V.
@@ -231,3 +232,10 @@ schematic runs (ngspice 45, SKY130 `libs.tech/combined`) unless a line says othe
    the search bench's later windows count a carrier that drifts about 0.25 MHz/us. tune,
    kvco and the search's band runs measure the bypassed state. Not solved here: a
    bypass that opens slowly, or a servo as fast as the bypass.
+44. **The vvar follower's phase margin at two crossings is under 60 deg** (open, listed in
+   signoff/pending). loop.vvar_pm_deg: 59.5 deg at ss, 1.71 V, -40 C, passives low and
+   57.9 deg at ff, 1.89 V, -40 C, passives low (make crossings, loop bench); 60.7 deg at
+   ff_hot and at least 63.6 deg at the other locked corners. Cause: halving the gate
+   resistors to 2.25 kOhm (item 40) took 0.4-2.5 deg at the locked corners (63.2 to 60.7
+   deg at ff_hot; one-corner runs before, CI run after). Next step, not tried here: a larger Miller capacitor or zero
+   resistor in kawvo_vfol, checked against the settling windows.
