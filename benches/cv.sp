@@ -1,21 +1,19 @@
 Kawvo cv bench: small-signal C-V of one varactor side and of each slice alone
-* One side of the tank's varactor (kawvo_var_side: coupling MIM, gate resistor, three
-* slices) on kawvo_bias's vvar and taps, at 400 MHz, tank node at a 0.75 V common mode.
-* vddh, the core's switched supply, is a bench source 15 mV under vdd (the header's drop
-* at 1.5 mA). The capacitance seen at the tank node is printed for vctrl 0.3 to 1.5 V:
-* c_all (the three slices on their taps) and c_s1..c_s3 (one slice on its tap, the other
-* two held inverted, their taps at vdd): each slice's step, and where it sits.
-* Review R2 (the C-V of a slice, run at every corner, ss_cold among them). No row.
-* kawvo_bias is supplied by signoff; kawvo_var_side is a piece of kawvo_core's tank
+* ----------------------------------------------------------------------------
+* cv.sp: C-V of one varactor side and of each slice
+* ----------------------------------------------------------------------------
+* review R2, no row; kawvo_bias from signoff, kawvo_var_side from spice/tank.spice
 .include spice/tank.spice
 .param vdd=1.8
 vdd vdd 0 {vdd}
+* vddh 15 mV under vdd: the header's drop at 1.5 mA
 vvh vddh 0 {vdd-0.015}
 vpd pdin 0 0
 vvc vctrl 0 0.9
 * the reference: 10 uA into the iref pin (an ideal source: this bench characterises the tank)
 iref_b vddh irefn 10u
 xb vdd 0 irefn pdin vddh vtail vbp vctrl vvar vsd1 vsd2 vsd3 vmid kawvo_bias
+* tank node at its 0.75 V common mode, 1 V AC
 vt tank 0 dc 0.75 ac 1
 xs tank gv vvar t1 t2 t3 vdd 0 kawvo_var_side
 * tap selectors: 0 Ohm to the bias tap, or to vdd
@@ -28,6 +26,7 @@ r3b t3 vdd 1e12
 .control
 set num_threads=1
 let w = 2*pi*400e6
+* sel 0: three slices on their taps; 1-3: that slice alone, the others' taps at vdd
 foreach sel 0 1 2 3
  alter r1a = 1m
  alter r2a = 1m

@@ -1,5 +1,6 @@
+Kawvo kvco bench: KVCO linearity of codes 0, 8 and 15 over control 0.4-1.4 V
 * ----------------------------------------------------------------------------
-* kvco.sp: codes 0, 8 and 15 at control 0.4 to 1.4 V
+* kvco.sp: KVCO of codes 0, 8 and 15
 * ----------------------------------------------------------------------------
 * row kvco_linearity (kvco.var_pct); reviews R2, R16
 .include spice/kawvo.spice

@@ -2,9 +2,7 @@ Kawvo loop bench: loop gains of the buffer's self-bias and the vvar follower
 * ----------------------------------------------------------------------------
 * loop.sp: loop gains of the buffer and the vvar follower
 * ----------------------------------------------------------------------------
-* Rows: buf_loop_pm (loop.pm_deg), vvar_loop_pm (loop.vvar_pm_deg); scripts/post_loop.py.
-* Also printed: vi_pm_deg, the replica's V-I converter (no row).
-* Corner: tt, 1.8 V, 27 C as written.
+* rows buf_loop_pm, vvar_loop_pm (scripts/post_loop.py); tt, 1.8 V, 27 C as written
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/buffer.spice
@@ -20,12 +18,8 @@ Kawvo loop bench: loop gains of the buffer's self-bias and the vvar follower
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* ---- 1. buffer: one side of kawvo_buf from its pieces (kawvo_buf_ac, kawvo_buf_inv1
-* running, kawvo_buf_inv2 into the divider-side load), broken where Rf leaves the
-* inverter's output (mid -> rfo). Rf is several times the inverter's output resistance
-* at its trip point, so leaving it off the output for AC only moves the output pole a
-* little. t = -v(mid)/v(rfo): positive real at low frequency; pm_deg = 180 + angle(t)
-* at |t| = 1 (ugf_mhz); t0_db at 1 kHz; ph_10g_deg, angle(t) at 10 GHz.
+* 1. buffer: one side (kawvo_buf_ac, inv1, inv2 into its load), broken where Rf leaves
+* the output (mid -> rfo): Rf is several times the output resistance, the pole barely moves
 * pd low (running), through a driver resistance
 Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
@@ -42,15 +36,8 @@ Lbrk mid rfo 1e6
 Cinj rfo inj 1
 Vinj inj 0 DC 0 AC 1
 
-* ---- 2. vvar follower (kawvo_vfol) with its real load, broken at its inverting input.
-* A running kawvo_bias (10 uA into iref) gives vtail and the three taps with their own
-* followers and MIMs. The follower under test is a second kawvo_vfol on that vtail, its
-* input at 0.35 vctrl through the divider's 0.68 MOhm; its output drives kawvo_vflt
-* (bypass open: byp low; or on, as through the wake-up) and the two varactor sides of
-* kawvo_tank (4.5 kOhm, gate node, 16 pF to the tank, slices on the taps). The tank
-* nodes sit at their common mode through the pair's common-mode impedance (rs).
-* The loop is broken at the inverting input, after kawvo_vflt's servo network (1.5 MOhm
-* from vvar, 3 pF from vvf): t = -v(vfb)/v(fbk).
+* 2. vvar follower on a running kawvo_bias's vtail and taps, its input at 0.35 vctrl
+* through 0.68 MOhm, into kawvo_vflt and both varactor sides; broken at its inverting input
 Iref 0 irefp 10u
 Xbias vdd vss irefp pdf vdd vtail vbp vctrlb vvarb vsd1 vsd2 vsd3 vmid kawvo_bias
 Vpdf pdfs 0 0
@@ -72,10 +59,8 @@ Lbrf vfb fbk 1e6
 Cinf fbk injf 1
 Vinf injf 0 DC 0 AC 0
 
-* ---- 3. the replica's V-I converter (kawvo_vi) on that vtail, its reference at Vk2
-* through the ladder's Thevenin (about 50 kOhm), its sink's drain on the replica as in
-* kawvo_bias (five 2 kOhm units from vddh, the 5.12 um pfet diode, 1 pF); broken between
-* vx and the amplifier's inverting input: t = -v(vxv)/v(fbv). Printed only (vi_pm_deg).
+* 3. the replica's V-I converter on that vtail: Vk2 through the ladder's 50 kOhm, its sink
+* on the replica as in kawvo_bias; broken between vx and inm (printed only)
 Vk2 vk2s 0 {0.16*vdd/1.8}
 Rk2 vk2s vk2 50k
 Xvi vdd vss vk2 fbv vxv vbq vtail kawvo_vi
@@ -93,7 +78,7 @@ Vinv injv 0 DC 0 AC 0
 
 .control
 set num_threads=1
-* ---- 1. buffer
+* 1. buffer
 op
 let vmid_dc_v = v(mid)
 let vin_dc_v = v(in)
@@ -116,12 +101,10 @@ echo "vmid_dc_v = $s_vmid"
 echo "t0_db = $&t0_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
-* phase at the top of the sweep: with two poles the phase does not reach -180 deg below
-* 10 GHz, so no gain margin is measured; the phase there is printed instead
+* two poles: no -180 deg below 10 GHz, so the phase at 10 GHz stands in for a gain margin
 meas ac ph_top find tph at=10e9
 echo "ph_10g_deg = $&ph_top"
-* ---- 2. vvar follower: bypass open (running) and on (wake-up), at vctrl 0.3, 0.9, 1.5 V;
-* post_loop.py reads vfol_filt_*.dat and vfol_byp_*.dat
+* 2. vvar follower, bypass open (running) and on (wake-up), at vctrl 0.3, 0.9, 1.5 V
 alter Vinj ac = 0
 alter Vinf ac = 1
 foreach vc 0.3 0.9 1.5
@@ -137,7 +120,7 @@ foreach vc 0.3 0.9 1.5
   let t = -v(vfb)/v(fbk)
   wrdata vfol_byp_{$vc}.dat t
 end
-* ---- 3. V-I converter
+* 3. V-I converter
 alter Vinf ac = 0
 alter Vinv ac = 1
 ac dec 40 10 1g

@@ -2,23 +2,12 @@ Kawvo pn bench: phase noise at 1 MHz offset, an ESTIMATE from .noise
 * ----------------------------------------------------------------------------
 * pn.sp: phase noise at 1 MHz, estimated from .noise
 * ----------------------------------------------------------------------------
-* An estimate, not a periodic noise analysis (ngspice has none); it leaves out the
-* cyclostationary weighting of the tank's noise, the up-conversion of flicker noise, and
-* the noise of the varactor taps (the slices' channel side), which the baseband term,
-* taken at the gate nodes, does not see.
-* Whole macro at code 8 and 0.9 V. Two terms, added:
-*  tank: L = i2 Gamma_rms^2 / (2 (C A)^2 (2 pi df)^2), Gamma_rms^2 = 1/2, i2 the noise
-*   current into the tank at f0 (.noise across a noiseless 1 Ohm in place of the coil),
-*   C = 1 / ((2 pi f0)^2 20 nH), A the peak differential amplitude, f0 from a transient.
-*  baseband (review R13): L = (K_vvar v_n)^2 / (2 df^2), v_n the common-mode noise of
-*   the varactor gate nodes at 1 MHz (.noise of gvp, gvn and gvp - gvn at the running
-*   DC point, bypass open), K_vvar the slope of f0 against the gate nodes' mean voltage
-*   from two short transients at control 0.85 and 0.95 V.
-* Row: phase_noise (stretch).
+* an estimate, not a periodic noise analysis (ngspice has none): no cyclostationary
+* weighting, no flicker up-conversion, no tap noise; row phase_noise (stretch)
 .include spice/kawvo.spice
 .include benches/fixture.spice
-* The coil of benches/coil.spice, as top-level elements so that the .noise run can put a
-* noiseless 1 Ohm across the tank (rnz); the coil's 754 Ohm stays and makes its noise.
+* the coil of benches/coil.spice as elements, so that .noise can put a noiseless 1 Ohm
+* across the tank (rnz); the coil's 754 Ohm stays and makes its noise
 lcoil tankp tankn 20n
 rcoil tankp tankn 754
 .param vdd=1.8 code=8 vctrl=0.9
@@ -105,8 +94,10 @@ let f0 = $s_f0
 let amp = $s_amp
 let i2 = $s_i2
 let df = 1e6
+* tank term: L = i2 Gamma_rms^2 / (2 (C A)^2 (2 pi df)^2), Gamma_rms^2 = 1/2, C from f0, 20 nH
 let cap = 1/((2*pi*f0)^2*20e-9)
 let ltank = i2*0.5/(2*(cap*amp)^2*(2*pi*df)^2)
+* baseband term (R13): L = (K_vvar v_n)^2 / (2 df^2), v_n the gates' common-mode noise
 let kvvar = ($s_fb - $s_fa)/($s_gb - $s_ga)
 let lbb = kvvar^2*vcm2/(2*df^2)
 let l1m_tank_dbc = 10*log10(ltank)

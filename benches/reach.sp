@@ -1,3 +1,4 @@
+Kawvo reach bench: each band at control 0.3, 0.9 and 1.5 V
 * ----------------------------------------------------------------------------
 * reach.sp: each band's reach about control 0.9 V (outside CI)
 * ----------------------------------------------------------------------------

@@ -2,9 +2,7 @@ Kawvo stress bench: the largest voltage across a gate oxide in the tank, while r
 * ----------------------------------------------------------------------------
 * stress.sp: gate-oxide voltages of the tank and pair, running
 * ----------------------------------------------------------------------------
-* vox_var1..3_v: slice gate (gvp, gvn) to its tap; vox_varw_v: gate to n-well, for
-* reading only; vox_bank_v: bit 0's off switch, gate to its nodes (ua0, ub0);
-* vox_pair_v: the pair's devices; vox_max_v: the largest but vox_varw_v.
+* vox_varw_v (slice gate to n-well) is for reading: vox_max_v leaves it out
 .include spice/kawvo.spice
 .include benches/coil.spice
 .include benches/fixture.spice

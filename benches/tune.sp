@@ -1,5 +1,6 @@
+Kawvo tune bench: band ends of every code at control 0.3 and 1.5 V
 * ----------------------------------------------------------------------------
-* tune.sp: band ends of every code at control 0.3 and 1.5 V
+* tune.sp: every code's band ends at 0.3 and 1.5 V
 * ----------------------------------------------------------------------------
 * row tune_cover (tune.cover_mhz); reviews R3, R16
 .include spice/kawvo.spice

@@ -1,12 +1,9 @@
 Kawvo wake bench: power-down release to a settled carrier and buffered outputs
-* Whole macro with the coil and the loads, at code 0 or 15 (the rows' at). It starts
-* powered down with the reference off; pd falls at 2 ns (post_wake.py takes that as the
-* release). No seed: in power-down the clamps hold both tank nodes at vss, and the
-* coil shorts them at DC, so a 1 mV differential initial condition is not a consistent
-* state; the kick-start at release is what starts the carrier (review R5). post_wake.py
-* prints t90_ns (the envelope stays at or above 90% of its settled value), buf_ns (both
-* outputs swing 1.2 V pp at 45-55% duty), the time of first gain and the amplitude then.
-* Rows: wake_t90, buf_startup; review R5.
+* ----------------------------------------------------------------------------
+* wake.sp: power-down release to a settled carrier
+* ----------------------------------------------------------------------------
+* rows wake_t90, buf_startup (R5); pd falls at 2 ns, the release for post_wake.py
+* no seed: in PD the clamps and the coil hold both tank nodes at vss; the kick-start starts it
 .include spice/kawvo.spice
 .include benches/coil.spice
 .include benches/fixture.spice

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # kawvo_core.py: the drawn core of the Kawvo VCO (klayout.db)
 # ----------------------------------------------------------------------------
-# $PYTHON_EXE layout/kawvo_core.py [out.gds]; um; tankp left of the axis x = 0.
+# um; tankp left of the axis x = 0
 import os
 import sys
 
@@ -274,9 +274,7 @@ class Canvas:
         self.ly.write(path)
 
 
-# ============================================================================
 # The core
-# ============================================================================
 c = Canvas("kawvo_core")
 BW = 0.4  # m2 bus width
 
@@ -299,9 +297,7 @@ def res_l(target, legs, pitch=1.2, w=0.35):
     return (target - (legs - 1) * (pitch - 2 * w)) / legs
 
 
-# ============================================================================
 # Core: NMOS pair (two rows ABBA / BAAB), clamps, PMOS pair, tail, header
-# ============================================================================
 def pair_row(x0, y0, kind, wf, l, order, d, g, s, ybus):
     """one row of a cross-coupled pair: dummy, four 4-finger units (order 'ABBA'), dummy"""
     sd = [s, s]
@@ -465,9 +461,7 @@ for x in (-29.4, 29.4):
     c.via(x, ybt["vddh"], "m1", "m2")
     c.via(x, ybh["vddh"], "m1", "m2")
 
-# ============================================================================
 # Release timer of the clamp: tail-copy source xks, reset xkr, MIM xck, three inverters
-# ============================================================================
 # xks beside the tail row in its own n-well at vddh: sd vddh, kc; gate vtail
 KX = -34.5
 c.comb(KX, TY, "p", 1.0, 0.5, ["vddh", "kc"], ["vtail"], up={}, down={"vddh": ybt["vddh"], "kc": TY - 1.6},
@@ -536,9 +530,7 @@ vbus(-19.0, 12.0, yb2["tankn"])
 c.via(-19.0, yb2["tankn"], "m1", "m2")
 hbus(yb2["tankn"], -19.0, cxl)
 
-# ============================================================================
 # Varactor: three rows (slices 1-3), each 60 fingers a side, sides interleaved ABBA
-# ============================================================================
 VL, VWF = 1.0, 5.0
 VY0 = ybh["pd"] + 3.6
 VPITCH = VWF + 3.6
@@ -590,9 +582,7 @@ c.label("m2", 60.0, VV_Y, "vvar")
 c.label("m2", -86.0, vrows[0]["gvp"], "gvp")
 c.label("m2", 86.0, vrows[0]["gvn"], "gvn")
 
-# ============================================================================
 # MIMs beside the bank: varactor coupling (90 um), PMOS gate coupling (31 um)
-# ============================================================================
 YV = VTOP + 4.0
 for sgn, net in ((-1, "gvp"), (1, "gvn")):
     x1 = -114.5 if sgn < 0 else 24.5
@@ -616,9 +606,7 @@ for x in (-XG, XG):
 c.label("m3", -XG, YC - 10.0, "gpn")
 c.label("m3", XG, YC - 10.0, "gpp")
 
-# ============================================================================
 # Bank: 15 units in one column about the axis; per row: ca (left), switch (axis), cb (right)
-# ============================================================================
 # row order, bottom to top: bit 3 every other row, bits 2, 1, 0 centred
 ORDER = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
 BY0 = YV + 2.0
@@ -704,9 +692,7 @@ c.via(VSS_X, yb2["vss"], "m2", "m3")
 c.box("m3", VMID_X - 0.2, LB, VMID_X + 0.2, IY0 + 12.0)
 c.label("m3", VMID_X, LB + 0.3, "vmid")
 
-# ============================================================================
 # Fixed MIMs above the bank bias: both top plates on tankp (left), bottom plates to tankn
-# ============================================================================
 YF = ITOP + 4.0
 FW = 32.3                                               # xcf1, xcf2 of tank.spice
 X2 = -1.9 - FW                                          # cf2's right edge stays at -1.9
@@ -719,10 +705,8 @@ c.box("m3", X1 + 16.0, YF + FW + 1.6, 4.0, YF + FW + 4.0)   # across above cf2,
 c.box("m3", 1.5, YF + 2.0, 4.0, YF + FW + 4.0)          # and down the right side
 c.cuts("via3", 1.8, YF + 2.3, 3.7, YF + FW + 3.7)
 
-# ============================================================================
 # Tank nets on met4: a spine each side of the axis (tankp left, tankn right) over the
 # drops, the bank's plates and the fixed MIMs; straps to the MIMs beside the bank
-# ============================================================================
 YTOP = YF + FW + 5.0
 for sgn in (-1, 1):
     c.box("m4", sgn * 7.0, -1.0, sgn * 10.0, YTOP)

@@ -1,12 +1,8 @@
 # ----------------------------------------------------------------------------
 # merge_fingers.py: Magic's extracted core with parallel fingers merged
 # ----------------------------------------------------------------------------
-# python3 layout/merge_fingers.py IN.spice OUT.spice
-# Magic writes each finger as a device of its own (about 580 MOS in kawvo_core against 62
-# in the schematic). Fingers with the same gate, bulk, model, L and finger width and the
-# same pair of source/drain nets become one device: W and the junction areas and
-# perimeters add, nf counts the fingers, a reversed finger's source and drain sides swap.
-# Every other line (capacitors, resistors, MIMs) is copied as it is.
+# Magic writes each finger as a device (about 580 MOS in kawvo_core against 62 in the
+# schematic): fingers alike in gate, bulk, model, L, finger width and sd nets become one
 import re
 import sys
 
@@ -78,7 +74,7 @@ def merge(lines):
             out.append(key)
             continue
         g = groups[key]
-        flip = dev["d"] != g["d"]
+        flip = dev["d"] != g["d"]  # a reversed finger: its source and drain sides swap
         g["w"] += dev["w"]
         g["nf"] += dev["nf"]
         g["ad"] += dev["as"] if flip else dev["ad"]

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
-# plot_core.py: PNG of the drawn core from its GDS (KLayout view)
+# plot_core.py: PNG of the drawn core (KLayout view)
 # ----------------------------------------------------------------------------
-# Run with $PYTHON_EXE layout/plot_core.py GDS PNG
 import sys
 
 import klayout.lay as lay

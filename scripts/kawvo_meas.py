@@ -1,11 +1,7 @@
 # ----------------------------------------------------------------------------
 # kawvo_meas.py: the measurements behind the Kawvo benches' figures
 # ----------------------------------------------------------------------------
-"""Kawvo measurements on ngspice wrdata arrays.
-
-Anything that cannot be measured raises MeasError, which a post script turns
-into exit 2 and a line on stderr, never into a figure. Units are SI (s, Hz, V).
-"""
+"""Measurements on ngspice wrdata arrays; what cannot be measured raises MeasError."""
 
 import math
 import os
@@ -32,20 +28,10 @@ class MeasError(Exception):
 # ---------------------------------------------------------------- reading
 
 def read_wrdata(path):
-    """Read one ngspice ``wrdata`` file into a dict name -> numpy array.
+    """One ngspice wrdata file (wr_singlescale, wr_vecnames) as a dict name -> array.
 
-    Format (ngspice 45 with ``wr_singlescale`` and ``wr_vecnames``): a header
-    line of vector names, the first being the scale (time, frequency or the
-    sweep variable), then one row of numbers per point. A complex vector (an
-    .ac result) is written as two columns under the same name, real part
-    then imaginary part; it is returned as one complex array. The scale is
-    always real.
-
-    Fails on: a missing or empty file, no header (first line is numbers), a
-    header with a name repeated other than as one complex pair, a row with
-    the wrong number of fields, a field that is not a finite number, fewer
-    than 2 points, a scale that is constant or not monotonic, and a complex
-    vector in a file whose scale is time (there a repeated name is a slip).
+    A name twice in a row is a complex vector (.ac: real, imaginary); anything garbled,
+    short, non-finite or on a non-monotonic scale fails.
     """
     path = os.fspath(path)
     if not os.path.isfile(path):
@@ -172,13 +158,7 @@ def _time_mean(t, v):
 # ---------------------------------------------------------------- timing
 
 def crossings(t, v, level, edge="rise"):
-    """Times at which v crosses ``level``, by linear interpolation.
-
-    A sample is 'high' when v >= level. A rising crossing lies between a low
-    sample and the next, high, one; a falling crossing between a high sample
-    and the next, low, one. So rises and falls alternate. edge: 'rise' or
-    'fall'.
-    """
+    """Interpolated times at which v crosses level ('rise' or 'fall'; high is v >= level)."""
     t, v = _arrays(t, v)
     if edge not in ("rise", "fall"):
         raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
@@ -192,11 +172,9 @@ def crossings(t, v, level, edge="rise"):
 
 
 def frequency(t, v, t_start, min_cycles=20, level=None):
-    """Frequency of v after t_start, from interpolated rising crossings.
+    """N / (t_N - t_0) over the N whole cycles (rising crossings) after t_start.
 
-    level defaults to the time-weighted mean of v over the window
-    t >= t_start. With N + 1 rising crossings t_0..t_N in the window, the
-    frequency is N / (t_N - t_0): whole cycles only. Fails if N < min_cycles.
+    level defaults to v's time-weighted mean in the window; fails if N < min_cycles.
     """
     tw, vw = _window(t, v, t_start)
     if level is None:
@@ -210,12 +188,7 @@ def frequency(t, v, t_start, min_cycles=20, level=None):
 
 
 def half_windows(t, v, t_start, min_cycles, level=None):
-    """Frequencies of the two halves of the window t >= t_start: (f1, f2).
-
-    level as in frequency(). The N whole cycles (rising crossings) of the
-    window are split into the first N//2 and the remaining N - N//2 cycles;
-    each half must hold at least min_cycles.
-    """
+    """(f1, f2): frequency() over the first N//2 and the last N - N//2 whole cycles."""
     tw, vw = _window(t, v, t_start)
     if level is None:
         level = _time_mean(tw, vw)
@@ -229,21 +202,13 @@ def half_windows(t, v, t_start, min_cycles, level=None):
 
 
 def two_window_check(t, v, t_start, tol_hz=0.1e6, min_cycles=20, level=None):
-    """Frequencies in two successive windows after t_start, and their agreement.
-
-    half_windows() with min_cycles a half. Returns (f1, f2, ok) with
-    ok = |f1 - f2| <= tol_hz.
-    """
+    """(f1, f2, ok) of half_windows(), ok = |f1 - f2| <= tol_hz."""
     f1, f2 = half_windows(t, v, t_start, min_cycles, level)
     return f1, f2, abs(f1 - f2) <= tol_hz
 
 
 def drift(t, v, t_start, min_cycles=10, level=None):
-    """Drift of the frequency over the measurement window t >= t_start, Hz.
-
-    f2 - f1 of half_windows(): the second half's frequency less the first's
-    (negative while the carrier still falls). Each half needs min_cycles.
-    """
+    """f2 - f1 of half_windows(), Hz: negative while the carrier still falls."""
     f1, f2 = half_windows(t, v, t_start, min_cycles, level)
     return f2 - f1
 
@@ -260,13 +225,7 @@ def swing_pp(t, v, t_start):
 
 
 def duty(t, v, t_start, level):
-    """Duty cycle of v after t_start, in percent.
-
-    For each whole period between successive rising crossings r_i, r_i+1 the
-    share above level is (f_i - r_i) / (r_i+1 - r_i), with f_i the falling
-    crossing between them; both edges interpolated. Returns the mean over
-    whole periods. Fails if there is no whole period.
-    """
+    """Mean share of each whole period above level, in percent (edges interpolated)."""
     tw, vw = _window(t, v, t_start)
     r = crossings(tw, vw, level, "rise")
     f = crossings(tw, vw, level, "fall")
@@ -282,13 +241,9 @@ def duty(t, v, t_start, level):
 # ---------------------------------------------------------------- amplitude
 
 def envelope(t, v):
-    """Peak amplitude per half cycle of a differential oscillation.
+    """(t_env, env): the peak |v| of each half cycle between zero crossings.
 
-    Half cycles are bounded by successive zero crossings of v (either edge).
-    In each, the peak is max |v| over its samples, refined by a parabola
-    through the largest sample and its two neighbours when both lie in the
-    same half cycle. Returns (t_env, env): the peak times and amplitudes.
-    Fails if there is no whole half cycle.
+    The peak is refined by a parabola through the largest sample and its neighbours.
     """
     t, v = _arrays(t, v)
     high = v >= 0.0
@@ -317,13 +272,7 @@ def envelope(t, v):
 
 
 def settled_value(t_env, env, t_from=0.0, tail=0.2, tol=0.02, min_points=10):
-    """Settled envelope: mean over the last 20% (tail) of the record.
-
-    The record is the envelope from t_from to its last point; its last
-    ``tail`` share in time must hold at least min_points half cycles and vary
-    by less than ``tol`` (2%) peak-to-peak of its mean, otherwise the record
-    is not settled and this fails.
-    """
+    """Mean envelope over the record's last 20% (tail); fails if it varies by tol or more."""
     te = np.asarray(t_env, dtype=float)
     e = np.asarray(env, dtype=float)
     keep = te >= t_from
@@ -348,12 +297,9 @@ def settled_value(t_env, env, t_from=0.0, tail=0.2, tol=0.02, min_points=10):
 
 
 def t_settle_90(t_env, env, t_from=0.0):
-    """Time after which the envelope stays >= 90% of its settled value.
+    """(t90, settled): the envelope stays >= 90% of settled_value() from t90 on.
 
-    Settled value as in settled_value() (fails if not settled). Only points
-    at or after t_from count. The answer is interpolated linearly between
-    the last envelope point below 90% and the next one; if no point after
-    t_from is below, it is t_from. Returns (t90, settled).
+    Interpolated after the last point below 90%; t_from if none is below.
     """
     te = np.asarray(t_env, dtype=float)
     e = np.asarray(env, dtype=float)
@@ -372,13 +318,9 @@ def t_settle_90(t_env, env, t_from=0.0):
 
 
 def t_first_gain(t_env, env, t_from=0.0):
-    """Time of first gain after t_from, and the envelope then.
+    """(t_k, env_k): the first doubling of the envelope's minimum that never falls back.
 
-    Let e_min be the smallest envelope point at or after t_from, at t_min.
-    First gain is the first envelope point t_k after t_min with
-    env_k >= 2 e_min such that the envelope never again falls below env_k:
-    a doubling that stays, which passive ringing or a transient kick cannot
-    give. Returns (t_k, env_k); fails if there is none.
+    Passive ringing or a transient kick cannot give it; fails if there is none.
     """
     te = np.asarray(t_env, dtype=float)
     e = np.asarray(env, dtype=float)
@@ -398,12 +340,7 @@ def t_first_gain(t_env, env, t_from=0.0):
 
 
 def check_oscillating(t, v, t_start, amp_min, name="signal"):
-    """Fail unless v oscillates after t_start with every half-cycle peak >= amp_min.
-
-    A tank that has stopped still rings down at its own frequency; this
-    keeps such a record from giving a frequency. Returns the smallest
-    half-cycle peak (envelope() over t >= t_start).
-    """
+    """Smallest half-cycle peak after t_start; fails below amp_min (a ring-down is no carrier)."""
     tw, vw = _window(t, v, t_start)
     try:
         _, env = envelope(tw, vw)
@@ -417,20 +354,14 @@ def check_oscillating(t, v, t_start, amp_min, name="signal"):
 
 
 def tank_frequency(path, t_settle, amp_min=0.1):
-    """Frequency of v(tankp) - v(tankn) in one wrdata file after t_settle.
-
-    The differential amplitude there must stay >= amp_min
-    (check_oscillating); the frequency is frequency() with 20 cycles.
-    """
+    """frequency() of v(tankp) - v(tankn) after t_settle, amplitude >= amp_min."""
     return tank_run(path, t_settle, amp_min)[0]
 
 
 def tank_run(path, t_settle, amp_min=0.1):
-    """Frequency and drift of v(tankp) - v(tankn) over t >= t_settle: (f, drift).
+    """(f, drift) of v(tankp) - v(tankn) over t >= t_settle, amplitude >= amp_min.
 
-    The window runs from t_settle to the end of the record. The differential
-    amplitude there must stay >= amp_min (check_oscillating); f is frequency()
-    over >= 20 whole cycles and drift is drift() with >= 10 cycles a half.
+    f over >= 20 whole cycles, drift with >= 10 cycles a half.
     """
     d = read_wrdata(path)
     t = d[next(iter(d))]
@@ -467,15 +398,10 @@ def _ok_since(t, v, level, swing_min, duty_lo, duty_hi, name):
 
 
 def t_outputs_ok(t, va, vb, vdd, swing_min=1.2, duty_lo=45.0, duty_hi=55.0):
-    """Time after which both outputs are good, cycle by cycle, to the end.
+    """Time from which both outputs hold, cycle by cycle, to the record's end.
 
-    For each output, cycles run between successive rising crossings of
-    vdd/2; a cycle is good when its samples swing >= swing_min peak-to-peak
-    and its duty (interpolated edges) is within [duty_lo, duty_hi] percent.
-    An output is good from the start of the first cycle of its final
-    unbroken run of good cycles, provided it keeps toggling to the end of
-    the record (no more than 2 periods after the last rising crossing).
-    Returns the later of the two times; fails if either is never good.
+    A good cycle (rising crossings of vdd/2) swings >= swing_min with duty in
+    [duty_lo, duty_hi]; the output must keep toggling; the later output's time.
     """
     t, va = _arrays(t, va)
     _, vb = _arrays(t, vb)
@@ -488,12 +414,10 @@ def t_outputs_ok(t, va, vb, vdd, swing_min=1.2, duty_lo=45.0, duty_hi=55.0):
 # ---------------------------------------------------------------- tuning
 
 def kvco_var_pct(vctrl, f):
-    """KVCO variation within a band, in percent.
+    """max |K_seg / K_mean - 1| x 100 over the segments of a band.
 
-    K_seg = (f_i+1 - f_i) / (v_i+1 - v_i) on each segment between successive
-    points and K_mean = (f_last - f_first) / (v_last - v_first). Returns
-    max over segments of |K_seg / K_mean - 1| * 100. Fails on fewer than 3
-    points, vctrl not strictly increasing, or K_mean <= 0.
+    K_mean = (f_last - f_first) / (v_last - v_first); fails on < 3 points, unsorted
+    vctrl or K_mean <= 0.
     """
     v = np.asarray(vctrl, dtype=float)
     f = np.asarray(f, dtype=float)
@@ -511,15 +435,10 @@ def kvco_var_pct(vctrl, f):
 
 
 def cover_margin(bands, f_lo_spec=390e6, f_hi_spec=410e6, step=0.01e6):
-    """Coverage margin of a set of bands over [f_lo_spec, f_hi_spec].
+    """min over f in [f_lo_spec, f_hi_spec] of max over bands of min(f - f_lo, f_hi - f).
 
-    bands: one (f_lo, f_hi) per code. At each f, the margin of band k is
-    min(f - f_lo_k, f_hi_k - f) (negative outside the band) and the margin of
-    the set is the best band's. Returns the minimum over f in the range:
-    negative where some frequency is in no band. f runs over a grid of
-    ``step`` and also over every point where the piecewise-linear margin can
-    turn (the range's ends and each (f_lo_i + f_hi_j)/2 inside it), so the
-    minimum is exact. Fails on no bands or a band with f_hi <= f_lo.
+    Exact: the grid also takes every turning point (f_lo_i + f_hi_j) / 2; negative
+    where some frequency is in no band.
     """
     b = np.asarray(bands, dtype=float)
     if b.ndim != 2 or b.shape[1] != 2 or len(b) == 0:
@@ -580,15 +499,10 @@ def _unity_crossing(freq, loopgain):
 
 
 def phase_margin(freq, loopgain):
-    """Phase margin in degrees of a negative-feedback loop.
+    """180 deg + angle(T) where |T| first falls through 1 (log-log interpolation).
 
-    loopgain is the return ratio T(jw): the loop is 1/(1 + T), so a stable
-    negative-feedback loop has T positive real at low frequency (this fails
-    if the phase at the lowest frequency is beyond +-90 deg). The phase of T
-    is unwrapped from the lowest frequency; at the first frequency where |T|
-    falls through 1 (log |T| interpolated linearly in log f) the margin is
-    180 deg + angle(T), i.e. 180 deg minus the phase lag. Fails if |T| never
-    falls through 1.
+    T is the return ratio of a negative-feedback loop 1 / (1 + T), positive real at
+    low frequency; its phase is unwrapped from there.
     """
     _, ph = _unity_crossing(freq, loopgain)
     return 180.0 + ph

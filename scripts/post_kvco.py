@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# post_kvco.py: KVCO variation of codes 0, 8 and 15 over 0.4-1.4 V
+# post_kvco.py: KVCO variation of codes 0, 8 and 15
 # ----------------------------------------------------------------------------
-"""Post-process the kvco bench.
-
-Files kvco_c{code}_v{mV:04d}.dat in $SIGNOFF_DIR, columns time, v(tankp),
-v(tankn); window from $KAWVO_TSETTLE to the end.
-"""
+"""Post-process the kvco bench."""
 import argparse
 import os
 import sys

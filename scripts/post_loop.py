@@ -2,27 +2,7 @@
 # ----------------------------------------------------------------------------
 # post_loop.py: phase margins of the loop bench's broken loops
 # ----------------------------------------------------------------------------
-"""Post-process the loop bench: phase margins of broken feedback loops.
-
-Reads, from $SIGNOFF_DIR (or the current folder), .ac wrdata files whose
-scale is frequency and which hold the complex return ratio T (two columns of
-one name; --vec, default 't'). Convention: the loop is 1/(1 + T), so T is
-positive real at low frequency for negative feedback.
-
-loop.dat, the buffer's self-bias loop: pm_deg (180 + angle of T where |T|
-first falls through 1) and ugf_mhz (that frequency).
-
-vfol_STATE_VCTRL.dat, the vvar follower's loop, STATE filt (bypass open) and
-byp (bypass on), VCTRL 0.3 0.9 1.5: for each state the worst margin over the
-control voltages, vvar_pm_filt_deg and vvar_pm_byp_deg, with the unity-gain
-frequency of that worst case (vvar_ugf_filt_mhz, vvar_ugf_byp_mhz), then
-vvar_pm_deg, the worse of the two states.
-
-vi.dat, the replica's V-I converter: vi_pm_deg and vi_ugf_mhz (no row).
-
-Exits 2 when a file is missing or unreadable, |T| never crosses 1, or the
-vector is real or missing (the buffer's figures are printed first).
-"""
+"""Post-process the loop bench: phase margins of broken feedback loops."""
 import argparse
 import os
 import sys

@@ -1,22 +1,8 @@
 #!/usr/bin/env python3
-"""Post-process the osc bench: frequency, buffer outputs and the divider.
-
-Reads osc.dat from $SIGNOFF_DIR (or the current folder), columns time,
-v(tankp), v(tankn), v(outp), v(outn), v(div4). Everything is measured after
-$KAWVO_TSETTLE (s, default 100e-9); frequencies over >= 20 whole cycles.
-The logic threshold is vdd/2, vdd from --vdd or $SIGNOFF_VDD (no default).
-
-Prints, in this order:
-  fvco_mhz            frequency of v(tankp) - v(tankn)
-  fdiv_mhz            frequency of v(div4) at vdd/2
-  swing_v             peak-to-peak swing of v(outp), then of v(outn)
-  duty_pct            duty of v(outp) at vdd/2, then of v(outn)
-  div_ratio           div4 period / outp period = f(outp) / f(div4)
-  amp_vpk             mean half-cycle peak of v(tankp) - v(tankn)
-  fvco_win_delta_mhz  |f1 - f2| of two successive windows of the tank
-Exits 2 if anything is missing or unmeasurable, or if the two windows
-differ by more than 0.1 MHz (not settled; the figures are printed first).
-"""
+# ----------------------------------------------------------------------------
+# post_osc.py: frequency, buffer outputs and divider of the osc bench
+# ----------------------------------------------------------------------------
+"""Post-process the osc bench: frequency, buffer outputs and the divider."""
 import argparse
 import os
 import sys

@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# post_tune.py: band ends and 390-410 MHz cover of the tune bench
+# post_tune.py: band ends and 390-410 MHz cover, tune bench
 # ----------------------------------------------------------------------------
-"""Post-process the tune bench (or, with --reach, the reach bench).
-
-Files tune_c{code}_v{lo,hi}.dat (and v{mid} with --reach) in $SIGNOFF_DIR,
-columns time, v(tankp), v(tankn); window from $KAWVO_TSETTLE to the end.
-"""
+"""Post-process the tune bench (or, with --reach, the reach bench)."""
 import argparse
 import os
 import sys

@@ -1,24 +1,8 @@
 #!/usr/bin/env python3
-"""Post-process the wake bench: start-up after power-down release.
-
-Reads wake.dat from $SIGNOFF_DIR (or the current folder), columns time,
-v(tankp), v(tankn), v(outp), v(outn). pd is released at $KAWVO_TREL (s,
-default 0); the record may start before it, and only what follows counts.
-The envelope is the half-cycle peak of v(tankp) - v(tankn). The logic
-threshold of the outputs is vdd/2, vdd from --vdd or $SIGNOFF_VDD.
-
-Prints, all times from release:
-  t90_ns          time after which the envelope stays >= 90% of its settled
-                  value (mean of the last 20% of the record, which must vary
-                  by less than 2% peak-to-peak: fails otherwise)
-  buf_ns          time after which both outputs, cycle by cycle, swing
-                  >= 1.2 V with duty 45-55%, to the end of the record
-  t_gain_ns       time of first gain: the first envelope point after the
-                  envelope's minimum following release that is at least twice
-                  that minimum and below which the envelope never falls again
-  amp_gain_mv     the envelope at t_gain (differential peak)
-  amp_settled_mv  the settled envelope (differential peak)
-"""
+# ----------------------------------------------------------------------------
+# post_wake.py: start-up figures of the wake bench
+# ----------------------------------------------------------------------------
+"""Post-process the wake bench: start-up after power-down release."""
 import argparse
 import os
 import sys

@@ -2,13 +2,7 @@
 # ----------------------------------------------------------------------------
 # search_bench.py: band search on the transistor macro, through d_cosim
 # ----------------------------------------------------------------------------
-"""The search bench (signoff command bench; row search_band).
-
-search.sp: the macro with kawvo_cal (16 reference cycles) in d_cosim, stopped
-when done rises; band_lo.sp and band_hi.sp: the chosen code at 0.3 and 1.5 V.
-Exits non-zero when a run fails, the search ends without done or with error,
-or a figure cannot be measured.
-"""
+"""The search bench (signoff command bench; row search_band)."""
 import os
 import re
 import subprocess

@@ -42,27 +42,23 @@ xna2 tankp tankn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22
 xnb2 tankn tankp vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xnb3 tankn tankp vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xna3 tankp tankn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-* Kick-start clamp: 20 um at minimum L on tankp (about 60 Ohm on), on in power-down and
-* until the tail has carried current for about 30 ns. While it holds tankp, the tail's
-* current reaches it through tankn and the coil; at its release the coil's current leaves
-* a differential kick of tens of mV (about 0.75 mA x sqrt(L/C)) that starts the carrier.
+* kick-start clamp: 20 um at minimum L on tankp (about 60 Ohm), on in PD and for about
+* 30 ns of tail current; at release the coil's current kicks the tank by tens of mV
 xclp tankp pdk vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* Matched off device on tankn: equal loads on the two tank nodes.
+* matched off device on tankn: equal loads on the two tank nodes
 xcln tankn vss vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* Release timer (review R17): the clamp follows the tail current, not an RC. kc is held at
-* vss in power-down; at release a 1 um x 0.5 um copy of the tail (its density: 5 uA at
-* 1.5 mA) charges 0.17 pF, so kc trips the first inverter about 30 ns after the tail
-* conducts, at every passive corner. No static path in power-down or running.
+* release timer (R17): a 1 um x 0.5 um tail copy (5 uA) charges 0.17 pF, so kc trips
+* about 30 ns after the tail conducts, at every passive corner; no static path
 xks kc vtail vddh vddh sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkr kc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xck kc vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-* Three inverters square the ramp (pdk high while kc is low): N 1 um, P 2 um, minimum L.
+* three inverters square the ramp (pdk high while kc is low): N 1 um, P 2 um, minimum L
 xip1 k1 kc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin1 k1 kc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xip2 k2 k1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin2 k2 k1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xip3 pdk k2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin3 pdk k2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The tank
+* the tank
 xtank vdd vss tankp tankn vvar vsd1 vsd2 vsd3 vmid code0 code1 code2 code3 gvp gvn ua0 ub0 kawvo_tank
 .ends kawvo_core

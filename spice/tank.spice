@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
-* tank.spice: varactors, MIM bank and fixed MIM of the Kawvo tank
+* tank.spice: varactors, MIM bank and fixed MIM of the tank
 * ----------------------------------------------------------------------------
 .subckt kawvo_bank_unit tankp tankn vss gate vsb a b
-* One LSB unit: MIM - switch - MIM. Two 13.5 um MIMs in series give 0.19 pF across the
-* tank when on; the off switch leaves a few fF of junction in series.
+* one LSB unit, MIM - switch - MIM: two 14.5 um MIMs in series, 0.19 pF across the tank
+* when on; the off switch leaves a few fF of junction in series
 xca tankp a sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 * first node of each MIM is its top plate: the tank side, away from the substrate
 xcb tankn b sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
@@ -17,49 +17,43 @@ xrb b vsb vss sky130_fd_pr__res_high_po w=0.35 l=100
 .ends kawvo_bank_unit
 
 .subckt kawvo_bank_bias vmid vss code vsb
-* Bit bias: an inverter run from vmid. code = 1: vsb = 0 (switch on, nodes at ground);
-* code = 0: vsb = vmid. Minimum devices: it charges only 2 x 100 kOhm per unit.
+* bit bias: an inverter from vmid; code 1: vsb = 0 (switch on), code 0: vsb = vmid;
+* minimum devices: it charges only 2 x 100 kOhm a unit
 xp vsb code vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn vsb code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends kawvo_bank_bias
 
 .subckt kawvo_var_side tank gv vvar vsd1 vsd2 vsd3 vdd vss
-* One side of the varactor: coupling MIM, gate bias resistor and three slices.
-* Coupling MIM 16 pF (90 um square): 2.6 x the three slices' largest capacitance, so the
-* tank still sees about half of the slices' swing.
+* one side of the varactor: coupling MIM, gate bias resistor and three slices
+* coupling MIM 16 pF (90 um square): 2.6 x the slices' largest C; the tank sees about
+* half of the slices' swing
 xcc tank gv sky130_fd_pr__cap_mim_m3_1 w=90 l=90
-* Gate bias 2.25 kOhm from the vvar filter: tau 50 ns with the gate node's 22 pF, so the
-* gate settles within about 0.35 us of the kick-start's common-mode step (4.5 kOhm took
-* about 0.6 us: doc/failures.md); about 4.2 kOhm a side after the capacitive divider.
+* gate bias 2.25 kOhm from the vvar filter: tau 50 ns with the gate node's 22 pF, settled
+* 0.35 us after the kick-start's common-mode step (4.5 kOhm: 0.6 us, doc/failures.md)
 xrb gv vvar vss sky130_fd_pr__res_high_po w=0.35 l=1.8
-* Slices: 300 um x 1 um each (60 fingers of 5 um): 2.06 pF inverted, 0.56 pF depleted (L 1
-* um against 0.5 um: the same area with less overlap, so a ratio of 3.7 rather than 3.3;
-* a longer L would add channel resistance). n-well at vdd (inversion mode; accumulation is
-* never reached). Small-signal, one slice on its tap follower steps at vvar = Vk + 0.17 V
-* at tt, ss_cold and ff_hot alike (doc/design_review.rst, R2). The slices were doubled from 150 um
-* when the first cut's bands reached only 4-5 MHz about 0.9 V (doc/failures.md).
+* slices 300 um x 1 um (60 fingers of 5 um): 2.06 pF inverted, 0.56 pF depleted; L 1: ratio
+* 3.7 against 3.3 at L 0.5, less overlap; n-well at vdd (inversion mode); each steps at
+* vvar = Vk + 0.17 V at tt, ss_cold, ff_hot (R2); doubled from 150 um (doc/failures.md)
 xv1 vsd1 gv vsd1 vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=60 ad=43.5 as=43.5 pd=317.4 ps=317.4
 xv2 vsd2 gv vsd2 vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=60 ad=43.5 as=43.5 pd=317.4 ps=317.4
 xv3 vsd3 gv vsd3 vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=60 ad=43.5 as=43.5 pd=317.4 ps=317.4
 .ends kawvo_var_side
 
 .subckt kawvo_tank vdd vss tankp tankn vvar vsd1 vsd2 vsd3 vmid code0 code1 code2 code3 gvp gvn ua0 ub0
-* gvp, gvn (varactor gates) and ua0, ub0 (bit 0's switch nodes) are ports so that the
-* benches probe them as nets of kawvo_core, on the schematic and the extraction alike.
-* Fixed MIM across the tank: 4.2 pF in two 32.3 um squares (halves the edge term's spread),
-* sized on the extracted core: code 8 at 0.9 V near 394 MHz at tt (34.3 um on the
-* schematic gave 380 MHz once drawn: doc/failures.md).
+* gvp, gvn, ua0, ub0 are ports: the benches probe them on schematic and extraction alike
+* fixed MIM 4.2 pF in two 32.3 um squares (halves the edge term's spread), sized on the
+* extracted core: code 8 at 0.9 V near 394 MHz at tt (34.3 um: 380 MHz once drawn)
 xcf1 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=32.3 l=32.3
 xcf2 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=32.3 l=32.3
-* Varactor, both sides
+* varactor, both sides
 xvp tankp gvp vvar vsd1 vsd2 vsd3 vdd vss kawvo_var_side
 xvn tankn gvn vvar vsd1 vsd2 vsd3 vdd vss kawvo_var_side
-* Bit biases
+* bit biases
 xbb0 vmid vss code0 vsb0 kawvo_bank_bias
 xbb1 vmid vss code1 vsb1 kawvo_bank_bias
 xbb2 vmid vss code2 vsb2 kawvo_bank_bias
 xbb3 vmid vss code3 vsb3 kawvo_bank_bias
-* Bank: bit 0 one unit, bit 1 two, bit 2 four, bit 3 eight (repeated instances, no m=)
+* bank: bit 0 one unit, bit 1 two, bit 2 four, bit 3 eight (repeated instances, no m=)
 xu0_0 tankp tankn vss code0 vsb0 ua0 ub0 kawvo_bank_unit
 xu1_0 tankp tankn vss code1 vsb1 ua1_0 ub1_0 kawvo_bank_unit
 xu1_1 tankp tankn vss code1 vsb1 ua1_1 ub1_1 kawvo_bank_unit

@@ -1,20 +1,8 @@
 Kawvo block bench: output buffer into the TSPC divider (kawvo_buf + kawvo_div)
-* The tank nodes are driven by a differential sine about the tank's common mode through
-* 290 Ohm per side (the loaded tank's impedance). outp -> divider clk, outn -> dummy clkd,
-* each plus 100 fF and 20 fF of wire; div4 into 15 fF of wire plus 5 fF of logic input.
-* pd starts high and falls at tpd through 1 kOhm with a 100 ps edge.
-* Prints (steady state = the last 16 input periods):
-*   swing_p_v, swing_n_v     peak-to-peak of outp, outn
-*   duty_p_pct, duty_n_pct   fraction of time above vdd/2
-*   div_ratio                div4 period over outp period (4 div4 periods)
-*   ibuf_ma, idiv_ma         average supply currents of buffer and divider
-*   cin_p_ff, cin_n_ff       capacitance the buffer presents per side (.ac at fin, running)
-*   buf_ns                   first input period after release in which both outputs swing
-*                            >= 1.2 V pp at 45-55 % duty (end of that period - tpd)
-*   buf_stay_ns              time after release from which every later period holds it
-*   vin1_dc_v, vin1_max_v    self-bias point and peak of the first inverter's input (p)
-*   vox_max_v                largest gate-to-source/drain voltage in the buffer (p side)
-* Corner: tt, 1.8 V, 27 C as written; other corners by substitution (mk/blocks.mk).
+* ----------------------------------------------------------------------------
+* buf_div.sp: output buffer into the TSPC divider
+* ----------------------------------------------------------------------------
+* tt, 1.8 V, 27 C as written; other corners by run_corner.sh (mk/blocks.mk)
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
@@ -39,7 +27,7 @@ Vddb vddb 0 {vdd}
 Vddd vddd 0 {vdd}
 Vss vss 0 0
 
-* differential tank drive through the tank's impedance
+* differential tank drive through the tank's impedance (290 Ohm a side, the loaded tank)
 Vtp srcp 0 DC {vcm} SIN({vcm} {amp} {fin}) AC 1
 Vtn srcn 0 DC {vcm} SIN({vcm} {-amp} {fin})
 Rtp srcp tankp {rs}

@@ -1,9 +1,8 @@
-* Kawvo block benches: corner sections composed as sky130.lib.spice composes its own
-* sections (continuous/parameters_fet_*, parameters_res_*, parameters_cap_*, then the
-* continuous model files), so that FET, resistor and capacitor corners can be chosen apart.
-* The kit's own ss/ff sections carry nominal passives; the project's ss_cold/ss_hot corners
-* want res and cap high, and ff_hot wants them low. Used by mk/blocks.mk (blocks-corners):
-* the deck's '.lib .../sky130.lib.spice tt' line is replaced by '.lib corners.lib SECTION'.
+* ----------------------------------------------------------------------------
+* corners.lib: FET and passive corners chosen apart
+* ----------------------------------------------------------------------------
+* composed as sky130.lib.spice composes its sections; the kit's ss/ff carry nominal passives,
+* where ss_cold/ss_hot want res and cap high and ff_hot low (run_corner.sh, mk/blocks.mk)
 
 * typical FETs, nominal resistors and capacitors (as sky130.lib.spice tt)
 .lib tt

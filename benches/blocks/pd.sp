@@ -1,11 +1,10 @@
 Kawvo block bench: buffer + divider supply current in power-down
-* pd held high through a 1 kOhm driver; the tank nodes sit at the tank's common mode
-* through 290 Ohm (the core's PD clamps decide the real tank level; 0.75 V is the running
-* value and leaves both tank-side plates biased). Loads as in buf_div.sp.
-* The current is taken from a transient (a failed operating point would silently become a
-* transient one; the log is checked for "Transient op"), averaged over 50-100 ns.
-* Prints ibuf_pd_ua, idiv_pd_ua, ipd_ua (sum), outp_pd_v, outn_pd_v, div4_pd_v.
-* Corner as written: tt; the row is judged at ff_hot (1.89 V, 85 C, passives low).
+* ----------------------------------------------------------------------------
+* pd.sp: buffer and divider supply current in power-down
+* ----------------------------------------------------------------------------
+* tank nodes at 0.75 V through 290 Ohm (running level: both tank-side plates biased)
+* current from a transient, 50-100 ns (a failed op would silently become one)
+* tt as written; the row is judged at ff_hot (1.89 V, 85 C, passives low)
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27

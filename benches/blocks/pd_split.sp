@@ -2,10 +2,8 @@ Kawvo block bench: power-down current of the whole macro, block by block
 * ----------------------------------------------------------------------------
 * pd_split.sp: power-down current of each block of the macro
 * ----------------------------------------------------------------------------
-* The blocks of spice/kawvo.spice, each on its own supply source (same voltage);
-* a 0 V source between the core's header output and kawvo_bias splits vddh.
-* pd high through 1 kOhm, reference off (as benches/fixture.spice), coil across
-* the tank. Currents averaged over 800 ns to 1 us of a transient.
+* each block on its own supply source; vhs splits vddh between core and bias
+* pd high, reference off, coil across the tank; 800 ns to 1 us of a transient
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .include ../../spice/core.spice

@@ -1,11 +1,7 @@
 #!/bin/sh
-# Run a block deck at one of the project's corners (plain ngspice, outside signoff).
-#   benches/blocks/run_corner.sh DECK CORNER [PARAM=VALUE ...]
-# CORNER: tt ss_hot ss_cold ff_hot, or a crossing: ss_cold_low ff_hot_lowv sf fs.
-# The deck is copied to build/blocks/ with its '.lib ... tt' line replaced by the matching
-# section of benches/blocks/corners.lib, its '.temp' and '.param vdd' lines set to the
-# corner, its includes made absolute, and any PARAM=VALUE given replacing '.param PARAM=...'.
-# Exits non-zero if ngspice reports an error, or prints no figure.
+# ----------------------------------------------------------------------------
+# run_corner.sh: a block deck at one corner, plain ngspice
+# ----------------------------------------------------------------------------
 set -eu
 deck=$1; corner=$2; shift 2
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -27,6 +23,7 @@ for kv in "$@"; do tag="${tag}_$(echo "$kv" | tr '=' '-')"; done
 outdir=${BLOCKS_OUT:-$root/build/blocks}
 out=$outdir/$name.$tag
 mkdir -p "$outdir"
+# the deck's .lib, .temp, .param vdd and PARAM lines set to the corner; includes absolute
 {
   echo "s|^\.lib .*sky130\.lib\.spice tt\$|.lib $root/benches/blocks/corners.lib $sec|"
   echo "s|^\.temp .*|.temp $temp|"
@@ -41,6 +38,7 @@ mkdir -p "$outdir"
 sed -f "$out.sed" "$deck" > "$out.sp"
 grep -q "corners.lib $sec" "$out.sp" || { echo "no '.lib ... tt' line replaced in $deck" >&2; exit 2; }
 cd "$(dirname "$out")"
+# fails on an ngspice error or when no figure is printed
 ngspice -b "$out.sp" > "$out.log" 2>&1 || { echo "ngspice failed: $out.log" >&2; exit 1; }
 if grep -qiE "^error|[^a-z]error[: ]|Transient op|no such (vector|variable)|timestep too small|singular matrix|aborted" "$out.log"; then
   grep -iE "error|Transient op|no such|failed" "$out.log" | head -5 >&2

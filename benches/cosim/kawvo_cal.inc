@@ -1,37 +1,19 @@
-* kawvo_cal_dc: the band search logic (rtl/kawvo_cal.sv, through the wrapper
-* rtl/kawvo_cal_cosim.sv) in ngspice 45 with the d_cosim code model and
-* Icarus Verilog (ivlng).
-*
-* Build first: `make cosim` compiles build/cosim/kawvo_cal.vvp and writes
-* build/cosim/kawvo_cal_vvp.inc, the .model line with the .vvp's absolute
-* path. This file includes it by a path relative to itself (ngspice resolves
-* a nested .include from the including file's folder), so a deck may include
-* this file by any path: relative to the deck, or absolute (a command bench
-* in its own run folder writes $ROOT/benches/cosim/kawvo_cal.inc).
-*
-* Ports (analog):
-*   vdd vss            supply of the logic; pin loads split between them
-*   clk_ref rst_n pd cal_start div_clk win0 win1      inputs
-*   code0 code1 code2 code3 busy done error           outputs
-* Parameters:
-*   vhi   logic high level of the outputs and twice the input threshold;
-*         pass the corner's supply: vhi={vdd}. The XSPICE bridges are
-*         ground-referenced, so the outputs follow vhi, not the vdd node.
-*   rdrv  output source resistance, a small standard-cell driver (1 kOhm).
-*   cin   input pin capacitance (2 fF, a sky130_fd_sc_hd input).
-* Bridges: inputs switch at vhi/2 with no unknown band (in_low = in_high),
-* since an X between 0 and 1 would give Icarus two rising edges for one
-* clock edge; input delay 10 ps. Outputs rise and fall in 100 ps (XSPICE
-* defaults are 1 ns for both bridges and d_cosim: all are set here and in
-* kawvo_cal_vvp.inc).
-* Vector order is MSB first; see rtl/kawvo_cal_cosim.sv.
+* ----------------------------------------------------------------------------
+* kawvo_cal.inc: the band search logic in ngspice, via d_cosim
+* ----------------------------------------------------------------------------
+* Icarus (ivlng) runs rtl/kawvo_cal.sv behind rtl/kawvo_cal_cosim.sv; build with make cosim
+* the .model line, written by make cosim; relative to this file, so any deck path works
 .include ../../build/cosim/kawvo_cal_vvp.inc
 
 .subckt kawvo_cal_dc vdd vss clk_ref rst_n pd cal_start div_clk win0 win1
 + code0 code1 code2 code3 busy done error
 + vhi=1.8 rdrv=1k cin=2f
+* vhi: pass {vdd}; the bridges are ground-referenced, so the outputs follow vhi, not vdd
+* rdrv: a small standard cell's 1 kOhm; cin: a sky130_fd_sc_hd input, 2 fF
+* inputs at vhi/2 with no unknown band: an X would give Icarus two edges for one
 .model kawvo_cal_adc adc_bridge in_low={vhi/2} in_high={vhi/2}
 + rise_delay=10p fall_delay=10p
+* outputs: 100 ps edges (the XSPICE default is 1 ns)
 .model kawvo_cal_dac dac_bridge out_low=0 out_high={vhi} out_undef={vhi/2}
 + input_load=1f t_rise=100p t_fall=100p
 * inputs, MSB first: din[6:0] = {clk_ref, rst_n, pd, cal_start, div_clk, win1, win0}

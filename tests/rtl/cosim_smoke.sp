@@ -1,14 +1,9 @@
 kawvo_cal d_cosim smoke: window 16, constant div_clk 101 MHz, expected code 15
-* The hook (benches/cosim/kawvo_cal.inc) runs the Icarus build of kawvo_cal
-* (make cosim). clk_ref is 10 MHz; div_clk is a constant 101 MHz, 1% above
-* the 100 MHz target, so every window counts 161-162 > 160 (W = 16): every
-* SAR bit is kept and the search ends at code 15 with no final step
-* (4 windows). A 100 MHz div_clk is avoided on purpose: its counts equal
-* the target and the result would rest on count quantization.
-* Expected at the end: code 15, busy 0, done 1, error 0; the script below
-* prints them and cosim_ok = 1 only when all four hold.
-* Paths: this deck includes the hook relative to its own folder; the hook
-* finds the .vvp through build/cosim/kawvo_cal_vvp.inc (absolute path).
+* ----------------------------------------------------------------------------
+* cosim_smoke.sp: the band search through d_cosim, code 15 expected
+* ----------------------------------------------------------------------------
+* div_clk 101 MHz, 1% above target: every count 161-162 > 160, every SAR bit kept
+* (100 MHz avoided: counts equal to the target would rest on quantization)
 .param vdd=1.8 fdiv=101e6
 .include ../../benches/cosim/kawvo_cal.inc
 

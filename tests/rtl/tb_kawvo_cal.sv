@@ -1,25 +1,6 @@
-// Self-checking bench of kawvo_cal around a behavioural VCO.
-//
-// VCO model: f(code) in MHz at vctrl = 0.9 V from a table; div_clk = f/4,
-// generated here. After a code change div_clk holds still for 300 ns and
-// then runs at the new code's frequency: a pessimistic settling (no valid
-// edge while the tank and divider recover), under the design's 400 ns settle
-// wait, so a shorter wait loses counts and moves the exact cases. In
-// power-down the VCO and divider stop (div_clk low) and restart 300 ns
-// after pd falls.
-//
-// Acceptance of a chosen code (nearest 400 MHz within the count resolution):
-// one count over a window of W reference cycles is 4 * 10 MHz / W at the
-// VCO (2.5 MHz at W = 16, 0.3125 MHz at W = 128). The final pick sums two
-// counts, each within (-1, +1) of its exact value, so the chosen code's
-// distance from 400 MHz may exceed the best code's by less than two counts:
-//     |f(chosen) - 400| <= |f(best) - 400| + 2 * 40 / W   and
-//     |chosen - best| <= 1.
-// Tables where the best code wins by more than two counts (the case-5
-// table at W = 128, codes 0 and 15 at the ends) must give the best code.
-//
-// Output: one line "failures = N" and the list of failed case names. The
-// bench ends with $finish whatever N is; $fatal only for a broken setup.
+// ----------------------------------------------------------------------------
+// tb_kawvo_cal.sv: self-checking bench of the band search
+// ----------------------------------------------------------------------------
 `timescale 1ns/1ps
 `default_nettype none
 
@@ -46,9 +27,8 @@ module tb_kawvo_cal;
 
     always #(TREF_NS / 2.0) clk_ref = ~clk_ref;
 
-    // ------------------------------------------------------------------
-    // VCO model
-    // ------------------------------------------------------------------
+    // VCO model: div_clk = f(code) / 4 from a table, still for 300 ns after a code
+    // change (pessimistic, under the 400 ns settle wait) and after pd falls
     real        ftab [0:15];
     string      tab_name;
     logic [3:0] code_vco = 4'd0;
@@ -122,9 +102,7 @@ module tb_kawvo_cal;
                 $fatal(1, "bench setup: table %s not falling at code %0d", tab_name, c);
     endtask
 
-    // ------------------------------------------------------------------
-    // Checks
-    // ------------------------------------------------------------------
+    // checks
     int    failures = 0;
     int    checks   = 0;
     string failed_list [$];
@@ -188,6 +166,8 @@ module tb_kawvo_cal;
         real     tol;
         check_table();
         b   = best_code();
+        // one count is 40 / W MHz at the VCO; two summed counts: within 2 counts of
+        // the best code's distance from 400 MHz, and at most one code off
         tol = 2.0 * 40.0 / win_cycles(w);
         win = w;
         #(3 * TREF_NS);
@@ -210,9 +190,7 @@ module tb_kawvo_cal;
         #(5 * TREF_NS);
     endtask
 
-    // ------------------------------------------------------------------
-    // Abort cases
-    // ------------------------------------------------------------------
+    // abort cases
     // pd pulse of pd_ns starting at_ns after the request, during a search.
     task automatic pd_case(input string name, input logic [1:0] w,
                            input real at_ns, input real pd_ns);
@@ -284,9 +262,7 @@ module tb_kawvo_cal;
         #(10 * TREF_NS);
     endtask
 
-    // ------------------------------------------------------------------
-    // Sequence
-    // ------------------------------------------------------------------
+    // sequence
     initial begin : main
         bit         took, ended;
         realtime    t;

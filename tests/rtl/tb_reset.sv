@@ -1,17 +1,7 @@
-// Reset test of kawvo_cal: no output bit may be X or Z from the first
-// nanosecond of reset on.
-//
-// Phases, with clk_ref running throughout:
-//   1. rst_n low, every other input X (pd, cal_start, div_clk, win).
-//   2. rst_n low, pd high, cal_start toggling, div_clk X.
-//   3. rst_n low, pd low, cal_start toggling, div_clk X, win changing.
-//   4. rst_n released (between clock edges) with div_clk still X and
-//      cal_start low; 3 us of idle.
-//   5. a search with div_clk running, then reset asserted in the middle of
-//      a second search (asynchronous assert) and released again.
-// rst_n is X at time 0 and low from 0.5 ns (power-up); sampling starts at
-// 1 ns. Each output bit (code[3:0], busy, done, error) is sampled every 10 ns.
-// unknown_outputs = number of output bits found X or Z at least once.
+// ----------------------------------------------------------------------------
+// tb_reset.sv: no unknown output bit from reset on
+// ----------------------------------------------------------------------------
+// unknown_outputs: output bits found X or Z at least once (sampled every 10 ns from 1 ns)
 `timescale 1ns/1ps
 `default_nettype none
 
