@@ -2,8 +2,10 @@
 # ----------------------------------------------------------------------------
 # plot_datasheet.py: datasheet plots from a sign-off run's waveforms
 # ----------------------------------------------------------------------------
-# python3 scripts/plot_datasheet.py [RUN/spec] ; writes doc/img/*.png (generated files)
+# python3 scripts/plot_datasheet.py [RUN/spec] [--only NAME,...] [--out DIR]
+import argparse
 import os
+import re
 import sys
 
 import matplotlib
@@ -16,6 +18,8 @@ import kawvo_meas as km  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 T_SETTLE = 750e-9  # the tune and kvco window (signoff/kawvo.toml)
+T_SHOW = 10e-9     # model plot: the last 10 ns of each run
+DPI_MODEL = 100
 
 
 def tank_f(path, t_settle):
@@ -25,11 +29,7 @@ def tank_f(path, t_settle):
     return km.frequency(t, v, t_settle)
 
 
-def main():
-    root = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/kawvo/spec"
-    out = "doc/img"
-    os.makedirs(out, exist_ok=True)
-
+def tune_bands(root, out):
     fig, ax = plt.subplots(figsize=(7, 4))
     for k, corner in enumerate(CORNERS):
         d = os.path.join(root, "tune", corner)
@@ -50,6 +50,8 @@ def main():
     fig.savefig(os.path.join(out, "tune_bands.png"), dpi=90)
     plt.close(fig)
 
+
+def kvco(root, out):
     fig, ax = plt.subplots(figsize=(6, 4))
     d = os.path.join(root, "kvco", "tt")
     for code in (0, 8, 15):
@@ -64,6 +66,8 @@ def main():
     fig.savefig(os.path.join(out, "kvco.png"), dpi=90)
     plt.close(fig)
 
+
+def wake(root, out):
     p = os.path.join(root, "wake", "tt_code_0", "wake.dat")
     d = km.read_wrdata(p)
     t = d[next(iter(d))]
@@ -80,6 +84,101 @@ def main():
     fig.tight_layout()
     fig.savefig(os.path.join(out, "wake.png"), dpi=90)
     plt.close(fig)
+
+
+def printed(log, name):
+    """The number of a 'name = number' line of a command log, or None."""
+    if not os.path.isfile(log):
+        return None
+    pat = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$")
+    with open(log, errors="replace") as fh:
+        for ln in fh:
+            m = pat.match(ln)
+            if m:
+                try:
+                    return float(m.group(1))
+                except ValueError:
+                    return None
+    return None
+
+
+def last_window(path, t_show):
+    d = km.read_wrdata(path)
+    t = d[next(iter(d))]
+    v = km.vector(d, "vtank", path)
+    if t[-1] - t[0] < t_show:
+        raise km.MeasError(f"{path}: run of {(t[-1] - t[0]) * 1e9:g} ns, "
+                           f"shorter than the {t_show * 1e9:g} ns shown")
+    m = t >= t[-1] - t_show
+    return (t[m] - (t[-1] - t_show)) * 1e9, v[m]
+
+
+def model_vs_transistor(root, out, t_show=T_SHOW):
+    runs = []
+    for corner in CORNERS:
+        d = os.path.join(root, "model", corner)
+        if not os.path.isdir(d):
+            raise SystemExit(f"plot_datasheet: no model run at {corner} in {root} "
+                             f"(no folder {d})")
+        for name in ("tr_osc.dat", "model_c8.dat"):
+            if not os.path.isfile(os.path.join(d, name)):
+                raise SystemExit(f"plot_datasheet: model run at {corner}: "
+                                 f"no {name} in {d}")
+        runs.append((corner, d))
+
+    fig, axes = plt.subplots(2, 2, figsize=(8, 5), sharex=True, sharey=True)
+    for ax, (corner, d) in zip(axes.flat, runs):
+        tt_, vt = last_window(os.path.join(d, "tr_osc.dat"), t_show)
+        tm, vm = last_window(os.path.join(d, "model_c8.dat"), t_show)
+        ax.plot(tt_, vt, lw=1.0, label="transistors")
+        ax.plot(tm, vm, lw=1.0, ls="--", label="model")
+        log = os.path.join(d, "command.log")
+        f_tr, f_m = printed(log, "tr_f_mhz"), printed(log, "model_f_mhz")
+        if f_tr is None or f_m is None:
+            ax.set_title(f"{corner}: frequencies not in command.log", fontsize=9)
+        else:
+            ax.set_title(f"{corner}: transistors {f_tr:.3f} MHz, model {f_m:.3f} MHz",
+                         fontsize=9)
+        ax.grid(lw=0.3)
+    for ax in axes[1]:
+        ax.set_xlabel(f"time in the last {t_show * 1e9:g} ns of each run (ns)")
+    for ax in axes[:, 0]:
+        ax.set_ylabel("tankp - tankn (V)")
+    axes[0, 0].legend(fontsize=8, loc="upper right")
+    fig.suptitle("Model against transistors (extracted core), code 8, control 0.9 V",
+                 fontsize=10)
+    fig.tight_layout()
+    path = os.path.join(out, "model_vs_transistor.png")
+    fig.savefig(path, dpi=DPI_MODEL)
+    plt.close(fig)
+    return path
+
+
+PLOTS = {
+    "tune_bands": tune_bands,
+    "kvco": kvco,
+    "wake": wake,
+    "model_vs_transistor": model_vs_transistor,
+}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="plot_datasheet.py")
+    ap.add_argument("root", nargs="?", default="build/signoff/kawvo/spec")
+    ap.add_argument("--only", default=",".join(PLOTS),
+                    help="comma-separated: " + ", ".join(PLOTS))
+    ap.add_argument("--out", default="doc/img")
+    a = ap.parse_args(argv)
+    names = [n for n in a.only.split(",") if n]
+    bad = [n for n in names if n not in PLOTS]
+    if bad:
+        raise SystemExit(f"plot_datasheet: unknown plot {', '.join(bad)}")
+    os.makedirs(a.out, exist_ok=True)
+    for n in names:
+        try:
+            PLOTS[n](a.root, a.out)
+        except km.MeasError as exc:
+            raise SystemExit(f"plot_datasheet: {n}: {exc}") from None
 
 
 if __name__ == "__main__":

@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------------------
+# pad_conb.tcl: one site each side of every conb_1
+# ----------------------------------------------------------------------------
+
+# conb_1 beside some cells breaks npc.2 in the kit's DRC
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 \
+  -left 1 -right 1

@@ -7,11 +7,13 @@ tune it; a mirror bias with power-down wakes it, kick-started, within about 0.1 
 self-biased buffer gives rail-to-rail outputs and a TSPC divider gives VCO/4 to a
 SystemVerilog band search that picks the bank code after wake-up.
 
-Status: the core (kawvo_core with its tank) is drawn by a klayout.db script, clean in
-Magic and KLayout DRC and matched in netgen LVS, and every bench simulates its extraction;
-the bias, buffer and divider are transistor schematics. The Verilog-A model, the logic's
-place-and-route flow, the power-down bench with the logic and the datasheet's final form
-are not built yet: they stand in `signoff/pending` with every row not met.
+Status: every part of the specification is built. The core (kawvo_core with its tank) is
+drawn by a klayout.db script, clean in Magic and KLayout DRC and matched in netgen LVS, and
+every bench simulates its extraction; the bias, buffer and divider are transistor
+schematics. The Verilog-A model (model/kawvo_vco.va) is fitted at every corner from the
+macro's own block simulations and calibrated by the band search in d_cosim; the band
+search goes through the kit's OpenROAD flow (flow/run_flow.sh); the power-down bench
+simulates the logic as kit-cell transistors. What stays open is in `signoff/pending`.
 
 ## Block diagram
 
@@ -96,14 +98,16 @@ Crossings outside CI (passives against transistors, fast and cold): doc/crossing
 
 ## Set-up
 
-Two commands, from the project's root (signoff, ngspice 45 with d_cosim, Icarus,
-Verilator, Yosys, Magic, Netgen and KLayout's Python module must be there; `.ci/run`
-installs what a package manager has):
+Two commands, from the project's root (signoff, ngspice 45 with d_cosim, OpenVAF,
+Icarus, Verilator, Yosys, OpenROAD with the OpenROAD flow scripts at $FLOW_HOME, Magic,
+Netgen and KLayout's Python module must be there; `.ci/run` installs what a package
+manager has):
 
     make setup && make main     # the main job: the whole circuit at typical (osc bench, tt)
     make setup && make test     # the project's own tests
 
-`make main` builds the logic's d_cosim image, draws the core (`make layout`), extracts it
+`make main` builds the logic's d_cosim image, the model (`make model`, OpenVAF), the
+logic's kit-cell netlist (`make logic-cells`), draws the core (`make layout`), extracts it
 (`make pex`) and runs `signoff sim signoff/kawvo.toml osc --corner tt`: the whole macro at
 code 8 and 0.9 V on the extracted core, printing the VCO and divided frequency, each
 output's swing and duty, the divide ratio, the running power and the tail's margin.
@@ -120,14 +124,18 @@ The project needs `signoff`, the sign-off tool (`signoff help`). Two configurati
   extracted core) at tt, ss_cold and ff_hot, and the planted layout fault.
 - `signoff/kawvo.toml` (kind models): every locked row (`signoff/kawvo.limits.toml`, a copy
   of the specification's lock) at every locked corner on the whole macro with the
-  extracted core, the mismatch run, the project's own row gate_oxide and the planted
-  circuit and logic faults.
+  extracted core, the mismatch run, the model bench (fit, model against transistors, the
+  model's 128-cycle search), the logic's flow (no corners), the project's own row
+  gate_oxide and the planted faults: two in circuits (the bias ladder's foot, a bank unit
+  of half size), one in the logic.
 
 `make signoff` runs both. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that all that failed stands in `signoff/pending` with its reason. CI (`.ci/run`)
 installs what it uses, builds, runs `make test`, runs both configurations and prints
 `signoff/pending`. Runs outside CI, with their results recorded: `make reach`,
-`make crossings`, `make mismatch-ss-cold` (doc/crossings.md), `make review-runs`.
+`make crossings`, `make mismatch-ss-cold` (doc/crossings.md), `make review-runs`,
+`make model-records` (the model's KVCO over every code and its search over the coil's
+spread, doc/model_records.md), `make flow` (the logic's flow alone).
 
 ## Layout of the repository
 
@@ -136,9 +144,12 @@ installs what it uses, builds, runs `make test`, runs both configurations and pr
 | spice/ | the blocks, one a file, hand-written: core.spice, tank.spice, bias.spice, buffer.spice, divider.spice; kawvo.spice, the macro |
 | layout/ | kawvo_core.py (the drawn core, klayout.db), merge_fingers.py (the extraction with parallel fingers merged), extract.toml (Magic's extraction), plot_core.py |
 | benches/ | ngspice decks of the sign-off benches (osc, tune, kvco, wake, pd, loop, pn, stress, core) and of recorded runs (reach, cv), fixture.spice, coil.spice, cosim/, blocks/ |
-| scripts/ | kawvo_meas.py (the measurements), post_*.py (the benches' post-processing), search_bench.py, plot_datasheet.py |
+| scripts/ | kawvo_meas.py (the measurements), post_*.py (the benches' post-processing), search_bench.py, model_bench.py, model_records.py, cells2spice.py, plot_datasheet.py |
+| model/ | kawvo_vco.va (the Verilog-A model), fit.py (its fits) |
 | rtl/ | kawvo_cal.sv (the band search), kawvo_cal_cosim.sv (its d_cosim wrapper) |
+| flow/ | run_flow.sh and kawvo_cal/ (the OpenROAD flow of the band search, sky130hd) |
+| mk/ | the Makefile's parts: blocks, layout, model, logic, flow, records, rtl |
 | tests/ | pytest tests of the measurements, rtl/ (Icarus benches), cases/ (own test inputs), faults/ (planted faults) |
 | signoff/ | kawvo.toml, core.toml, kawvo.limits.toml (locked copy), pending |
 | records/ | crossings.toml (the crossings, outside CI) |
-| doc/ | datasheet.md, design_review.rst (the review table), failures.md, crossings.md, ci_time.md, img/ |
+| doc/ | datasheet.md, design_review.rst (the review table), failures.md, crossings.md, ci_time.md, model_records.md, img/ |

@@ -1,96 +1,335 @@
-# Kawvo datasheet (drawn core, extracted)
+<!-- ----------------------------------------------------------------------------
+     datasheet.md: Kawvo 400 MHz LC VCO macro, datasheet
+     ---------------------------------------------------------------------------- -->
 
-400 MHz differential LC VCO hard macro, SKY130, for the transmitter of an ASK radio.
-Every figure here is from transistor-level simulation (ngspice 45, SKY130
-`libs.tech/combined`): the core (kawvo_core with its tank) drawn and extracted
-(capacitance only), the bias, buffer and divider as schematics with estimated wire loads.
-Nothing here is measured silicon. The figures come from the CI run of commit f7474ac
-(2026-12-25) unless a line names another run; the full table of rows is in README.md.
+# Kawvo: 400 MHz differential LC VCO with band search, SKY130
 
-## Function
+Every figure is from simulation (ngspice 45, SKY130 `libs.tech/combined`; Icarus for the
+logic); nothing is measured silicon. Unless a line names another run, figures come from the
+CI run of commit f7474ac (2026-12-25, `.ci/run`, doc/ci_time.md), whose sign-off table is in
+README.md. In that run the core (kawvo_core with its tank) is drawn and extracted
+(capacitance only); bias, buffer and divider are schematics with estimated wire loads.
 
-- Complementary cross-coupled core (NMOS pair DC-coupled, PMOS pair AC-coupled and
-  replica-biased) with a PMOS tail of 1.5 mA behind a power-down header, on an off-core
-  20 nH coil (Q 15).
-- Tuning: three inversion-mode pfet_01v8 varactor slices a side on threshold-tracking
-  taps (vctrl 0.3-1.5 V, KVCO positive), and a 4-bit binary MIM bank with NMOS switches
-  (a code bit of 1 adds capacitance: frequency falls as the code rises).
-- Wake-up: fast-start bias and a kick-start clamp on tankp that lets go about 30 ns after
-  the tail conducts (a timer fed by a copy of a tail unit); no reliance on noise.
+## 1. Overview
+
+- Complementary cross-coupled core on an off-core 20 nH coil (Q 15): NMOS pair DC-coupled,
+  PMOS pair AC-coupled and replica-biased, PMOS tail of 1.5 mA behind a power-down header.
+- Tuning: three inversion-mode pfet_01v8 varactor slices a side on threshold-tracking taps
+  (vctrl 0.3-1.5 V, KVCO positive), and a 4-bit binary MIM bank with NMOS switches. A code
+  bit of 1 adds capacitance, so frequency falls as the code rises; the band of a code is
+  [f(0.3 V), f(1.5 V)].
+- Wake-up: fast-start bias and a kick-start clamp on tankp, released by a timer fed from a
+  copy of a tail unit about 30 ns after the tail conducts; no reliance on noise.
 - Quiet tuning port: the varactor gate bias and the tail gate are low-passed once awake
-  (vctrl to the gates -3 dB at 54-82 kHz), bypassed for the first 2.2-3.8 us after
-  release. A PLL around the VCO sees this pole.
-- Self-biased CMOS buffer per side, rail-to-rail into 100 fF; TSPC divide-by-four.
-- Band search (rtl/kawvo_cal.sv): SAR from the MSB over 16-128 reference cycles of a
-  10 MHz clock, then the nearer of C and C+1; aborts with error and the old code on a
-  missing div_clk or on any power-down pulse.
+  (vctrl to the gates -3 dB at 54-82 kHz over the corners) and bypassed for the first
+  2.2-3.8 us after release. A PLL around the VCO sees this pole.
+- Outputs: a self-biased CMOS buffer per side, rail to rail; TSPC divide-by-four on outp.
+- Band search kawvo_cal (rtl/kawvo_cal.sv): successive approximation from the MSB, counting
+  div4 over 16-128 cycles of a 10 MHz reference, then the nearer of codes C and C+1.
 
-## Pins
+## 2. Pins
 
-| pin | dir | what |
+### 2.1 Macro kawvo (spice/kawvo.spice)
+
+The macro's pins, in the order of its subcircuit line:
+
+| pin | dir | level | function |
+|---|---|---|---|
+| vdd | supply | 1.71-1.89 V | supply of every block |
+| vss | supply | 0 V | ground |
+| tankp, tankn | analog | about 0.75 V common mode, 1.02-1.08 V peak differential at code 8 | the tank; the coil connects across them, off the macro; held at vss in power-down |
+| vctrl | in | 0.3-1.5 V | tuning, KVCO positive; 3 MOhm to vss while running (about 0.5 uA at 1.5 V, by design), 600 kOhm more for the first 2-4 us after release, open in power-down |
+| iref | in | 10 uA sunk | bias reference; the system's source must be off in power-down (the pin then floats to the supply) |
+| pd | in | CMOS, vdd | power-down, active high |
+| code0..code3 | in | CMOS, vdd | bank code, code3 the MSB; 1 switches a capacitor in |
+| outp, outn | out | rail to rail | buffered tank (outp follows tankp); outp drives the divider, outn its matched dummy; low in power-down |
+| div4 | out | rail to rail | outp / 4, about 100 MHz, to kawvo_cal's div_clk; stopped and reset in power-down |
+
+### 2.2 Band search kawvo_cal (rtl/kawvo_cal.sv)
+
+The logic's ports; every input and output is a CMOS level at vdd.
+
+| port | dir | function |
 |---|---|---|
-| vdd, vss | supply | 1.71-1.89 V |
-| tankp, tankn | analog | the tank, to the coil |
-| vctrl | in | tuning, 0.3-1.5 V; 3 MOhm to vss inside while running (0.5 uA at 1.5 V), 600 kOhm more for 2-4 us after release, open in power-down |
-| iref | in | 10 uA from the system's reference, off in power-down |
-| pd | in | power-down, active high |
-| code0..code3 | in | band code (code3 the MSB), from kawvo_cal |
-| outp, outn | out | buffer outputs, rail to rail |
-| div4 | out | outp / 4, to kawvo_cal's div_clk |
+| clk_ref | in | 10 MHz reference clock |
+| rst_n | in | reset, active low: asynchronous assert, release synchronised |
+| pd | in | power-down, asynchronous; tie to the macro's pd |
+| cal_start | in | start request, a level (section 5.3) |
+| div_clk | in | the macro's div4 |
+| win[1:0] | in | window of 16 << win reference cycles (16, 32, 64, 128); static |
+| code[3:0] | out | bank code, to the macro's code3..code0 |
+| busy | out | high during a search |
+| done | out | high once a search has ended, with or without error, until the next start |
+| error | out | with done: the search was aborted and code holds the code from before it |
 
-## Main figures
+## 3. Operating conditions
 
-Worst over the four locked corners unless a corner is named (CI run of f7474ac; core
-extracted).
+### 3.1 Supply, temperature, inputs
+
+The conditions under which every figure of section 4 holds:
+
+| quantity | value |
+|---|---|
+| supply vdd | 1.71 to 1.89 V |
+| temperature | -40 to 85 C |
+| coil, off the macro | 20 nH differential, 754 Ohm in parallel (Q 15 at 400 MHz), benches/coil.spice |
+| vctrl | 0.3 to 1.5 V; KVCO judged over 0.4 to 1.4 V; held at 0.9 V by the system during a search |
+| iref | 10 uA from the system's reference, off in power-down |
+| clk_ref | 10 MHz |
+| loads | each buffer output 100 fF beyond the divider or its dummy; div4 about 5 fF (the logic's input) |
+| drivers in the benches | pd, vctrl and code pins each through 1 kOhm (edges 0.1-1 ns) |
+
+### 3.2 Corners
+
+The four locked corners (signoff/kawvo.limits.toml); passives are the res_high_po and MIM
+corners. Power-down current is judged at 85 C at each of them, and mismatch by 10 seeded
+samples at tt.
+
+| corner | process | supply | temperature | passives | role |
+|---|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | nominal | typical |
+| ss_cold | ss | 1.71 V | -40 C | high | headroom, start-up |
+| ss_hot | ss | 1.71 V | 85 C | high | speed of buffer and divider |
+| ff_hot | ff | 1.89 V | 85 C | low | leakage, highest frequency |
+
+Six crossings outside CI (slow with passives low, fast at low supply, sf, fs) are recorded
+in doc/crossings.md.
+
+## 4. Electrical characteristics
+
+Every locked row and the project's row gate_oxide: its limit, the worst figure over the
+corners, where it fell, the netlist it comes from and the run that made it; running rows
+first, then the band search, the model, wake-up and power-down.
+
+| row | limit | worst | where | from | run |
+|---|---|---|---|---|---|
+| tune_cover: 390-410 MHz inside some code's band, 0.3-1.5 V (smallest inside margin) | >= 0 MHz | 6.89 MHz | ff_hot | extracted core, schematic bias/buffer/divider | CI f7474ac |
+| kvco_linearity: local KVCO against the band's mean, 0.4-1.4 V | <= 30 % | 12.7 % | ss_cold | extracted core, schematic bias/buffer/divider | CI f7474ac |
+| main_typical: div4 at code 8, 0.9 V | 96-104 MHz | 98.44 MHz | tt | extracted core, schematic bias/buffer/divider | CI f7474ac |
+| main_corners: div4 at code 8, 0.9 V | 88-112 MHz | 94.15 MHz | ss_hot | extracted core, schematic bias/buffer/divider | CI f7474ac |
+| buf_swing: each output into the divider + 100 fF, codes 0 and 15 | >= 1.2 V pp | 1.742 V pp | ss_hot, code 15 | extracted core, schematic bias/buffer/divider | CI f7474ac |
+| buf_duty: each output, codes 0 and 15 | 45-55 % | 48.05 % | ff_hot, code 0 | extracted core, schematic bias/buffer/divider | CI f7474ac |
+| buf_duty_mismatch: 10 seeded samples at tt | 45-55 % | 48.83 % | tt, sample 6 | extracted core, schematic bias/buffer/divider | CI f7474ac |
+| div_ratio: div4 period over outp period | 3.99-4.01 | 4.000 | ff_hot, code 0 | extracted core, schematic bias/buffer/divider | CI f7474ac |
+| run_power: code 8, 0.9 V | <= 6.5 mW | 3.23 mW | tt (row at tt only) | extracted core, schematic bias/buffer/divider | CI f7474ac |
+| tail_saturation: tail V_SD over V_SD,sat while running | >= 0 mV | 72.8 mV | ss_hot | extracted core, schematic bias/buffer/divider | CI f7474ac |
+| gate_oxide (project's row): slices, off bank switches, pair; code 0, 0.3 V | <= 1.98 V | 1.919 V | ss_cold (off bank switch) | extracted core, schematic bias/buffer/divider | CI f7474ac |
+| buf_loop_pm: buffer self-bias loop | >= 60 deg | 74.3 deg | ss_cold | schematic buffer (loop bench) | CI f7474ac |
+| vvar_loop_pm: varactor gate-bias follower with its load | >= 60 deg | 60.7 deg | ff_hot | schematic bias and tank (loop bench) | CI f7474ac |
+| phase_noise (stretch): 1 MHz offset, ESTIMATE from .noise | <= -125 dBc/Hz | -127.6 dBc/Hz | ff_hot | extracted core, schematic bias/buffer/divider | CI f7474ac |
+| search_band: 400 MHz inside the chosen code's band, 16-cycle search | >= 0 MHz | 6.27 MHz | ss_hot | extracted core, schematic bias/buffer/divider; logic RTL in d_cosim | CI f7474ac |
+| logic_bench: failed checks of the self-checking bench | 0 | 0 | (no corner) | RTL, Icarus | CI f7474ac |
+| logic_reset: output bits unknown after reset | 0 | 0 | (no corner) | RTL, Icarus | CI f7474ac |
+| logic_setup: worst setup slack, slow and fast, 5 % derate | >= 0 ns | [TBD: flow run] | [TBD] | [TBD: routed logic, sky130_fd_sc_hd] | [TBD] |
+| logic_hold: worst hold slack, slow and fast, 5 % derate | >= 0 ns | [TBD: flow run] | [TBD] | [TBD: routed logic, sky130_fd_sc_hd] | [TBD] |
+| logic_route: routing, antenna and DRC violations | 0 | [TBD: flow run] | [TBD] | [TBD: routed logic, sky130_fd_sc_hd] | [TBD] |
+| model_match: model against transistors, code 8, 0.9 V | <= 1 % | [TBD: model bench] | [TBD] | [TBD: model and extracted core] | [TBD] |
+| cal_model: model, 128-cycle search, distance from 400 MHz at 0.9 V | <= 4 MHz | [TBD: model bench] | [TBD] | [TBD: Verilog-A model, logic RTL in d_cosim] | [TBD] |
+| wake_t90: release to the envelope staying >= 90 % of settled, codes 0 and 15 | <= 1000 ns | 176.1 ns | ss_cold, code 15 | extracted core, schematic bias/buffer/divider | CI f7474ac |
+| buf_startup: release to both outputs 1.2 V pp at 45-55 % | <= 1000 ns | 177.6 ns | ss_cold, code 15 | extracted core, schematic bias/buffer/divider | CI f7474ac |
+| pd_current: every pin in power-down, 85 C, logic not included | <= 1 uA | 0.115 uA | ff_hot | extracted core, schematic bias/buffer/divider | CI f7474ac |
+| pd_current with kawvo_cal as kit-cell transistors, clk_ref running | <= 1 uA | [TBD: pd bench with the synthesised logic] | [TBD] | [TBD: extracted core, schematic bias/buffer/divider, logic cells] | [TBD] |
+
+The core alone (signoff/core.toml, same run): tank frequency at code 8 and 0.9 V within
+352-448 MHz, 378.1 MHz worst (ss_cold); DRC 0 errors in Magic and KLayout, LVS matched.
+
+### 4.1 Typical and spread figures (no row)
+
+Figures printed by the same benches in the same run, for design-in:
 
 | figure | value | bench |
 |---|---|---|
-| VCO at code 8, 0.9 V | 393.7 MHz tt; 376.6 (ss_hot) to 411.6 (ff_hot) MHz | osc |
-| divided output at code 8, 0.9 V | 98.4 MHz tt; 94.1-102.9 MHz over corners | osc |
-| tank amplitude, code 8 | 1.02 (ss_hot) to 1.08 (ff_hot) V peak differential | osc |
-| code 0 at 1.5 V / code 15 at 0.3 V, tt | 455.5 / 354.2 MHz | tune |
-| coverage of 390-410 MHz, smallest inside margin | 6.9 MHz (ff_hot) | tune |
-| KVCO linearity over 0.4-1.4 V | 7.4% tt; 12.7% worst (ss_cold) | kvco |
-| wake-up to 90% of the settled envelope | 176 ns (ss_cold, code 15) | wake |
-| wake-up to both outputs at 1.2 V pp and 45-55% | 178 ns (ss_cold, code 15) | wake |
-| buffer swing / duty | at least 1.74 V pp / 48.1-51.2% | osc |
-| duty over 10 mismatch samples, tt | 48.8-49.8% | osc |
-| running power, tt | 3.23 mW (2.84-3.73 mW over corners and codes) | osc |
-| power-down current at 85 C, every pin | 0.115 uA (ff_hot), 0.015 uA (tt) | pd |
-| tail margin over V_SD,sat | at least 72.8 mV (ss_hot) | osc |
-| buffer self-bias loop phase margin | at least 74 deg (ss_cold) | loop |
-| vvar follower loop phase margin | at least 60.7 deg (ff_hot) | loop |
-| largest gate-oxide voltage (tank, pair) | 1.92 V (ss_cold, off bank switch) | stress |
-| band search, transistor run, 16 cycles | codes 7 (tt), 4 (ss_cold), 3 (ss_hot), 10 (ff_hot); margin at least 6.3 MHz | search |
-| phase noise at 1 MHz, ESTIMATE from .noise | -127.6 (ff_hot) to -130.8 dBc/Hz | pn |
-| core area (drawn) | 96,527 um2 | core.toml |
+| VCO at code 8, 0.9 V | tt 393.7, ss_cold 377.6, ss_hot 376.6, ff_hot 411.6 MHz | osc |
+| VCO at 0.9 V, tt | code 0 441.8 MHz, code 15 362.3 MHz | osc |
+| band ends at tt | code 0 at 1.5 V 455.5 MHz, code 15 at 0.3 V 354.2 MHz | tune |
+| tank amplitude at code 8 | 1.02 (ss_hot) to 1.08 V (ff_hot) peak differential | osc |
+| KVCO linearity per corner | tt 7.4, ss_cold 12.7, ss_hot 6.9, ff_hot 9.3 % | kvco |
+| running power, code 8 | ss_cold 2.87, ss_hot 3.04, ff_hot 3.69 mW | osc |
+| tail margin at tt, code 8 | 148.2 mV | osc |
+| phase noise at tt, ESTIMATE | tank term -136.9, baseband term -129.9, sum -129.1 dBc/Hz | pn |
+| buffer loop / vvar follower phase margin, best corner | 95.0 deg / 68.1 deg | loop |
+| core area, drawn | 96,527 um2 | signoff/core.toml |
 
-## Curves
+## 5. Band search (kawvo_cal)
 
-The bands of every code at each corner (tune bench), the tuning curves at tt (kvco bench)
-and a wake-up at tt (wake bench), all from the run named above, extracted core. Generated
-by `python3 scripts/plot_datasheet.py RUN/spec` from that run's waveforms. Last, the drawn
-core (layout/plot_core.py, `make layout-png`).
+### 5.1 Function
+
+With vctrl held at 0.9 V, the search sets the bank code so that the VCO runs nearest
+400 MHz. Each trial code is settled for 4 reference cycles (400 ns), then div_clk is counted
+over a window of W = 16 << win reference cycles against a target T = 10 W (VCO/4 against
+10 MHz). From code 1000, a trial bit is kept when the count is above T (still too fast).
+With C the SAR result, C and C+1 are counted over one window each into the same counter,
+and C+1 is kept only when strictly nearer: cnt(C) + cnt(C+1) > 2T. The final step also
+covers a SAR that ends at 0000; C = 15 ends the search without it.
+
+### 5.2 Timing
+
+The times below are counted from the states of rtl/kawvo_cal.sv (per window: 4 cycles of
+settle, W cycles counting, 3 to see the gate closed in the div_clk domain, 1 to decide) at
+clk_ref = 10 MHz, and agree with an Icarus run of rtl/kawvo_cal.sv on a constant div_clk
+outside the repository; no CI bench prints them. One count is 4 x 10 MHz / W at the VCO.
+
+| win | W (cycles) | window | one count at the VCO | busy, 6 windows | busy, C = 15 (4 windows) |
+|---|---|---|---|---|---|
+| 0 | 16 | 1.6 us | 2.5 MHz | 14.5 us | 9.7 us |
+| 1 | 32 | 3.2 us | 1.25 MHz | 24.1 us | 16.1 us |
+| 2 | 64 | 6.4 us | 0.625 MHz | 43.3 us | 28.9 us |
+| 3 | 128 | 12.8 us | 0.3125 MHz | 81.7 us | 54.5 us |
+
+- busy rises 2-3 reference cycles after cal_start; code is final one cycle before busy
+  falls. The product uses win = 3, the transistor run win = 0.
+- Pick: the chosen code's distance from 400 MHz exceeds the best code's by less than two
+  counts, and the chosen code is at most one from the best (the acceptance of
+  tests/rtl/tb_kawvo_cal.sv, whose VCO holds div_clk still for 300 ns after a code change).
+- Transistor run (search bench, win = 0; pd released at 2 ns, cal_start raised at 600 ns):
+  codes 7 (tt), 4 (ss_cold), 3 (ss_hot), 10 (ff_hot); 400 MHz inside the chosen band by
+  6.27 MHz or more.
+
+### 5.3 Interface rules
+
+- cal_start is a level. A search starts when it is seen high while idle; a pulse of one
+  clk_ref period or more is always taken, a shorter one may be lost but is never taken
+  late. It must be seen low again before the next start.
+- busy is high during a search. code, done and error are valid while busy is low.
+- done stays high from the end of a search until the next accepted start.
+- win is static: change it only while busy is low.
+- rst_n: asynchronous assert, release synchronised to the gated clock. Reset gives code
+  0000, busy 0, done 0, error 0. The logic then clears its reset event over a few reference
+  cycles; a start raised meanwhile is refused until it goes low (search bench: reset
+  released at 20 ns, a start before 550 ns refused; doc/failures.md item 42).
+- Start the search after wake-up (section 6) with vctrl at 0.9 V.
+
+### 5.4 Registers, clocks and crossings
+
+- 50 flip-flops (Yosys synth, as `make rtl-lint` counts them): 36 on gclk, among them 8
+  synchroniser flops and pd_flag; 14 on div_clk (the 12-bit counter, saturating at 4095,
+  and the gate's synchroniser). One clock gate, the kit's sky130_fd_sc_hd__dlclkp_1.
+- gclk: clk_ref through the clock gate, open only while there is work (a search, a
+  request, a pending pd or reset event) and closed whenever pd is high.
+- Crossings: the count gate into div_clk (2 flops); the gate as div_clk sees it back into
+  gclk (2 flops, the handshake); the counter clear, a gclk flop used as the counter's
+  asynchronous clear and released while the gate is closed; the 12-bit count, read in gclk
+  only once the gate is seen closed and one more cycle has passed, so it never crosses
+  while it changes. rst_n, pd and cal_start enter through synchronisers.
+
+### 5.5 Power-down and error cases
+
+Each case ends with busy 0, done 1, error 1 and code back at its value before the search:
+
+| case | detection |
+|---|---|
+| no div_clk | the gate is never seen open in the div_clk domain during a window |
+| div_clk stops within a window | the gate is not seen closed within 4 reference cycles (any div_clk above 10 MHz passes) |
+| pd during a search, however short | an asynchronously set flag: the outputs show the abort at once; the registers take the same values once the clock runs again after pd falls |
+
+A cal_start raised in power-down, or still high when power-down ends, is ignored until it
+has gone low. Residual hazard: a pd edge inside the clock gate's setup window on the very
+edge that reloads the old code.
+
+## 6. Power-down and wake-up
+
+### 6.1 Power-down
+
+With pd high the tail header is off, the kick-start clamp holds the tank at vss, the bias
+mirror's diode gate is held at vss, the tap ladder's and control divider's feet open, the
+iref pin's path opens, the buffer outputs sit low with no static path, and the divider's
+stages are cut from the supply and reset. kawvo_cal stops clk_ref at its clock gate. The
+system's reference must be off.
+
+Current into every pin at 85 C (pd bench, logic not included): 0.115 uA at ff_hot,
+0.015 uA at tt, 0.002 uA at ss_cold and ss_hot. By block at ff_hot, control 1.5 V, codes
+0 / 15 (benches/blocks/pd_split.sp, doc/failures.md item 39): core 0.081 uA, bias
+0.004 / 0.017 uA, buffer 0.019 uA; divider, iref and vctrl pins under 0.0001 uA each. The
+logic's share is [TBD: pd bench with kawvo_cal as kit-cell transistors]; the plan budgets
+it 0.6 uA of the 1 uA (architecture plan).
+
+### 6.2 Wake-up
+
+On pd falling (the system's reference turning on with it): the fast-start path charges the
+tail gate, the kick-start clamp lets go about 30 ns after the tail conducts and leaves a
+differential kick that starts the carrier, and the buffer's self-bias settles. The wake
+bench starts powered down with no seed; its figures in the CI run of f7474ac, times from
+release:
+
+| corner, code | first gain (ns) | envelope at 90 % (ns) | outputs good (ns) | settled amplitude (V peak) |
+|---|---|---|---|---|
+| tt, 0 / 15 | 24.8 / 1.0 | 45.5 / 58.4 | 41.3 / 45.9 | 1.18 / 1.02 |
+| ss_cold, 0 / 15 | 38.2 / 55.2 | 133.9 / 176.1 | 139.6 / 177.6 | 1.16 / 0.99 |
+| ss_hot, 0 / 15 | 28.6 / 1.1 | 52.7 / 76.7 | 50.8 / 58.3 | 1.19 / 0.94 |
+| ff_hot, 0 / 15 | 16.3 / 15.8 | 30.3 / 36.4 | 32.2 / 33.7 | 1.17 / 1.04 |
+
+For the first 2.2-3.8 us after release the gate-bias and tail-gate filters are bypassed and
+a 600 kOhm wake divider loads vctrl; then the tuning port's 54-82 kHz pole takes over. When
+the bypass opens the carrier moves by up to about 1 MHz over some 20 us (section 9).
+
+## 7. Verilog-A model (model/kawvo_vco.va)
+
+[TBD: this section is a placeholder until the model bench has run at the four corners.]
+The model is the tank port of the macro with its coil, for system and PLL simulation
+(OpenVAF, no events). With v = V(tankp, tankn) and i_L the coil's current:
+
+    L di_L/dt = v
+    C(code, vctrl) = cfix + b0 cb0 + b1 cb1 + b2 cb2 + b3 cb3
+                     + cv1 d + cv2 d^2 + cv3 d^3 + dcls,        d = vctrl - 0.9 V
+    i = d(C v)/dt + i_L + (gl + gc) v - isat tanh(v / vlim)
+
+b0..b3 are the code bits; L and gc are the coil's (20 nH, 1/754 S); gl is the rest of the
+tank's loss and isat tanh(v / vlim) the pair's negative conductance. The model bench fits
+the parameters at each corner from the macro at its running point, never from the
+oscillation it is compared with: the .ac admittance of the tank port with the coil removed
+(cfix, cb0..cb3, cv1..cv3, over the codes and vctrl), a DC sweep of the tank port (vlim),
+and the tank driven at two amplitudes after wake-up (dcls, gl, isat).
+
+The fitted values, per corner, come with the model bench's run:
+
+| parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| cfix, cb0..cb3 (pF) | [TBD] | [TBD] | [TBD] | [TBD] |
+| cv1, cv2, cv3 (pF/V, pF/V^2, pF/V^3) | [TBD] | [TBD] | [TBD] | [TBD] |
+| dcls (pF) | [TBD] | [TBD] | [TBD] | [TBD] |
+| gl (mS), isat (mA), vlim (V) | [TBD] | [TBD] | [TBD] | [TBD] |
+
+## 8. Curves
+
+Made by `python3 scripts/plot_datasheet.py RUN/spec` from a sign-off run's waveforms; the
+first three from the CI run of f7474ac (extracted core, schematic bias/buffer/divider).
+
+Every code's band, control 0.3 to 1.5 V, at each corner (tune bench; grey: 390-410 MHz):
 
 ![bands](img/tune_bands.png)
 
+Frequency against vctrl at codes 0, 8 and 15, tt (kvco bench):
+
 ![tuning](img/kvco.png)
+
+Tank and outp after power-down release at tt, code 0 (wake bench):
 
 ![wake-up](img/wake.png)
 
+Model against transistors: [TBD: doc/img/model_vs_transistor.png from the model bench's run
+at the four corners (`--only model_vs_transistor`): the differential tank voltage of the
+transistor run and of the model at code 8 and 0.9 V over the last 10 ns of each run, with
+each run's printed frequencies.]
+
+The drawn core (layout/plot_core.py, `make layout-png`, from the same tree):
+
 ![layout of kawvo_core](img/kawvo_core_layout.png)
 
-## Limits of this cut
+## 9. Limits of this cut and known issues
 
-- The extraction counts met4 over met3 across each MIM's own area, which the capm plate
-  shields in silicon; the fixed MIM was sized on the extraction, so silicon would run
-  higher by up to about 3% (doc/failures.md item 25).
+- Not built: the Verilog-A model and its fit (model_match, cal_model), the logic's
+  place-and-route (logic_setup, logic_hold, logic_route), and the pd bench with the logic
+  as transistors. They stand in signoff/pending.
+- The vvar follower's phase margin is 59.5 and 57.9 deg at two crossings (ss and ff, -40 C,
+  passives low) against 60 deg; met at the locked corners (doc/failures.md item 44).
 - The carrier moves by up to about 1 MHz over some 20 us after the wake-up bypass opens
   (doc/failures.md item 43); tune, kvco and the search's band runs measure the bypassed
-  state.
-- The vvar follower's phase margin is 57.9-59.5 deg at two crossings (signoff/pending).
-- Phase noise is an estimate from .noise at the running DC point (linear, time-invariant,
-  Gamma_rms^2 = 1/2) plus the gate node's baseband term, not a periodic noise analysis;
-  it leaves out flicker up-conversion and the varactor taps' noise.
-- Power-down current does not include kawvo_cal yet; the Verilog-A model and the logic's
-  place-and-route are not built.
+  state, and a 16-cycle search outlasts the bypass.
+- Magic's extraction counts met4 over met3 across each MIM's own area, which the capm plate
+  shields in silicon; the fixed MIM was sized on the extraction, so silicon would run higher
+  by up to about 3 % (doc/failures.md item 25).
+- Phase noise is an estimate from .noise at the running point (Gamma_rms^2 = 1/2) plus the
+  gate node's baseband term, not a periodic noise analysis; it leaves out flicker
+  up-conversion and the varactor taps' noise.
+- Each band's reach about 0.9 V (`make reach`) and the varactor C-V (`make review-runs`)
+  were not run again on the drawn core.

@@ -239,3 +239,30 @@ schematic runs (ngspice 45, SKY130 `libs.tech/combined`) unless a line says othe
    resistors to 2.25 kOhm (item 40) took 0.4-2.5 deg at the locked corners (63.2 to 60.7
    deg at ff_hot; one-corner runs before, CI run after). Next step, not tried here: a larger Miller capacitor or zero
    resistor in kawvo_vfol, checked against the settling windows.
+
+## The model (R8)
+
+45. **A model fitted at the DC operating point ran 1.6% slow** (tt, code 8, 0.9 V, extracted
+   core). Cause: at the operating point the wake-up bypass is open, so the slices' gate
+   current, once driven, pulls vvar down through the filter (0.315 to 0.190 V in 250 ns);
+   a tank driven from that point showed 8.45 pF where the oscillation at 750-1000 ns shows
+   8.198 pF (its coil current against its voltage), and the .ac point 8.35 pF. Fix: the
+   driven runs start powered down and are woken as the transistor benches are; driven
+   after the wake-up the tank shows 8.193 pF at 1.1 V peak (one-corner runs, /tmp scratch).
+46. **A tanh from the DC sweep alone gave a negative loss.** The PMOS pair's gates are
+   AC-coupled, so a DC sweep of the tank port sees only the NMOS pair: isat 0.65 mA and vlim
+   0.137 V at tt, where the tank at 400 MHz needs about 1.8 mA; fitting gl and isat to the
+   .ac conductance (-6.26 mS) and one driven amplitude gave gl = -0.39 mS. Fix: vlim from
+   the DC sweep, gl and isat from the conductances at two driven amplitudes (0.8 and
+   1.2 V peak); the model's small-signal conductance (-12.1 mS against -6.26 mS on .ac) is
+   printed for reading: it sets the model's start-up growth, not its frequency.
+47. **The model's band search stopped on a code step** ("timestep too small", ss_hot). Cause:
+   charge q = C v with C switched by a 100 ps code edge through tanh thresholds 20 mV wide,
+   and code pins with no load. Fix: i = C dv/dt (a code or control step moves no charge),
+   thresholds 50 mV wide, 10 fF on each code pin in the model bench.
+48. **One bank unit on the wrong bit is a slip that no row catches.** On the model (tt
+   parameters, one bit-2 unit moved to bit 3: weights 1-2-3-9 units), the search still
+   ends 3.66 MHz from 400 MHz: the SAR with a redundant weight and the final C/C+1 step
+   absorb it. This was a parameter-scaling run on the model, not the patched circuit, and
+   it is not a planted fault; the planted circuit fault is the half-size unit
+   (tests/faults/bank_unit_half_size.patch), which leaves the fast corner without range.
