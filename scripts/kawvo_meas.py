@@ -5,6 +5,8 @@
 
 import math
 import os
+import re
+import subprocess
 import sys
 
 import numpy as np
@@ -17,7 +19,7 @@ __all__ = [
     "tank_frequency", "tank_run", "t_outputs_ok", "kvco_var_pct",
     "cover_margin", "band_reach", "search_margin", "phase_margin",
     "unity_gain_frequency", "worst", "run_dir", "env_float", "supply", "figure",
-    "cli_main",
+    "cli_main", "require_env", "run_ngspice",
 ]
 
 
@@ -582,3 +584,36 @@ def cli_main(fn, prog):
         print(f"{prog}: error: {exc}", file=sys.stderr)
         sys.exit(2)
     return 0
+
+
+# ---------------------------------------------------------------- command benches
+
+def require_env(name):
+    """An environment variable that signoff sets for a command bench; unset fails."""
+    v = os.environ.get(name)
+    if not v:
+        raise MeasError(f"${name} is not set")
+    return v
+
+
+def run_ngspice(deck_name, text, also_bad=(), quiet=False, timeout=3600):
+    """Write deck_name into $SIGNOFF_DIR, run ngspice on it there, return its log.
+
+    Fails on a non-zero exit and on ngspice's own complaints ("Error: ...", a fatal error,
+    "timestep too small") or any of also_bad in the log (lower case); a node named "error"
+    in a listing is not one. quiet: ngspice's banner off stdout.
+    """
+    d = require_env("SIGNOFF_DIR")
+    path = os.path.join(d, deck_name)
+    with open(path, "w") as fh:
+        fh.write(text)
+    log = path[:-3] + ".log"
+    r = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=d, stdin=subprocess.DEVNULL,
+                       stdout=subprocess.DEVNULL if quiet else None, timeout=timeout)
+    out = open(log).read() if os.path.exists(log) else ""
+    marks = ("fatal error", "timestep too small") + tuple(also_bad)
+    bad = [ln for ln in out.splitlines()
+           if re.match(r"\s*error\s*:", ln, re.I) or any(m in ln.lower() for m in marks)]
+    if r.returncode != 0 or bad:
+        raise MeasError(f"{deck_name}: ngspice failed ({r.returncode}): " + "; ".join(bad[:3]))
+    return out

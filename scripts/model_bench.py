@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 import math
 import os
-import re
 import subprocess
 import sys
 
@@ -34,28 +33,11 @@ T_RST, T_START, T_SEARCH = 20e-9, 600e-9, 100e-6         # model search, 128 cyc
 DRIFT_MAX_HZ = 0.1e6
 
 
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        raise km.MeasError(f"${name} is not set")
-    return v
+env = km.require_env
 
 
 def run(name, text):
-    d = env("SIGNOFF_DIR")
-    path = os.path.join(d, name)
-    with open(path, "w") as fh:
-        fh.write(text)
-    log = path[:-3] + ".log"
-    r = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=d, stdin=subprocess.DEVNULL,
-                       stdout=subprocess.DEVNULL, timeout=3600)
-    out = open(log).read() if os.path.exists(log) else ""
-    bad = [ln for ln in out.splitlines()
-           if re.match(r"\s*error\s*:", ln, re.I) or "fatal error" in ln.lower()
-           or "timestep too small" in ln.lower() or "transient op" in ln.lower()]
-    if r.returncode != 0 or bad:
-        raise km.MeasError(f"{name}: ngspice failed ({r.returncode}): " + "; ".join(bad[:3]))
-    return out
+    return km.run_ngspice(name, text, also_bad=("transient op",), quiet=True)
 
 
 def wr(name):

@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 """The search bench (signoff command bench; row search_band)."""
 import os
-import re
 import subprocess
 import sys
 
@@ -28,11 +27,7 @@ T_BAND_SETTLE = 750e-9
 DRIFT_MAX_HZ = 0.1e6
 
 
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        raise km.MeasError(f"${name} is not set")
-    return v
+env = km.require_env
 
 
 def common(vdd, code_lines):
@@ -50,22 +45,7 @@ vrs vref_sup 0 {vdd}
 
 
 def run(deck_name, text):
-    d = env("SIGNOFF_DIR")
-    path = os.path.join(d, deck_name)
-    with open(path, "w") as f:
-        f.write(text)
-    log = path[:-3] + ".log"
-    r = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=d,
-                       stdin=subprocess.DEVNULL, timeout=3600)
-    text = open(log).read() if os.path.exists(log) else ""
-    # ngspice's own complaints ("Error: ...", "ERROR: fatal ..."); a node named
-    # "error" in a listing is not one
-    bad = [ln for ln in text.splitlines()
-           if re.match(r"\s*error\s*:", ln, re.I) or "fatal error" in ln.lower()
-           or "timestep too small" in ln.lower()]
-    if r.returncode != 0 or bad:
-        raise km.MeasError(f"{deck_name}: ngspice failed ({r.returncode}): "
-                           + "; ".join(bad[:3]))
+    km.run_ngspice(deck_name, text)
 
 
 def search(vdd):
