@@ -261,6 +261,9 @@ rw0 win0 vdd 1k
 rw1 win1 vdd 1k
 xcal vdd 0 clk_ref rst_n pd cal_start div4 win0 win1
 + code0 code1 code2 code3 busy done error kawvo_cal_dc vhi={vdd}
+* Gear: the trapezoidal rule rings at the clock's edges here (timestep too small); the
+* search only picks the code, whose frequency model_run then takes with the default
+.options method=gear
 .control
 pre_osdi {OSDI}
 set num_threads=1
