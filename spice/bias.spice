@@ -17,9 +17,10 @@ xm4 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xm6 out d2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 * output source 6 um x 0.5 um: 30 uA
 xm7 out vtail vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* Miller 0.5 pF with a 5 kOhm zero-nulling resistor
+* Miller 0.5 pF; zero-nulling 10 kOhm, well above 1/gm of xm6: a left-half-plane zero
+* near unity gain holds 60 deg with passives low (5 kOhm left 57.9 deg at ff, -40 C)
 xcm d2 cmz sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xrz cmz out vss sky130_fd_pr__res_high_po w=0.35 l=4.1
+xrz cmz out vss sky130_fd_pr__res_high_po w=0.35 l=8.2
 .ends kawvo_vfol
 
 * kawvo_vflt: vvar low-pass (R13) with its wake-up bypass and DC servo

@@ -71,17 +71,25 @@ reading: while a slice is depleted its depletion region, not the oxide, takes mo
 
 ## 6. Stability: loop bench
 
-| crossing | buffer loop (deg) | vvar follower (deg) | replica V-I loop (deg) |
-|---|---|---|---|
-| ss_cold_low | 68.1 | **59.5** | 91.8 |
-| ss_hot_low | 81.5 | 62.0 | 89.7 |
-| ff_hot_lowv | 95.2 | 68.0 | 93.1 |
-| ff_cold | 94.5 | **57.9** | 90.8 |
-| sf | 90.5 | 64.0 | 91.8 |
-| fs | 90.0 | 63.5 | 91.8 |
+With the vvar follower's zero resistor at 10 kOhm (doc/failures.md item 44), loop bench
+through records/crossings.toml, one run a corner, 2026-12-25 (schematic bias, buffer and
+tank varactor side, as the loop bench always is):
 
-The vvar follower misses 60 degrees at ss_cold_low and ff_cold. Listed: signoff/pending
-(crossing_vvar_pm), doc/failures.md item 44.
+| corner | buffer loop (deg) | vvar follower (deg) | replica V-I loop (deg) |
+|---|---|---|---|
+| ss_cold_low | 68.1 | 62.7 | 97.5 |
+| ss_hot_low | 81.5 | 64.8 | 94.6 |
+| ff_hot_lowv | 95.2 | 72.9 | 100.6 |
+| ff_cold | 94.5 | 61.9 | 98.1 |
+| sf | 90.5 | 68.0 | 98.5 |
+| fs | 90.0 | 67.8 | 98.9 |
+| tt (locked) | 90.2 | 67.8 | 98.7 |
+| ss_cold (locked) | 74.4 | 70.8 | 102.6 |
+| ss_hot (locked) | 84.9 | 72.2 | 99.2 |
+| ff_hot (locked) | 95.0 | 64.0 | 95.8 |
+
+With the 5 kOhm resistor before it, the follower had 59.5 deg at ss_cold_low and 57.9 deg
+at ff_cold (make crossings on the drawn core's first CI commit, f7474ac).
 
 ## 7. Mismatch at ss_cold
 

@@ -232,13 +232,16 @@ schematic runs (ngspice 45, SKY130 `libs.tech/combined`) unless a line says othe
    the search bench's later windows count a carrier that drifts about 0.25 MHz/us. tune,
    kvco and the search's band runs measure the bypassed state. Not solved here: a
    bypass that opens slowly, or a servo as fast as the bypass.
-44. **The vvar follower's phase margin at two crossings is under 60 deg** (open, listed in
-   signoff/pending). loop.vvar_pm_deg: 59.5 deg at ss, 1.71 V, -40 C, passives low and
+44. **The vvar follower's phase margin at two crossings was under 60 deg** (fixed; it stood
+   in signoff/pending). loop.vvar_pm_deg: 59.5 deg at ss, 1.71 V, -40 C, passives low and
    57.9 deg at ff, 1.89 V, -40 C, passives low (make crossings, loop bench); 60.7 deg at
    ff_hot and at least 63.6 deg at the other locked corners. Cause: halving the gate
    resistors to 2.25 kOhm (item 40) took 0.4-2.5 deg at the locked corners (63.2 to 60.7
-   deg at ff_hot; one-corner runs before, CI run after). Next step, not tried here: a larger Miller capacitor or zero
-   resistor in kawvo_vfol, checked against the settling windows.
+   deg at ff_hot; one-corner runs before, CI run after). Fix: the Miller zero-nulling
+   resistor 5 to 10 kOhm (res_high_po l 4.1 to 8.2 um), which moves its left-half-plane
+   zero down to the loop's unity gain: 61.9 deg at ff_cold, 62.7 at ss_cold_low, 64.0 at
+   ff_hot and 64.8 at ss_hot_low, every other corner above (loop bench, one run a
+   corner, doc/crossings.md section 6).
 
 ## The model (R8)
 
