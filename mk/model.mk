@@ -23,4 +23,5 @@ MODEL_REC := build/records/model
 model-records: model cosim
 	signoff sim signoff/kawvo.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 \
 	  -j 4 --out $(MODEL_REC)
-	python3 scripts/model_records.py $(MODEL_REC) doc/model_records.md
+	python3 scripts/model_records.py $(MODEL_REC) doc/model_records.md \
+	  --about "the signoff sim run of make model-records"

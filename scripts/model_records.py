@@ -102,14 +102,22 @@ def main():
     ap = argparse.ArgumentParser(description="the model's KVCO and spread records")
     ap.add_argument("run", help="model bench run folder (holding spec/model/CORNER)")
     ap.add_argument("out", help="markdown record to write")
+    ap.add_argument("--about", help="the run that fitted the parameters, for the record")
     a = ap.parse_args()
     lines = ["<!-- model_records.md: written by scripts/model_records.py (make "
              "model-records) -->", "# Model records", "",
-             f"Model parameters from the model bench run in {a.run} (fitted on the extracted "
+             f"Model parameters from the model bench of {a.about or a.run} (fitted on the extracted "
              "core with schematic bias, buffer and divider). Every figure below is from the "
-             "model (model/kawvo_vco.va), not from transistors.", ""]
+             "model (model/kawvo_vco.va), not from transistors; the searches use Gear "
+             "integration, the frequencies the default. The KVCO variation comes from a cubic "
+             "C(vctrl) fitted at code 8 and applied to every code, so it can read higher than "
+             "the transistor kvco bench (row kvco_linearity): it records the model, not the "
+             "design."]
     with ProcessPoolExecutor(max_workers=len(CORNERS)) as ex:
         parts = list(ex.map(corner_lines, [a.run] * 4, [a.out] * 4, CORNERS))
+    failed = sum(ln.count(" | - | - | - | ") for part in parts for ln in part)
+    lines += [f"Searches that did not end with done and no error: {failed} of "
+              f"{len(SPREAD) * len(CORNERS)}.", ""]
     for part in parts:
         lines += part
     with open(a.out, "w") as fh:

@@ -264,30 +264,44 @@ the bypass opens the carrier moves by up to about 1 MHz over some 20 us (section
 
 ## 7. Verilog-A model (model/kawvo_vco.va)
 
-[TBD: this section is a placeholder until the model bench has run at the four corners.]
 The model is the tank port of the macro with its coil, for system and PLL simulation
-(OpenVAF, no events). With v = V(tankp, tankn) and i_L the coil's current:
+(OpenVAF, continuous time, no events). With v = V(tankp, tankn), i_L the coil's current
+and b0..b3 the code bits (a smooth step at vdd/2 on each code pin):
 
     L di_L/dt = v
     C(code, vctrl) = cfix + b0 cb0 + b1 cb1 + b2 cb2 + b3 cb3
                      + cv1 d + cv2 d^2 + cv3 d^3 + dcls,        d = vctrl - 0.9 V
-    i = d(C v)/dt + i_L + (gl + gc) v - isat tanh(v / vlim)
+    i(tankp -> tankn) = C dv/dt + i_L + (gl + gc) v - isat tanh(v / vlim)
+    out = vdd/2 (1 + tanh(v / 5 mV))              (the buffer, for the divider's model)
 
-b0..b3 are the code bits; L and gc are the coil's (20 nH, 1/754 S); gl is the rest of the
-tank's loss and isat tanh(v / vlim) the pair's negative conductance. The model bench fits
-the parameters at each corner from the macro at its running point, never from the
-oscillation it is compared with: the .ac admittance of the tank port with the coil removed
-(cfix, cb0..cb3, cv1..cv3, over the codes and vctrl), a DC sweep of the tank port (vlim),
-and the tank driven at two amplitudes after wake-up (dcls, gl, isat).
+C dv/dt rather than d(Cv)/dt: a code or control step moves no charge. L and gc are the
+coil's (20 nH, 1/754 S, read from benches/coil.spice); gl is the rest of the tank's loss at
+the running amplitude and isat tanh(v / vlim) the pair's negative conductance.
 
-The fitted values, per corner, come with the model bench's run:
+### 7.1 Fit
 
-| parameter | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| cfix, cb0..cb3 (pF) | [TBD] | [TBD] | [TBD] | [TBD] |
-| cv1, cv2, cv3 (pF/V, pF/V^2, pF/V^3) | [TBD] | [TBD] | [TBD] | [TBD] |
-| dcls (pF) | [TBD] | [TBD] | [TBD] | [TBD] |
-| gl (mS), isat (mA), vlim (V) | [TBD] | [TBD] | [TBD] | [TBD] |
+The model bench (scripts/model_bench.py, fits in model/fit.py) takes the parameters at each
+corner from block simulations of the whole macro (extracted core, schematic bias, buffer
+and divider) in the same run, never from the oscillation that the model is compared with:
+
+| parameters | simulation | what it sees |
+|---|---|---|
+| cfix, cb0..cb3 | .ac admittance of the tank port, coil removed, pd low, codes 0-15 at 0.9 V, 400 MHz | the small-signal C per code, pair, buffer and wiring included |
+| cv1, cv2, cv3 | the same at code 8, control 0.3-1.5 V | the varactors' C(vctrl) |
+| vlim | DC sweep of the tank port, -1.2 to 1.2 V, code 8 | the shape of the DC-coupled NMOS pair's tanh |
+| dcls | tank port driven at 0.8 and 1.2 V peak after a wake-up like the benches', C at the amplitude where the drive's conductance equals -gc | the large-signal C at the running amplitude, less the .ac C |
+| gl, isat | the conductances of those two driven runs | the loss and the pair's strength at 400 MHz |
+
+The PMOS pair's gates are AC-coupled (2 pF, 10 kOhm), so the DC sweep sees the NMOS pair
+alone (isat about 0.65 mA); the tanh's strength comes from the driven runs (about 1.8 mA).
+The model's small-signal conductance (gl + gc - isat/vlim) is therefore about twice the
+.ac figure: it sets the model's start-up growth, not its frequency or amplitude. A fit
+taken at the DC operating point instead of after a wake-up ran 1.6 % slow
+(doc/failures.md items 45 and 46).
+
+### 7.2 Fitted values
+
+[TBD: per corner, from the final CI run's model bench]
 
 ## 8. Curves
 
