@@ -15,6 +15,10 @@ Runs named below:
 - **full run**: ``signoff run signoff/kawvo.toml`` and ``signoff run signoff/core.toml`` in
   the CI run of f7474ac (fresh clone, empty HOME, 2026-12-25 11:44-12:49 UTC), every locked corner, the
   core drawn and extracted (merged-finger Magic extraction), the other blocks schematic.
+- **final run**: ``signoff run`` of both configurations in the CI run of a059316 (fresh
+  clone, empty HOME, 2026-12-25 17:19-18:28 UTC, SIGNOFF PASS), the same corners and netlists, with the
+  model bench, the logic's flow and the pd bench with the logic as kit-cell transistors.
+  Rows whose figures did not move since f7474ac keep that run's name.
 - **crossings**: ``make crossings`` and ``make mismatch-ss-cold`` (records/crossings.toml,
   extracted core), recorded in doc/crossings.md.
 - **one-corner run**: ``signoff sim`` of one bench at one corner while the repair was made,
@@ -79,15 +83,26 @@ Runs named below:
      - high
      - pd synchronised, clk_ref gated by the kit's ICG, reference-cycle timeouts with
        error and the old code.
-     - Icarus cases "PD mid-search" and "no div_clk" (rtl bench); the pd bench with the
-       synthesised logic is not built (signoff/pending: pd_with_logic).
-     - rtl.failures = 0 (full run); pd with the logic: not run.
+     - Icarus cases "PD mid-search" and "no div_clk" (rtl bench); the pd bench with
+       kawvo_cal as kit-cell transistors (Yosys, 306 cells, 50 flip-flops), clk_ref
+       running at 10 MHz, pd high, codes 0000 and 1111 held by the logic.
+     - rtl.failures = 0 (full run); pd.idd_ua 0.223 uA at ff_hot (logic 0.109 uA of it;
+       0.030 uA with clk_ref stopped, a one-corner run: the rest is the clock gate's
+       input toggling), 0.093 uA at tt (final run)
    * - R8
      - A model fitted on the bare tank leaves out the pair, buffer and wires (1.3-1.6%).
      - high
-     - Parameters from the running macro (.ac at the tank, DC sweep of the pair).
-     - Not built: the model comes with the next issue (signoff/pending: model).
-     - not run
+     - Parameters from the whole macro in the model bench's own runs: .ac admittance of
+       the tank port with the coil removed (C per code, C(vctrl)), a DC sweep (the tanh's
+       vlim) and the tank port driven at 0.8 and 1.2 V peak after a wake-up (the
+       large-signal C at the running amplitude, gl and isat); never the compared
+       oscillation. A fit at the DC point ran 1.6% slow and the DC sweep sees only the
+       DC-coupled NMOS pair (doc/failures.md items 45, 46).
+     - model bench at every corner: prints each parameter with its simulation, the
+       transistor and model frequencies at code 8, 0.9 V, and the model's 128-cycle search;
+       rows model_match and cal_model; the planted fault bank_unit_half_size.
+     - model.err_pct 0.176-0.237% (row 1%), cal_ferr_mhz 0.82-2.03 MHz (row 4 MHz); dcls
+       -0.10 to -0.16 pF (1.2-1.8% of C); the fault misses by 14.2 MHz at ff_hot (final run)
    * - R9
      - A tap at vdd with the gate swing puts about 2.0 V on a slice's oxide.
      - medium
@@ -109,10 +124,10 @@ Runs named below:
    * - second review 3
      - The pd bench leaves out the logic, which clocks in power-down.
      - high
-     - The logic stops clk_ref at its first gate; the pd bench with the logic needs the
-       synthesised netlist.
-     - Not built (signoff/pending: pd_with_logic).
-     - not run
+     - The logic stops clk_ref at its first gate (the kit's ICG); the pd bench simulates
+       the synthesised logic as kit-cell transistors.
+     - pd bench (row pd_current, every pin of macro and logic, the logic's share printed).
+     - pd.idd_ua 0.223 uA worst (ff_hot), logic_ua 0.109 uA there (final run)
    * - second review 4
      - A short pd pulse inside a window loses counts and ends with a wrong band.
      - high
@@ -167,7 +182,7 @@ Runs named below:
      - A loop-gain bench of the follower with its real load, filter bypassed and in, at
        control 0.3, 0.9 and 1.5 V; the locked row vvar_loop_pm.
      - loop bench: loop.vvar_pm_deg at every corner.
-     - loop.vvar_pm_deg 60.7 deg (ff_hot) to 68.1 deg (full run); 59.5 and 57.9 deg at two crossings (pending: crossing_vvar_pm)
+     - loop.vvar_pm_deg 64.0 deg (ff_hot) to 72.2 deg (final run); with the zero resistor at 10 kOhm 61.9 deg worst over the crossings (ff_cold), was 57.9 deg (doc/crossings.md section 6)
    * - R15
      - tail_saturation read @m of a tail unit and gate_oxide inner nets of the tank, which
        an extraction renumbers or drops.

@@ -13,7 +13,8 @@ every bench simulates its extraction; the bias, buffer and divider are transisto
 schematics. The Verilog-A model (model/kawvo_vco.va) is fitted at every corner from the
 macro's own block simulations and calibrated by the band search in d_cosim; the band
 search goes through the kit's OpenROAD flow (flow/run_flow.sh); the power-down bench
-simulates the logic as kit-cell transistors. What stays open is in `signoff/pending`.
+simulates the logic as kit-cell transistors. `signoff/pending` is empty; known issues
+without a row are listed in doc/datasheet.md, section 9.
 
 ## Block diagram
 
@@ -44,45 +45,46 @@ code is [f(0.3 V), f(1.5 V)].
 
 ## Results
 
-From the CI run of commit f7474ac (fresh clone, empty HOME, `.ci/run`, 2026-12-25
-11:44-12:49 UTC, 65 minutes on 8 cores; doc/ci_time.md): every corner of the lock and 10
-seeded mismatch samples at tt. In `signoff/kawvo.toml` the core is the drawn one,
-extracted (Magic, capacitance only, parallel fingers merged by layout/merge_fingers.py and
-matched against the schematic by signoff); bias, buffer and divider are schematics, so
-signoff labels every row of the whole macro "on the schematic". The rtl rows are Icarus
-runs. The table is the one signoff wrote (build/signoff/kawvo/spec/table.md of that run).
-That run's verdict was SIGNOFF FAIL for one reason only: kvco_linearity, listed on
-signoff/pending as missed, was met, and signoff refuses a pending row under which nothing
-fails; the row has left the list since. Every other failure is a row of a part not built
-yet, listed in signoff/pending.
+From the CI run of commit a059316 (fresh clone, empty HOME, `.ci/run`, 2026-12-25 from
+17:19 UTC, on 8 cores; doc/ci_time.md): every corner of the lock and 10 seeded mismatch
+samples at tt. In `signoff/kawvo.toml` the core is the drawn one, extracted (Magic,
+capacitance only, parallel fingers merged by layout/merge_fingers.py and matched against
+the schematic by signoff); bias, buffer and divider are schematics, so signoff labels every
+row of the whole macro "on the schematic". The model rows compare the Verilog-A model with
+that netlist; the logic rows are Icarus runs and the routed logic (ORFS). The table is the
+one signoff wrote (build/signoff/kawvo/spec/table.md of that run). That run ended SIGNOFF
+PASS for both configurations: every row met at every locked corner, the three planted
+faults of kawvo.toml caught (the bank fault by cal_model, 14.2 MHz at ff_hot) and the core's
+layout fault caught; `.ci/run` exited 0 after 68 min 23 s. Commits after a059316 change
+only documents.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Every frequency from 390 to 410 MHz lies inside the band of some code at control 0.3 to 1.5 V (smallest inside margin) | at least 0 | 6.8852 | MHz | ff_hot | 6.8852 | 7.9526 | met on the schematic |
-| Largest deviation of local KVCO from the band's mean KVCO over control 0.4 to 1.4 V | at most 30 | 12.669 | % | ss_cold | 6.9453 | 12.669 | met on the schematic |
-| Power-down release to the tank envelope staying at or above 90% of its settled amplitude | at most 1000 | 176.1 | ns | ss_cold code=15 | 30.273 | 176.1 | met on the schematic |
+| Every frequency from 390 to 410 MHz lies inside the band of some code at control 0.3 to 1.5 V (smallest inside margin) | at least 0 | 6.8853 | MHz | ff_hot | 6.8853 | 7.9533 | met on the schematic |
+| Largest deviation of local KVCO from the band's mean KVCO over control 0.4 to 1.4 V | at most 30 | 12.663 | % | ss_cold | 6.9312 | 12.663 | met on the schematic |
+| Power-down release to the tank envelope staying at or above 90% of its settled amplitude | at most 1000 | 175.79 | ns | ss_cold code=15 | 30.258 | 175.79 | met on the schematic |
 | Peak-to-peak swing of each buffer output into the divider plus 100 fF | at least 1.2 | 1.7419 | V | ss_hot code=15 | 1.7419 | 1.9161 | met on the schematic |
 | Duty cycle of each buffer output into the divider plus 100 fF | at least 45, at most 55 | 48.052 | % | ff_hot code=0 | 48.052 | 51.191 | met on the schematic |
-| Divider output period over buffer output period | at least 3.99, at most 4.01 | 4 |  | ff_hot code=0 | 4 | 4 | met on the schematic |
-| Supply current in power-down, at 85 C | at most 1 | 0.11547 | uA | ff_hot temp=85 | 0.0020543 | 0.11547 | met on the schematic |
+| Divider output period over buffer output period | at least 3.99, at most 4.01 | 4 |  | ss_hot code=0 | 4 | 4 | met on the schematic |
+| Supply current in power-down, at 85 C | at most 1 | 0.22262 | uA | ff_hot temp=85 | 0.072301 | 0.22262 | met on the schematic |
 | Running power from the supply at code 8 and control 0.9 V | at most 6.5 | 3.2276 | mW | tt | 3.2276 | 3.2276 | met on the schematic |
-| Model: distance of the frequency at control 0.9 V from 400 MHz after the band search (128 reference cycles) | at most 4 |  | MHz |  |  |  | not measured |
-| Model frequency against the transistors at code 8 and control 0.9 V | at most 1 |  | % |  |  |  | not measured |
-| Transistor run of the search: 400 MHz lies inside the chosen code's band at control 0.3 to 1.5 V (smallest inside margin) | at least 0 | 6.267 | MHz | ss_hot | 6.267 | 10.651 | met on the schematic |
-| Smallest margin of the tail's source-drain voltage over its saturation voltage during oscillation | at least 0 | 72.79 | mV | ss_hot | 72.79 | 197.05 | met on the schematic |
-| Whole circuit at code 8 and control 0.9 V: divided output within 4% of 100 MHz at the typical corner | at least 96, at most 104 | 98.436 | MHz | tt | 98.436 | 98.436 | met on the schematic |
+| Model: distance of the frequency at control 0.9 V from 400 MHz after the band search (128 reference cycles) | at most 4 | 2.033 | MHz | ss_hot | 0.823 | 2.033 | met on the schematic |
+| Model frequency against the transistors at code 8 and control 0.9 V | at most 1 | 0.237 | % | ss_cold | 0.176 | 0.237 | met on the schematic |
+| Transistor run of the search: 400 MHz lies inside the chosen code's band at control 0.3 to 1.5 V (smallest inside margin) | at least 0 | 6.267 | MHz | ss_hot | 6.267 | 10.655 | met on the schematic |
+| Smallest margin of the tail's source-drain voltage over its saturation voltage during oscillation | at least 0 | 72.814 | mV | ss_hot | 72.814 | 197.04 | met on the schematic |
+| Whole circuit at code 8 and control 0.9 V: divided output within 4% of 100 MHz at the typical corner | at least 96, at most 104 | 98.437 | MHz | tt | 98.437 | 98.437 | met on the schematic |
 | Whole circuit at code 8 and control 0.9 V: oscillates, buffers and divides by four at every corner | at least 88, at most 112 | 94.149 | MHz | ss_hot | 94.149 | 102.89 | met on the schematic |
-| Power-down release to both buffer outputs swinging 1.2 V peak-to-peak at 45 to 55% duty | at most 1000 | 177.61 | ns | ss_cold code=15 | 32.193 | 177.61 | met on the schematic |
+| Power-down release to both buffer outputs swinging 1.2 V peak-to-peak at 45 to 55% duty | at most 1000 | 177.63 | ns | ss_cold code=15 | 32.191 | 177.63 | met on the schematic |
 | Phase margin of the buffer's self-bias feedback loop | at least 60 | 74.35 | deg | ss_cold | 74.35 | 94.992 | met on the schematic |
-| Phase margin of the varactor gate-bias follower's feedback loop, with its real load | at least 60 | 60.687 | deg | ff_hot | 60.687 | 68.122 | met on the schematic |
+| Phase margin of the varactor gate-bias follower's feedback loop, with its real load | at least 60 | 63.976 | deg | ff_hot | 63.976 | 72.246 | met on the schematic |
 | Duty cycle of each buffer output over 10 seeded mismatch samples at the typical corner | at least 45, at most 55 | 48.835 | % | tt sample 6 | 48.835 | 49.836 | met on the schematic |
 | Failed checks of the band search's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed band search, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed band search, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing, antenna and DRC violations of the routed band search | at most 0 |  |  |  |  |  | not measured |
-| Phase noise at 1 MHz offset, estimated from .noise (an estimate, not a periodic noise analysis) | at most -125 | -127.58 | dBc/Hz | ff_hot | -130.79 | -127.58 | met on the schematic (stretch) |
-| Largest gate-oxide voltage of the varactor slices (gate to channel), the off bank switches and the pair, code 0, control 0.3 V | at most 1.98 | 1.9192 | V | ss_cold | 1.7169 | 1.9192 | met on the schematic |
+| Worst setup slack of the routed band search, slow and fast corners, 5% derate | at least 0 | 0.6783 | ns | tt | 0.6783 | 0.6783 | met |
+| Worst hold slack of the routed band search, slow and fast corners, 5% derate | at least 0 | 0.2391 | ns | tt | 0.2391 | 0.2391 | met |
+| Routing, antenna and DRC violations of the routed band search | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Phase noise at 1 MHz offset, estimated from .noise (an estimate, not a periodic noise analysis) | at most -125 | -127.59 | dBc/Hz | ff_hot | -130.79 | -127.59 | met on the schematic (stretch) |
+| Largest gate-oxide voltage of the varactor slices (gate to channel), the off bank switches and the pair, code 0, control 0.3 V | at most 1.98 | 1.9191 | V | ss_cold | 1.7169 | 1.9191 | met on the schematic |
 
 The core alone (`signoff/core.toml`, same run, kind analog: DRC in Magic and KLayout 0
 errors, LVS match, area 96,527 um2, the layout fault caught), on the extracted core with
@@ -90,7 +92,7 @@ the other blocks as schematics:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Tank frequency at code 8 and control 0.9 V with the coil, extracted core, other blocks as schematics | at least 352, at most 448 | 378.08 | MHz | ss_cold | 378.08 | 411.59 | met |
+| Tank frequency at code 8 and control 0.9 V with the coil, extracted core, other blocks as schematics | at least 352, at most 448 | 378.06 | MHz | ss_cold | 378.06 | 411.6 | met |
 
 Corners: tt (1.8 V, 27 C); ss_cold (1.71 V, -40 C, passives high); ss_hot (1.71 V, 85 C,
 passives high); ff_hot (1.89 V, 85 C, passives low); power-down at 85 C at every corner.

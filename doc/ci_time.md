@@ -5,26 +5,33 @@ Wall time of CI (`.ci/run`) on 8 cores, and what each bench costs. CI aims at 30
 
 ## 1. The measured run
 
-CI run of commit f7474ac (fresh clone, empty HOME, 2026-12-25 11:44-12:49 UTC, 8
-cores, extracted core): 64 min 54 s in all; `signoff run signoff/core.toml` about 1 min;
-`signoff run signoff/kawvo.toml` 63 min 21 s (spec 3801 s, faults 9 s); 435 CPU minutes.
-The table below is read from that run's folders (build/signoff/kawvo/spec: each job's
-first and last file).
+CI run of commit a059316 (fresh clone, empty HOME, 2026-12-25 17:19-18:28 UTC, 8 cores,
+extracted core): 68 min 23 s in all (431 CPU minutes); install, build and `make test`
+about 1 min; `signoff run signoff/core.toml` about 1 min; `signoff run
+signoff/kawvo.toml` 67 min 9 s: spec 3367 s, faults 662 s (the bank fault rebuilds the
+layout and its extraction, then reruns the model bench at the four corners; the ladder
+fault reruns pd). The table is read from that run's folders (build/signoff/kawvo/spec:
+each job's first and last file).
 
 | bench | jobs | serial runs per job | CPU minutes, all jobs | longest job, min |
 |---|---|---|---|---|
-| kvco | 4 | 33 transients of 0.82 us | 139.8 | 35.5 |
-| tune | 4 | 32 transients of 0.82 us | 135.0 | 34.5 |
-| search | 4 | the search (about 15 us, d_cosim) and 2 band runs of 0.82 us | 92.4 | 25.4 |
-| osc | 22 (3 codes x 4 corners, 10 mismatch samples) | 1 of 1.3 us | 45.9 | 2.3 |
-| wake | 8 (2 codes x 4 corners) | 1 of 1.3 us | 13.3 | 1.9 |
-| pn | 4 | 3 transients and 4 .noise | 8.9 | 2.3 |
-| stress | 4 | 1 of 0.5 us | 1.6 | 0.4 |
-| pd, loop, rtl | 9 | | 0.4 | 0.1 |
+| kvco | 4 | 33 transients of 0.82 us | 116.2 | 30.0 |
+| tune | 4 | 32 transients of 0.82 us | 111.5 | 28.4 |
+| search | 4 | the search (about 15 us, d_cosim) and 2 band runs of 0.82 us | 78.2 | 21.3 |
+| osc | 22 (3 codes x 4 corners, 10 mismatch samples) | 1 of 1.3 us | 38.1 | 1.9 |
+| model | 4 | .ac (29 points), DC sweep, a driven run of 1.1 us, the transistor run of 1 us, model runs and the model's 128-cycle search (82 us, d_cosim) | 21.4 | 5.5 |
+| pd | 4 | 2 transients of 1.2 us with the logic as 306 kit cells | 14.6 | 3.9 |
+| wake | 8 (2 codes x 4 corners) | 1 of 1.3 us | 10.9 | 1.4 |
+| pn | 4 | 3 transients and 4 .noise | 7.8 | 2.1 |
+| flow | 1 | ORFS (sky130hd) to a routed block, and its timing at two corners | 2.4 | 2.4 |
+| stress, loop, rtl | 9 | | 1.4 | 0.3 |
 
-signoff started tune and kvco first and the search jobs only after about 38 minutes; the
-run then waited 25 minutes on them. Total CPU over 8 cores is 55 minutes, so no order of
-the jobs brings this run under about 55 minutes.
+signoff again started tune and kvco first (17:20) and the search jobs last (from 17:55);
+the spec ended with the search at 18:16. With faults the run adds 11 minutes.
+
+The run before it (commit 69ab403, the same benches without the follower's new zero
+resistor) took 73 minutes for the spec phase while other work shared the machine; its
+figures are not used here.
 
 ## 2. Before this run
 
@@ -43,4 +50,6 @@ job); the faster bias (doc/failures.md item 40) brought the window to 750-820 ns
 - **The search**: 15 us of logic time is the 16-cycle search itself (6 windows of 16
   reference cycles); about 23 minutes a corner.
 - **Order**: the search jobs started last; started with tune and kvco they would end the
-  run near the 55-minute CPU bound.
+  spec phase near the CPU bound (about 54 minutes for 431 CPU minutes on 8 cores).
+- **Faults**: the bank fault's model runs (about 6 minutes a corner after a 1-minute
+  rebuild) and the ladder fault's pd runs (about 4 minutes a corner) add 11 minutes.

@@ -6,8 +6,8 @@
 
 Every figure is from simulation (ngspice 45, SKY130 `libs.tech/combined`; Icarus for the
 logic); nothing is measured silicon. Unless a line names another run, figures come from the
-CI run of commit f7474ac (2026-12-25, `.ci/run`, doc/ci_time.md), whose sign-off table is in
-README.md. In that run the core (kawvo_core with its tank) is drawn and extracted
+CI run of commit a059316 (2026-12-25, fresh clone, `.ci/run`, doc/ci_time.md), whose
+sign-off table is in README.md. In that run the core (kawvo_core with its tank) is drawn and extracted
 (capacitance only); bias, buffer and divider are schematics with estimated wire loads.
 
 ## 1. Overview
@@ -103,32 +103,31 @@ first, then the band search, the model, wake-up and power-down.
 
 | row | limit | worst | where | from | run |
 |---|---|---|---|---|---|
-| tune_cover: 390-410 MHz inside some code's band, 0.3-1.5 V (smallest inside margin) | >= 0 MHz | 6.89 MHz | ff_hot | extracted core, schematic bias/buffer/divider | CI f7474ac |
-| kvco_linearity: local KVCO against the band's mean, 0.4-1.4 V | <= 30 % | 12.7 % | ss_cold | extracted core, schematic bias/buffer/divider | CI f7474ac |
-| main_typical: div4 at code 8, 0.9 V | 96-104 MHz | 98.44 MHz | tt | extracted core, schematic bias/buffer/divider | CI f7474ac |
-| main_corners: div4 at code 8, 0.9 V | 88-112 MHz | 94.15 MHz | ss_hot | extracted core, schematic bias/buffer/divider | CI f7474ac |
-| buf_swing: each output into the divider + 100 fF, codes 0 and 15 | >= 1.2 V pp | 1.742 V pp | ss_hot, code 15 | extracted core, schematic bias/buffer/divider | CI f7474ac |
-| buf_duty: each output, codes 0 and 15 | 45-55 % | 48.05 % | ff_hot, code 0 | extracted core, schematic bias/buffer/divider | CI f7474ac |
-| buf_duty_mismatch: 10 seeded samples at tt | 45-55 % | 48.83 % | tt, sample 6 | extracted core, schematic bias/buffer/divider | CI f7474ac |
-| div_ratio: div4 period over outp period | 3.99-4.01 | 4.000 | ff_hot, code 0 | extracted core, schematic bias/buffer/divider | CI f7474ac |
-| run_power: code 8, 0.9 V | <= 6.5 mW | 3.23 mW | tt (row at tt only) | extracted core, schematic bias/buffer/divider | CI f7474ac |
-| tail_saturation: tail V_SD over V_SD,sat while running | >= 0 mV | 72.8 mV | ss_hot | extracted core, schematic bias/buffer/divider | CI f7474ac |
-| gate_oxide (project's row): slices, off bank switches, pair; code 0, 0.3 V | <= 1.98 V | 1.919 V | ss_cold (off bank switch) | extracted core, schematic bias/buffer/divider | CI f7474ac |
-| buf_loop_pm: buffer self-bias loop | >= 60 deg | 74.3 deg | ss_cold | schematic buffer (loop bench) | CI f7474ac |
-| vvar_loop_pm: varactor gate-bias follower with its load | >= 60 deg | 60.7 deg | ff_hot | schematic bias and tank (loop bench) | CI f7474ac |
-| phase_noise (stretch): 1 MHz offset, ESTIMATE from .noise | <= -125 dBc/Hz | -127.6 dBc/Hz | ff_hot | extracted core, schematic bias/buffer/divider | CI f7474ac |
-| search_band: 400 MHz inside the chosen code's band, 16-cycle search | >= 0 MHz | 6.27 MHz | ss_hot | extracted core, schematic bias/buffer/divider; logic RTL in d_cosim | CI f7474ac |
-| logic_bench: failed checks of the self-checking bench | 0 | 0 | (no corner) | RTL, Icarus | CI f7474ac |
-| logic_reset: output bits unknown after reset | 0 | 0 | (no corner) | RTL, Icarus | CI f7474ac |
-| logic_setup: worst setup slack, slow and fast, 5 % derate | >= 0 ns | [TBD: flow run] | [TBD] | [TBD: routed logic, sky130_fd_sc_hd] | [TBD] |
-| logic_hold: worst hold slack, slow and fast, 5 % derate | >= 0 ns | [TBD: flow run] | [TBD] | [TBD: routed logic, sky130_fd_sc_hd] | [TBD] |
-| logic_route: routing, antenna and DRC violations | 0 | [TBD: flow run] | [TBD] | [TBD: routed logic, sky130_fd_sc_hd] | [TBD] |
-| model_match: model against transistors, code 8, 0.9 V | <= 1 % | [TBD: model bench] | [TBD] | [TBD: model and extracted core] | [TBD] |
-| cal_model: model, 128-cycle search, distance from 400 MHz at 0.9 V | <= 4 MHz | [TBD: model bench] | [TBD] | [TBD: Verilog-A model, logic RTL in d_cosim] | [TBD] |
-| wake_t90: release to the envelope staying >= 90 % of settled, codes 0 and 15 | <= 1000 ns | 176.1 ns | ss_cold, code 15 | extracted core, schematic bias/buffer/divider | CI f7474ac |
-| buf_startup: release to both outputs 1.2 V pp at 45-55 % | <= 1000 ns | 177.6 ns | ss_cold, code 15 | extracted core, schematic bias/buffer/divider | CI f7474ac |
-| pd_current: every pin in power-down, 85 C, logic not included | <= 1 uA | 0.115 uA | ff_hot | extracted core, schematic bias/buffer/divider | CI f7474ac |
-| pd_current with kawvo_cal as kit-cell transistors, clk_ref running | <= 1 uA | [TBD: pd bench with the synthesised logic] | [TBD] | [TBD: extracted core, schematic bias/buffer/divider, logic cells] | [TBD] |
+| tune_cover: 390-410 MHz inside some code's band, 0.3-1.5 V (smallest inside margin) | >= 0 MHz | 6.885 MHz | ff_hot | extracted core, schematic bias/buffer/divider | CI a059316 |
+| kvco_linearity: local KVCO against the band's mean, 0.4-1.4 V | <= 30 % | 12.66 % | ss_cold | extracted core, schematic bias/buffer/divider | CI a059316 |
+| main_typical: div4 at code 8, 0.9 V | 96-104 MHz | 98.44 MHz | tt | extracted core, schematic bias/buffer/divider | CI a059316 |
+| main_corners: div4 at code 8, 0.9 V | 88-112 MHz | 94.15 MHz | ss_hot | extracted core, schematic bias/buffer/divider | CI a059316 |
+| buf_swing: each output into the divider + 100 fF, codes 0 and 15 | >= 1.2 V pp | 1.742 V | ss_hot code=15 | extracted core, schematic bias/buffer/divider | CI a059316 |
+| buf_duty: each output, codes 0 and 15 | 45-55 % | 48.05 % | ff_hot code=0 | extracted core, schematic bias/buffer/divider | CI a059316 |
+| buf_duty_mismatch: 10 seeded samples at tt | 45-55 % | 48.84 % | tt sample 6 | extracted core, schematic bias/buffer/divider | CI a059316 |
+| div_ratio: div4 period over outp period | 3.99-4.01 | 4.000 | ss_hot code=0 | extracted core, schematic bias/buffer/divider | CI a059316 |
+| run_power: code 8, 0.9 V | <= 6.5 mW | 3.228 mW | tt | extracted core, schematic bias/buffer/divider | CI a059316 |
+| tail_saturation: tail V_SD over V_SD,sat while running | >= 0 mV | 72.81 mV | ss_hot | extracted core, schematic bias/buffer/divider | CI a059316 |
+| gate_oxide (project's row): slices, off bank switches, pair; code 0, 0.3 V | <= 1.98 V | 1.919 V | ss_cold | extracted core, schematic bias/buffer/divider | CI a059316 |
+| buf_loop_pm: buffer self-bias loop | >= 60 deg | 74.35 deg | ss_cold | schematic buffer (loop bench) | CI a059316 |
+| vvar_loop_pm: varactor gate-bias follower with its load | >= 60 deg | 63.98 deg | ff_hot | schematic bias and tank (loop bench) | CI a059316 |
+| phase_noise (stretch): 1 MHz offset, ESTIMATE from .noise | <= -125 dBc/Hz | -127.6 dBc/Hz | ff_hot | extracted core, schematic bias/buffer/divider | CI a059316 |
+| search_band: 400 MHz inside the chosen code's band, 16-cycle search | >= 0 MHz | 6.267 MHz | ss_hot | extracted core, schematic bias/buffer/divider; logic RTL in d_cosim | CI a059316 |
+| logic_bench: failed checks of the self-checking bench | 0 | 0 | tt | RTL, Icarus | CI a059316 |
+| logic_reset: output bits unknown after reset | 0 | 0 | tt | RTL, Icarus | CI a059316 |
+| logic_setup: worst setup slack, slow and fast, 5 % derate | >= 0 ns | 0.678 ns | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | routed logic, sky130_fd_sc_hd (ORFS) | CI a059316 |
+| logic_hold: worst hold slack, slow and fast, 5 % derate | >= 0 ns | 0.239 ns | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | routed logic, sky130_fd_sc_hd (ORFS) | CI a059316 |
+| logic_route: routing, antenna and DRC violations | 0 | 0 | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | routed logic, sky130_fd_sc_hd (ORFS) | CI a059316 |
+| model_match: model against transistors, code 8, 0.9 V | <= 1 % | 0.237 % | ss_cold | Verilog-A model against the extracted core, schematic bias/buffer/divider | CI a059316 |
+| cal_model: model, 128-cycle search, distance from 400 MHz at 0.9 V | <= 4 MHz | 2.033 MHz | ss_hot | Verilog-A model; logic RTL in d_cosim | CI a059316 |
+| wake_t90: release to the envelope staying >= 90 % of settled, codes 0 and 15 | <= 1000 ns | 175.8 ns | ss_cold code=15 | extracted core, schematic bias/buffer/divider | CI a059316 |
+| buf_startup: release to both outputs 1.2 V pp at 45-55 % | <= 1000 ns | 177.6 ns | ss_cold code=15 | extracted core, schematic bias/buffer/divider | CI a059316 |
+| pd_current: every pin of the macro and kawvo_cal in power-down, 85 C, clk_ref running | <= 1 uA | 0.223 uA | ff_hot temp=85 | extracted core, schematic bias/buffer/divider, logic as kit-cell transistors | CI a059316 |
 
 The core alone (signoff/core.toml, same run): tank frequency at code 8 and 0.9 V within
 352-448 MHz, 378.1 MHz worst (ss_cold); DRC 0 errors in Magic and KLayout, LVS matched.
@@ -147,7 +146,7 @@ Figures printed by the same benches in the same run, for design-in:
 | running power, code 8 | ss_cold 2.87, ss_hot 3.04, ff_hot 3.69 mW | osc |
 | tail margin at tt, code 8 | 148.2 mV | osc |
 | phase noise at tt, ESTIMATE | tank term -136.9, baseband term -129.9, sum -129.1 dBc/Hz | pn |
-| buffer loop / vvar follower phase margin, best corner | 95.0 deg / 68.1 deg | loop |
+| buffer loop / vvar follower phase margin, best corner | 95.0 deg / 72.2 deg | loop |
 | core area, drawn | 96,527 um2 | signoff/core.toml |
 
 ## 5. Band search (kawvo_cal)
@@ -236,12 +235,22 @@ iref pin's path opens, the buffer outputs sit low with no static path, and the d
 stages are cut from the supply and reset. kawvo_cal stops clk_ref at its clock gate. The
 system's reference must be off.
 
-Current into every pin at 85 C (pd bench, logic not included): 0.115 uA at ff_hot,
-0.015 uA at tt, 0.002 uA at ss_cold and ss_hot. By block at ff_hot, control 1.5 V, codes
-0 / 15 (benches/blocks/pd_split.sp, doc/failures.md item 39): core 0.081 uA, bias
-0.004 / 0.017 uA, buffer 0.019 uA; divider, iref and vctrl pins under 0.0001 uA each. The
-logic's share is [TBD: pd bench with kawvo_cal as kit-cell transistors]; the plan budgets
-it 0.6 uA of the 1 uA (architecture plan).
+Current into every pin at 85 C, the macro and kawvo_cal together (pd bench: the logic as
+kit-cell transistors, clk_ref running at 10 MHz, codes 0000 and 1111 held by the logic; the
+worse code; each column its worse code; CI run of a059316):
+
+| corner | macro (uA) | logic (uA) | every pin (uA) |
+|---|---|---|---|
+| tt | 0.0150 | 0.0783 | 0.0933 |
+| ss_cold | 0.0021 | 0.0702 | 0.0723 |
+| ss_hot | 0.0021 | 0.0702 | 0.0723 |
+| ff_hot | 0.1155 | 0.1090 | 0.2226 |
+
+By block at ff_hot, control 1.5 V, codes 0 / 15 (benches/blocks/pd_split.sp, doc/failures.md
+item 39; macro alone): core 0.081 uA, bias 0.004 / 0.017 uA, buffer 0.019 uA; divider, iref
+and vctrl pins under 0.0001 uA each. Of the logic's 0.109 uA at ff_hot, 0.030 uA remains
+with clk_ref stopped (a one-corner run): the rest is clk_ref toggling the clock gate's
+input. The plan budgets the macro 0.4 uA and the logic 0.6 uA of the 1 uA.
 
 ### 6.2 Wake-up
 
@@ -301,12 +310,29 @@ taken at the DC operating point instead of after a wake-up ran 1.6 % slow
 
 ### 7.2 Fitted values
 
-[TBD: per corner, from the final CI run's model bench]
+The model bench of the CI run of a059316 fitted these values and printed these figures
+(every one also printed with its source simulation in the bench's log):
+
+| parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| cfix (pF) | 6.598 | 7.126 | 7.136 | 6.072 |
+| cb0, cb1, cb2, cb3 (pF) | 0.215, 0.430, 0.861, 1.721 | 0.242, 0.485, 0.970, 1.940 | 0.241, 0.483, 0.966, 1.932 | 0.189, 0.379, 0.758, 1.517 |
+| cv1 (pF/V), cv2 (pF/V^2), cv3 (pF/V^3) | -0.983, -0.069, 0.311 | -1.221, -0.024, 0.519 | -0.914, -0.035, 0.257 | -0.822, -0.079, 0.207 |
+| dcls (pF) | -0.134 | -0.161 | -0.123 | -0.102 |
+| gl (mS) | 0.799 | 0.797 | 0.923 | 0.780 |
+| isat (mA) | 1.772 | 1.718 | 1.793 | 1.778 |
+| vlim (V) | 0.1371 | 0.1195 | 0.1633 | 0.1506 |
+| running amplitude, driven (V peak) | 1.089 | 1.062 | 1.042 | 1.098 |
+| transistors: f (MHz), amplitude (V peak) | 393.742, 1.073 | 377.646, 1.047 | 376.598, 1.021 | 411.554, 1.082 |
+| model: f (MHz), amplitude (V peak) | 392.929, 1.054 | 376.752, 1.024 | 375.913, 1.004 | 410.829, 1.066 |
+| model_match err_pct (%) | 0.207 | 0.237 | 0.182 | 0.176 |
+| model search: code, f at 0.9 V (MHz) | 7, 398.188 | 4, 399.061 | 4, 397.967 | 10, 400.823 |
+| cal_ferr_mhz (MHz) | 1.812 | 0.939 | 2.033 | 0.823 |
 
 ## 8. Curves
 
-Made by `python3 scripts/plot_datasheet.py RUN/spec` from a sign-off run's waveforms; the
-first three from the CI run of f7474ac (extracted core, schematic bias/buffer/divider).
+Made by `python3 scripts/plot_datasheet.py RUN/spec` (`make datasheet-plots`) from the
+waveforms of the CI run of a059316 (extracted core, schematic bias/buffer/divider).
 
 Every code's band, control 0.3 to 1.5 V, at each corner (tune bench; grey: 390-410 MHz):
 
@@ -320,10 +346,10 @@ Tank and outp after power-down release at tt, code 0 (wake bench):
 
 ![wake-up](img/wake.png)
 
-Model against transistors: [TBD: doc/img/model_vs_transistor.png from the model bench's run
-at the four corners (`--only model_vs_transistor`): the differential tank voltage of the
-transistor run and of the model at code 8 and 0.9 V over the last 10 ns of each run, with
-each run's printed frequencies.]
+The model against the transistors at code 8 and 0.9 V, each corner (model bench): the
+differential tank voltage over the last 10 ns of each run, with each run's frequency:
+
+![model against transistors](img/model_vs_transistor.png)
 
 The drawn core (layout/plot_core.py, `make layout-png`, from the same tree):
 
@@ -331,14 +357,17 @@ The drawn core (layout/plot_core.py, `make layout-png`, from the same tree):
 
 ## 9. Limits of this cut and known issues
 
-- Not built: the Verilog-A model and its fit (model_match, cal_model), the logic's
-  place-and-route (logic_setup, logic_hold, logic_route), and the pd bench with the logic
-  as transistors. They stand in signoff/pending.
-- The vvar follower's phase margin is 59.5 and 57.9 deg at two crossings (ss and ff, -40 C,
-  passives low) against 60 deg; met at the locked corners (doc/failures.md item 44).
+- The logic's power-down share comes from the kit's SPICE cells, whose leakage is 30-50
+  times below the kit's Liberty tables (dfrtp_1: 0.56 nA in SPICE at ff, 100 C, 1.95 V
+  against 18 nA in sky130_fd_sc_hd__ff_100C_1v95; one-cell runs). At the Liberty's
+  figures the logic's 50 flip-flops alone would draw about 0.9 uA at that corner, beyond
+  the locked corners' 1.89 V and 85 C; the row is judged on the SPICE cells.
+- The model is a frequency model: its small-signal conductance is about twice the macro's
+  (its growth at start-up is faster), its C(vctrl) is one cubic fitted at code 8, and it
+  has no carrier drift after the wake-up bypass (section 7; doc/model_records.md).
 - The carrier moves by up to about 1 MHz over some 20 us after the wake-up bypass opens
   (doc/failures.md item 43); tune, kvco and the search's band runs measure the bypassed
-  state, and a 16-cycle search outlasts the bypass.
+  state, and a search (14.5 us at 16 cycles, 82 us at 128) outlasts the bypass.
 - Magic's extraction counts met4 over met3 across each MIM's own area, which the capm plate
   shields in silicon; the fixed MIM was sized on the extraction, so silicon would run higher
   by up to about 3 % (doc/failures.md item 25).
