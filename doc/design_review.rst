@@ -165,7 +165,7 @@ Runs named below:
        divider's stages behind a header; the iref path open in power-down.
      - pd bench; breakdown by block in benches/blocks/pd_split.sp
        (``make -f mk/blocks.mk blocks-pd-split``), recorded in doc/failures.md item 39.
-     - 0.115 uA at ff_hot with every pin (2.25 uA before), of which the core 0.081 uA (doc/failures.md item 39) (full run)
+     - 0.115 uA at ff_hot with every pin (2.25 uA before), of which the core 0.081 uA (doc/failures.md item 39) (full run); with kawvo_cal as kit-cell transistors 0.223 uA, the macro 0.1155 uA of it (final run)
    * - R13
      - The phase-noise estimate leaves out the tuning path: the gate node's noise, about
        -104 dBc/Hz through KVCO.
