@@ -37,7 +37,7 @@ The macro's pins, in the order of its subcircuit line:
 |---|---|---|---|
 | vdd | supply | 1.71-1.89 V | supply of every block |
 | vss | supply | 0 V | ground |
-| tankp, tankn | analog | about 0.75 V common mode, 1.02-1.08 V peak differential at code 8 | the tank; the coil connects across them, off the macro; held at vss in power-down |
+| tankp, tankn | analog | common mode about 0.55 V running, 0.76 V at rest (tt, one-corner runs); 1.02-1.08 V peak differential at code 8 | the tank; the coil connects across them, off the macro; held at vss in power-down |
 | vctrl | in | 0.3-1.5 V | tuning, KVCO positive; 3 MOhm to vss while running (about 0.5 uA at 1.5 V, by design), 600 kOhm more for the first 2-4 us after release, open in power-down |
 | iref | in | 10 uA sunk | bias reference; the system's source must be off in power-down (the pin then floats to the supply) |
 | pd | in | CMOS, vdd | power-down, active high |
