@@ -22,6 +22,8 @@ build: cosim
 
 signoff: build
 	signoff run signoff/core.toml
+	signoff run signoff/buf.toml
+	signoff run signoff/div.toml
 	signoff run signoff/kawvo.toml
 
 pending:

@@ -45,8 +45,8 @@ foreach cs 0 8 15
  foreach mv 0400 0500 0600 0700 0800 0900 1000 1100 1200 1300 1400
   let vcv = $mv/1000
   alter vvc dc = $&vcv
-  * woken at 2 ns; window 750-820 ns (KAWVO_TSETTLE): >= 23 cycles at 338 MHz
-  tran 25p 820n
+  * woken at 2 ns; window 750-820 ns (KAWVO_TSETTLE): >= 23 cycles at 338 MHz; 50 ps (doc/ci_time.md)
+  tran 50p 820n
   wrdata kvco_c{$cs}_v{$mv}.dat v(tankp) v(tankn)
   destroy
  end

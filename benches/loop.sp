@@ -48,14 +48,14 @@ Rin vins vin 680k
 Xvut vdd vss vin fbk vvf vtail kawvo_vfol
 Vbyp bypsrc 0 0
 Rbyp bypsrc byp 1k
-Xflt vss vvf vvar byp vfb kawvo_vflt
+Xflt vss vvf vvar byp kawvo_vflt
 Vtcm tcms 0 {vcm}
 Rtp tcms tankp {rs}
 Rtn tcms tankn {rs}
 Xvp tankp gvp vvar vsd1 vsd2 vsd3 vdd vss kawvo_var_side
 Xvn tankn gvn vvar vsd1 vsd2 vsd3 vdd vss kawvo_var_side
 * loop-break fixture (bench only), at the follower's inverting input
-Lbrf vfb fbk 1e6
+Lbrf vvf fbk 1e6
 Cinf fbk injf 1
 Vinf injf 0 DC 0 AC 0
 
@@ -113,11 +113,11 @@ foreach vc 0.3 0.9 1.5
   alter Vin dc = $&vdivx
   alter Vbyp dc = 0
   ac dec 40 10 1g
-  let t = -v(vfb)/v(fbk)
+  let t = -v(vvf)/v(fbk)
   wrdata vfol_filt_{$vc}.dat t
   alter Vbyp dc = $&vbyp_on
   ac dec 40 10 1g
-  let t = -v(vfb)/v(fbk)
+  let t = -v(vvf)/v(fbk)
   wrdata vfol_byp_{$vc}.dat t
 end
 * 3. V-I converter

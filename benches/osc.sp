@@ -27,19 +27,19 @@ vc3 c3_drv 0 {vdd*floor(code/8)}
 set num_threads=1
 save v(tankp) v(tankn) v(outp) v(outn) v(div4) i(vdd) v(vdd) v(xdut.xcore.ps) v(xdut.vddh)
 save @m.xtref.msky130_fd_pr__pfet_01v8[vdsat]
-tran 20p 1300n
+tran 50p 1000n
 * Running power: the supply's mean current over the measured span, times vdd
-meas tran idd_avg avg i(vdd) from=900n to=1300n
-meas tran vdd_avg avg v(vdd) from=900n to=1300n
+meas tran idd_avg avg i(vdd) from=600n to=1000n
+meas tran vdd_avg avg v(vdd) from=600n to=1000n
 let p_mw = -idd_avg*vdd_avg*1e3
 print p_mw
 * Tail saturation: V_SD of the tail against the probe copy's V_SD,sat (a magnitude)
 let vsd_tail = v(xdut.vddh) - v(xdut.xcore.ps)
 let vsat_tail = abs(@m.xtref.msky130_fd_pr__pfet_01v8[vdsat])
 let tail_m = vsd_tail - vsat_tail
-meas tran tail_min min tail_m from=900n to=1300n
-meas tran vsd_tail_min min vsd_tail from=900n to=1300n
-meas tran vsat_tail_max max vsat_tail from=900n to=1300n
+meas tran tail_min min tail_m from=600n to=1000n
+meas tran vsd_tail_min min vsd_tail from=600n to=1000n
+meas tran vsat_tail_max max vsat_tail from=600n to=1000n
 let tail_margin_mv = tail_min*1e3
 print tail_margin_mv
 set wr_singlescale

@@ -48,8 +48,8 @@ foreach b3 0 1
      if $vc > 1.2
       set vn = hi
      end
-     * woken at 2 ns; window 750-820 ns (KAWVO_TSETTLE): >= 23 cycles at 338 MHz
-     tran 25p 820n
+     * woken at 2 ns; window 750-820 ns (KAWVO_TSETTLE): >= 23 cycles at 338 MHz; 50 ps (doc/ci_time.md)
+     tran 50p 820n
      wrdata tune_c{$cs}_v{$vn}.dat v(tankp) v(tankn)
      destroy
     end

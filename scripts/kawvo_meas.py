@@ -17,6 +17,8 @@ __all__ = [
     "swing_pp", "duty", "envelope", "settled_value",
     "t_settle_90", "t_first_gain", "check_oscillating",
     "tank_frequency", "tank_run", "t_outputs_ok", "kvco_var_pct",
+    "window_frequencies", "settled_frequency", "largest_error", "asserted_after",
+    "release_times",
     "cover_margin", "band_reach", "search_margin", "phase_margin",
     "unity_gain_frequency", "worst", "run_dir", "env_float", "supply", "figure",
     "cli_main", "require_env", "run_ngspice",
@@ -360,14 +362,19 @@ def tank_frequency(path, t_settle, amp_min=0.1):
     return tank_run(path, t_settle, amp_min)[0]
 
 
+def read_tank(path):
+    """(data, t, v(tankp) - v(tankn)) of a wrdata file; fails on a missing vector."""
+    d = read_wrdata(path)
+    t = d[next(iter(d))]
+    return d, t, vector(d, "v(tankp)", path) - vector(d, "v(tankn)", path)
+
+
 def tank_run(path, t_settle, amp_min=0.1):
     """(f, drift) of v(tankp) - v(tankn) over t >= t_settle, amplitude >= amp_min.
 
     f over >= 20 whole cycles, drift with >= 10 cycles a half.
     """
-    d = read_wrdata(path)
-    t = d[next(iter(d))]
-    v = vector(d, "v(tankp)", path) - vector(d, "v(tankn)", path)
+    _, t, v = read_tank(path)
     check_oscillating(t, v, t_settle, amp_min, path)
     try:
         return frequency(t, v, t_settle), drift(t, v, t_settle)
@@ -411,6 +418,96 @@ def t_outputs_ok(t, va, vb, vdd, swing_min=1.2, duty_lo=45.0, duty_hi=55.0):
     ta = _ok_since(t, va, level, swing_min, duty_lo, duty_hi, "output a")
     tb = _ok_since(t, vb, level, swing_min, duty_lo, duty_hi, "output b")
     return max(ta, tb)
+
+
+# ---------------------------------------------------------------- frequency over time
+
+def window_frequencies(t, v, t_from, t_to, step=0.25e-6, cycles=40, level=0.0):
+    """(t0, t1, f) of windows of ``cycles`` whole cycles, one every ``step`` from t_from.
+
+    Each window starts at the first rising crossing of level after its grid time and
+    must end by t_to; fails if no window fits.
+    """
+    t, v = _arrays(t, v)
+    if not t_to > t_from or step <= 0 or cycles < 1:
+        raise MeasError(f"empty span {t_from:g} to {t_to:g} s, or bad step or cycles")
+    tc = crossings(t, v, level, "rise")
+    starts, ends, freqs = [], [], []
+    g = t_from
+    while g < t_to:
+        k = int(np.searchsorted(tc, g, side="left"))
+        if k + cycles < len(tc) and tc[k + cycles] <= t_to:
+            starts.append(tc[k])
+            ends.append(tc[k + cycles])
+            freqs.append(cycles / (tc[k + cycles] - tc[k]))
+        g += step
+    if not freqs:
+        raise MeasError(f"no window of {cycles} whole cycles between t = {t_from:g} "
+                        f"and {t_to:g} s")
+    return np.array(starts), np.array(ends), np.array(freqs)
+
+
+def settled_frequency(t0, t1, f, t_end, span=1e-6, tol=0.02e6, min_windows=3):
+    """(mean, drift): the windows inside the last ``span`` before t_end, and their
+    peak-to-peak spread; fails on fewer than min_windows or a drift of tol or more.
+    """
+    t0, t1, f = (np.asarray(a, dtype=float) for a in (t0, t1, f))
+    keep = (t0 >= t_end - span) & (t1 <= t_end)
+    if np.count_nonzero(keep) < min_windows:
+        raise MeasError(f"{np.count_nonzero(keep)} windows in the last {span * 1e6:g} us "
+                        f"before t = {t_end:g} s, need {min_windows}")
+    last = f[keep]
+    drift_pp = float(last.max() - last.min())
+    if drift_pp >= tol:
+        raise MeasError(f"not settled: the last {span * 1e6:g} us before t = {t_end:g} s "
+                        f"drifts by {drift_pp / 1e6:.4f} MHz, limit {tol / 1e6:g} MHz "
+                        "(run longer)")
+    return float(np.mean(last)), drift_pp
+
+
+def largest_error(t0, t1, f, f_ref, t_from, t_to):
+    """(error, t): the window inside [t_from, t_to] farthest from f_ref, and its start.
+
+    The error is a magnitude; fails if no window lies inside the span.
+    """
+    t0, t1, f = (np.asarray(a, dtype=float) for a in (t0, t1, f))
+    keep = np.nonzero((t0 >= t_from) & (t1 <= t_to))[0]
+    if len(keep) == 0:
+        raise MeasError(f"no window between t = {t_from:g} and {t_to:g} s")
+    err = np.abs(f[keep] - f_ref)
+    i = int(np.argmax(err))
+    return float(err[i]), float(t0[keep[i]])
+
+
+def asserted_after(t, v, level, t_rel):
+    """How long v stays at or above level after t_rel (to its first fall through level).
+
+    Fails if v is below level at t_rel or never falls after it.
+    """
+    t, v = _arrays(t, v)
+    if not t[0] <= t_rel <= t[-1]:
+        raise MeasError(f"t = {t_rel:g} s lies outside the record")
+    if np.interp(t_rel, t, v) < level:
+        raise MeasError(f"not asserted at t = {t_rel:g} s")
+    f = crossings(t, v, level, "fall")
+    f = f[f >= t_rel]
+    if len(f) == 0:
+        raise MeasError(f"still asserted at the end of the record ({t[-1]:g} s)")
+    return float(f[0] - t_rel)
+
+
+def release_times(t, pd, level):
+    """(rises, falls) of the power-down signal through level: each pulse's start and its
+    release, in order; a record that starts low or ends high fails.
+    """
+    t, pd = _arrays(t, pd)
+    if pd[0] < level:
+        raise MeasError("power-down is low at the start: no release from power-down")
+    if pd[-1] >= level:
+        raise MeasError("power-down is high at the end of the record")
+    rises = crossings(t, pd, level, "rise")
+    falls = crossings(t, pd, level, "fall")
+    return rises, falls
 
 
 # ---------------------------------------------------------------- tuning

@@ -44,7 +44,7 @@ def tune_bands(root, out):
     ax.axhspan(390, 410, color="0.85", zorder=0)
     ax.set_xlabel("code")
     ax.set_ylabel("VCO frequency (MHz)")
-    ax.set_title("Bands: control 0.3 to 1.5 V; extracted core")
+    ax.set_title("Bands: control 0.3 to 1.5 V; extracted core, buffer, divider")
     ax.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "tune_bands.png"), dpi=90)
@@ -60,7 +60,7 @@ def kvco(root, out):
         ax.plot(vs / 1000, f, "o-", label=f"code {code}")
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("VCO frequency (MHz)")
-    ax.set_title("Tuning at tt; extracted core")
+    ax.set_title("Tuning at tt; extracted core, buffer, divider")
     ax.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "kvco.png"), dpi=90)
@@ -77,13 +77,50 @@ def wake(root, out):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 4), sharex=True)
     a1.plot((t[m] - 2e-9) * 1e9, v[m], lw=0.5)
     a1.set_ylabel("tank (V)")
-    a1.set_title("Wake-up at tt, code 0 (pd released at 0 ns); extracted core")
+    a1.set_title("Wake-up at tt, code 0 (pd released at 0 ns); extracted core, buffer, divider")
     a2.plot((t[m] - 2e-9) * 1e9, o[m], lw=0.5, color="C1")
     a2.set_ylabel("outp (V)")
     a2.set_xlabel("time after release (ns)")
     fig.tight_layout()
     fig.savefig(os.path.join(out, "wake.png"), dpi=90)
     plt.close(fig)
+
+
+def wake_frequency(root, out, corner="tt"):
+    p = os.path.join(root, "wakef", corner, "wakef.dat")
+    if not os.path.isfile(p):
+        raise SystemExit(f"plot_datasheet: no wakef run at {corner} in {root}")
+    d = km.read_wrdata(p)
+    t = d[next(iter(d))]
+    v = km.vector(d, "v(tankp)", p) - km.vector(d, "v(tankn)", p)
+    pd = km.vector(d, "v(pd)", p)
+    rises, falls = km.release_times(t, pd, 0.5 * float(np.max(pd)))
+    if len(falls) < 2:
+        raise km.MeasError(f"{p}: {len(falls)} release, need the full one and a pulse")
+    t0, t1, f = km.window_frequencies(t, v, falls[0], t[-1], step=50e-9, cycles=20)
+    f_set, _ = km.settled_frequency(t0, t1, f, t[-1])
+    fig, ax = plt.subplots(figsize=(7, 3.6))
+    cases = [("full power-down", falls[0], rises[0]),
+             (f"{(falls[1] - rises[0]) * 1e9:.0f} ns pd pulse", falls[1],
+              rises[1] if len(rises) > 1 else t[-1])]
+    for k, (label, rel, end) in enumerate(cases):
+        m = (t0 >= rel) & (t1 <= end)
+        ax.plot((t0[m] - rel) * 1e6, (f[m] - f_set) / 1e6, lw=1.0, color=f"C{k}",
+                label=label)
+    ax.axhspan(-0.25, 0.25, color="0.9", zorder=0)
+    ax.axvline(1.0, color="0.5", lw=0.6, ls=":")
+    ax.set_ylim(-1.0, 1.0)
+    ax.set_xlabel("time after release (us)")
+    ax.set_ylabel("carrier - settled (MHz)")
+    ax.set_title(f"Carrier after release at {corner}, code 8, 0.9 V "
+                 f"(settled {f_set / 1e6:.2f} MHz); extracted core, buffer, divider", fontsize=9)
+    ax.legend(fontsize=8)
+    ax.grid(lw=0.3)
+    fig.tight_layout()
+    path = os.path.join(out, "wake_frequency.png")
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+    return path
 
 
 def printed(log, name):
@@ -145,7 +182,7 @@ def model_vs_transistor(root, out, t_show=T_SHOW):
     for ax in axes[:, 0]:
         ax.set_ylabel("tankp - tankn (V)")
     axes[0, 0].legend(fontsize=8, loc="upper right")
-    fig.suptitle("Model against transistors (extracted core), code 8, control 0.9 V",
+    fig.suptitle("Model against transistors (extracted core, buffer, divider), code 8, control 0.9 V",
                  fontsize=10)
     fig.tight_layout()
     path = os.path.join(out, "model_vs_transistor.png")
@@ -158,6 +195,7 @@ PLOTS = {
     "tune_bands": tune_bands,
     "kvco": kvco,
     "wake": wake,
+    "wake_frequency": wake_frequency,
     "model_vs_transistor": model_vs_transistor,
 }
 

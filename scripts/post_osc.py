@@ -23,9 +23,7 @@ def main():
     vdd = km.supply(args.vdd)
     path = os.path.join(km.run_dir(), "osc.dat")
     t_settle = km.env_float("KAWVO_TSETTLE", 100e-9)
-    d = km.read_wrdata(path)
-    t = d[next(iter(d))]
-    tank = km.vector(d, "v(tankp)", path) - km.vector(d, "v(tankn)", path)
+    d, t, tank = km.read_tank(path)
     outp = km.vector(d, "v(outp)", path)
     outn = km.vector(d, "v(outn)", path)
     div4 = km.vector(d, "v(div4)", path)

@@ -18,9 +18,7 @@ def main():
     vdd = km.supply(args.vdd)
     path = os.path.join(km.run_dir(), "wake.dat")
     t_rel = km.env_float("KAWVO_TREL", 0.0)
-    d = km.read_wrdata(path)
-    t = d[next(iter(d))]
-    tank = km.vector(d, "v(tankp)", path) - km.vector(d, "v(tankn)", path)
+    d, t, tank = km.read_tank(path)
     outp = km.vector(d, "v(outp)", path)
     outn = km.vector(d, "v(outn)", path)
     after = t >= t_rel

@@ -21,7 +21,7 @@ T_START = 600e-9
 # cap: busy at 0.85 us, 6 windows of at most 25 cycles: done by 15.95 us; the run
 # stops when done rises
 T_END = 16.5e-6
-# band runs: settled window 750-820 ns (as the tune bench, review R16)
+# band runs: settled window 750-820 ns at 50 ps (as the tune bench, review R16)
 T_BAND = 820e-9
 T_BAND_SETTLE = 750e-9
 DRIFT_MAX_HZ = 0.1e6
@@ -140,7 +140,7 @@ vvc vctrl_drv 0 {vctrl}
 set num_threads=1
 save v(tankp) v(tankn)
 * woken at 2 ns; window {T_BAND_SETTLE * 1e9:g}-{T_BAND * 1e9:g} ns
-tran 25p {T_BAND * 1e9:g}n
+tran 50p {T_BAND * 1e9:g}n
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.dat v(tankp) v(tankn)

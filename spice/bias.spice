@@ -23,19 +23,17 @@ xcm d2 cmz sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 xrz cmz out vss sky130_fd_pr__res_high_po w=0.35 l=8.2
 .ends kawvo_vfol
 
-* kawvo_vflt: vvar low-pass (R13) with its wake-up bypass and DC servo
+* kawvo_vflt: vvar low-pass (R13) with its wake-up bypass
 * vctrl to the gates -3 dB at 67 kHz at tt, 54-82 kHz over corners: a pole a PLL sees
-.subckt kawvo_vflt vss in out byp fb
+.subckt kawvo_vflt vss in out byp
 * 100 kOhm: the follower's noise reaches the gates at about 3 nV/rtHz at 1 MHz
 xrf in out vss sky130_fd_pr__res_high_po w=0.35 l=100.3
 * bypass: Ron about 250 Ohm at vvar <= 0.55 V; 2 fC of channel charge is 0.05 mV here
 xbp in byp out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 2 pF: holds vvar against the gate nodes' 2f0 common mode
 xcf out vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-* servo, crossover 35 kHz: out held at the follower's input at DC against the slices'
-* 0.26 uA (23 mV on the bare 100 kOhm); 1.5 MOhm from out, 3 pF from in
-xrs out fb vss sky130_fd_pr__res_high_po w=0.35 l=1500
-xcs in fb sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+* No DC servo: the slices draw no DC gate current (the kit models no tunnelling), so the
+* filter drops only leakage. The 0.26 uA once seen was ngspice's charge error at reltol 1e-3.
 .ends kawvo_vflt
 
 * kawvo_vi: sink of vk / Ra, the replica's current (R10)
@@ -49,8 +47,8 @@ xra1 vx vra1 vss sky130_fd_pr__res_high_po w=0.35 l=1.9
 xra2 vra1 vss vss sky130_fd_pr__res_high_po w=0.35 l=1.9
 .ends kawvo_vi
 
-* kawvo_bias: 223 uA (plan 60 uA, doc/failures.md): reference 10, tail diode 20,
-* replica 40, ladder 5, taps 36, vmid 32, vvar follower 40, replica's V-I amplifier 40
+* kawvo_bias: 287 uA (plan 60 uA, doc/failures.md): reference 10, tail diode 20,
+* replica 40, ladder 5, taps 36, vmid 96, vvar follower 40, replica's V-I amplifier 40
 .subckt kawvo_bias vdd vss iref pd vddh vtail vbp vctrl vvar vsd1 vsd2 vsd3 vmid
 * pdb inverter; PMOS 2.5 um at L 0.5: off in PD with vdd across it (32 nA at 0.84/0.15,
 * ff_hot); it lifts about 0.1 pF of switch gates within about 2 ns of release
@@ -122,11 +120,12 @@ xrl1 vk1 vlb vss sky130_fd_pr__res_high_po w=0.35 l=1.7
 * The ladder's foot opens in PD (no path from vddh to vss); about 7 mV at 5 uA running.
 xlsw vlb pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vmid, the bank's off-state bias: a pfet_01v8 follower on vk1 (vmid = 0.02 V + Vsg, about
-* 1.0 V at tt, 1.1 V at ss_cold; on vk2: 2.02 V of gate oxide at ss_cold), 16 um x 0.5 um,
-* pulled up by 32 uA (xsm, 6.4 um of the tail's density; 8 uA took 0.35 us): sinks the
-* bank's 4.5 pC at release
-xfm vss vk1 vmid vmid sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xsm vmid vtd vddh vddh sky130_fd_pr__pfet_01v8 w=6.4 l=0.5 ad=1.86 as=1.86 pd=13.38 ps=13.38
+* 1.0 V at tt, 1.1 V at ss_cold; on vk2: 2.02 V of gate oxide at ss_cold), 48 um x 0.5 um,
+* pulled up by 96 uA (xsm, 19.2 um of the tail's density): it sinks the bank's 4.5 pC at
+* release, and the pull-up sources the 8.5 pC that bit 3 draws when switched off in about
+* 0.1 us (R20; 32 uA before); the follower grew with it, so vmid keeps its value
+xfm vss vk1 vmid vmid sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=6.96 pd=54.96 ps=54.96
+xsm vmid vtd vddh vddh sky130_fd_pr__pfet_01v8 w=19.2 l=0.5 nf=4 ad=2.78 as=2.78 pd=21.98 ps=21.98
 xcvm vmid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * vmid held at vdd in PD: the follower then only pulls down at release
 xpvm vmid pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -162,12 +161,16 @@ xvw2 vwm pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 xvwt vwt byp vdiv vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * vvar follower: sinks the 12 pC that the tank's common-mode step pushes into each gate
 * node at release, through the bypass of the filter
-xvb vddh vss vdiv vfb vvf vtd kawvo_vfol
-xvf vss vvf vvar byp vfb kawvo_vflt
-* bypass hold: pd through 2 MOhm into 1.5 pF (tau 3 us), a low-threshold inverter (weak
-* PMOS), a second inverter: byp falls 2-4 us after release; no static path in PD
+xvb vddh vss vdiv vvf vvf vtd kawvo_vfol
+xvf vss vvf vvar byp kawvo_vflt
+* bypass hold: 1.5 pF charged in PD, run down through 2 MOhm into pd (tau 3 us), a
+* low-threshold inverter (weak PMOS), a second inverter: byp falls 2-4 us after every
+* release; no static path in PD
 xrd pd rd vss sky130_fd_pr__res_high_po w=0.35 l=2000
 xcd rd vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* timer reset (R18): 2 um at minimum L charges xcd to 90% within 10 ns of pd rising (tt), so
+* even a 20 ns pulse restarts the whole bypass (the 2 MOhm alone needed about 1 us of PD)
+xrdp rd pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xida pa rd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xina pa rd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xidb byp pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26

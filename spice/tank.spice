@@ -41,10 +41,11 @@ xv3 vsd3 gv vsd3 vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=60 ad=43.5 as=43.5 pd=
 
 .subckt kawvo_tank vdd vss tankp tankn vvar vsd1 vsd2 vsd3 vmid code0 code1 code2 code3 gvp gvn ua0 ub0
 * gvp, gvn, ua0, ub0 are ports: the benches probe them on schematic and extraction alike
-* fixed MIM 4.2 pF in two 32.3 um squares (halves the edge term's spread), sized on the
-* extracted core: code 8 at 0.9 V near 394 MHz at tt (34.3 um: 380 MHz once drawn)
-xcf1 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=32.3 l=32.3
-xcf2 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=32.3 l=32.3
+* fixed MIM 4.5 pF in two 33.3 um squares (halves the edge term's spread), sized on the
+* extracted core without Magic's met4-met3 term over the MIMs (doc/extraction.md): code 8
+* at 0.9 V 393.7 MHz at tt (32.3 um: 400.2 MHz)
+xcf1 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3
+xcf2 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3
 * varactor, both sides
 xvp tankp gvp vvar vsd1 vsd2 vsd3 vdd vss kawvo_var_side
 xvn tankn gvn vvar vsd1 vsd2 vsd3 vdd vss kawvo_var_side

@@ -320,6 +320,92 @@ def test_t_outputs_ok_stopped_output_fails():
         km.t_outputs_ok(t, a, b, 1.8)
 
 
+# ---------------------------------------------------------------- frequency over time
+
+DT_LONG = 100e-12  # the wakef and codestep benches' largest step
+
+
+def chirp(t, f0, slope):
+    """sin of a carrier f0 + slope t (Hz, Hz/s)."""
+    return np.sin(2 * np.pi * (f0 * t + 0.5 * slope * t ** 2))
+
+
+def test_window_frequencies_grid_and_chirp():
+    # f = 400 MHz + 1 MHz/us t: a window of 40 cycles from t0 reads f at its centre
+    t = uneven_time(2.2e-6, DT_LONG)
+    t0, t1, f = km.window_frequencies(t, chirp(t, 400e6, 1e12), 0.5e-6, 2.2e-6)
+    assert len(f) == 7  # starts at 0.5, 0.75 ... 2.0 us; 2.0 + 0.1 us still fits
+    assert np.allclose(t0, 0.5e-6 + 0.25e-6 * np.arange(7), atol=2.6e-9)
+    assert np.allclose(t1 - t0, 40 / (400e6 + 1e12 * (t0 + t1) / 2), atol=0.05e-9)
+    assert np.allclose(f, 400e6 + 1e12 * (t0 + t1) / 2, atol=2e3)
+
+
+def test_window_frequencies_failures():
+    t = uneven_time(1e-6, DT_LONG)
+    v = np.sin(2 * np.pi * 400e6 * t)
+    with pytest.raises(km.MeasError, match="no window of 40"):
+        km.window_frequencies(t, v, 0.95e-6, 1e-6)
+    with pytest.raises(km.MeasError, match="empty span"):
+        km.window_frequencies(t, v, 0.5e-6, 0.5e-6)
+    with pytest.raises(km.MeasError, match="no window"):
+        km.window_frequencies(t, np.zeros_like(t) + 0.3, 0.0, 1e-6)
+
+
+def test_settled_frequency_mean_drift_and_too_short():
+    t0 = np.arange(12) * 0.25e-6 + 0.01e-6
+    t1 = t0 + 0.1e-6
+    f = np.full_like(t0, 400e6)
+    f[t0 >= 2e-6] += np.array([0.0, 0.004e6, 0.012e6, 0.008e6])
+    mean, drift = km.settled_frequency(t0, t1, f, 3e-6)
+    assert mean == pytest.approx(400.006e6, abs=1.0)
+    assert drift == pytest.approx(0.012e6, abs=1.0)
+    f[-1] = 400.03e6  # 0.03 MHz over the last microsecond: not settled
+    with pytest.raises(km.MeasError, match="not settled"):
+        km.settled_frequency(t0, t1, f, 3e-6)
+    with pytest.raises(km.MeasError, match="need 3"):
+        km.settled_frequency(t0[:-10], t1[:-10], f[:-10], 3e-6)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_largest_error_span_magnitude_and_sign(sign):
+    t0 = np.arange(0.0, 4e-6, 0.25e-6)
+    t1 = t0 + 0.1e-6
+    f = np.full_like(t0, 400e6)
+    f[2] = 400e6 + sign * 0.9e6   # before the span: does not count
+    f[6] = 400e6 + sign * 0.2e6   # 1.5 us
+    f[9] = 400e6 - sign * 0.3e6   # 2.25 us: the worst inside, opposite sign
+    f[15] = 400e6 + 0.8e6         # 3.75 us ends at 3.85 us, after the span
+    err, at = km.largest_error(t0, t1, f, 400e6, 1.0e-6, 3.8e-6)
+    assert err == pytest.approx(0.3e6) and at == pytest.approx(2.25e-6)
+    with pytest.raises(km.MeasError, match="no window"):
+        km.largest_error(t0, t1, f, 400e6, 3.9e-6, 4e-6)
+
+
+def test_asserted_after_known_and_failures():
+    t = np.linspace(0, 10e-6, 10001)
+    byp = np.where((t >= 1e-6) & (t < 4.2e-6), 1.8, 0.0)
+    byp[t < 0.5e-6] = 1.8
+    assert km.asserted_after(t, byp, 0.9, 1.5e-6) == pytest.approx(2.7e-6, abs=2e-9)
+    with pytest.raises(km.MeasError, match="not asserted"):
+        km.asserted_after(t, byp, 0.9, 0.7e-6)
+    with pytest.raises(km.MeasError, match="still asserted"):
+        km.asserted_after(t, np.full_like(t, 1.8), 0.9, 1e-6)
+    with pytest.raises(km.MeasError, match="outside"):
+        km.asserted_after(t, byp, 0.9, 11e-6)
+
+
+def test_release_times_order_and_failures():
+    t = np.linspace(0, 10e-6, 100001)
+    pd = np.where((t < 2e-9) | ((t >= 5e-6) & (t < 5.3e-6)), 1.8, 0.0)
+    rises, falls = km.release_times(t, pd, 0.9)
+    assert np.allclose(rises, [5e-6], atol=1e-9)
+    assert np.allclose(falls, [2e-9, 5.3e-6], atol=1e-9)
+    with pytest.raises(km.MeasError, match="low at the start"):
+        km.release_times(t, 1.8 - pd, 0.9)
+    with pytest.raises(km.MeasError, match="high at the end"):
+        km.release_times(t, np.where(t > 9e-6, 1.8, pd), 0.9)
+
+
 # ---------------------------------------------------------------- tuning
 
 def test_kvco_known_quadratic():

@@ -74,3 +74,44 @@ def test_missing_corner_fails(tmp_path):
     os.rmdir(tmp_path / "model" / "ff_hot")
     with pytest.raises(SystemExit, match="ff_hot"):
         pdsh.model_vs_transistor(str(tmp_path), str(tmp_path))
+
+
+# ---------------------------------------------------------------- carrier after release
+
+def write_wakef(path, pulses=True, f_set=400e6, dt=50e-12, t_end=6e-6):
+    # tank at f_set, 0.5 MHz high for 1 us after each release; pd released at 2 ns and,
+    # with pulses, pulsed for 20 ns at 3 us
+    t = np.arange(0.0, t_end + dt / 2, dt)
+    pd = np.where(t < 2e-9, 1.8, 0.0)
+    rel = [2e-9]
+    if pulses:
+        pd = np.where((t >= 3e-6) & (t < 3.02e-6), 1.8, pd)
+        rel.append(3.02e-6)
+    f = np.full_like(t, f_set)
+    for r in rel:
+        f = np.where((t >= r) & (t < r + 1e-6), f_set + 0.5e6, f)
+    phase = 2 * np.pi * np.cumsum(f) * dt
+    v = np.sin(phase)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w") as fh:
+        fh.write(" time v(tankp) v(tankn) v(pd)\n")
+        for a, b, c in zip(t, v, pd):
+            fh.write(f" {a:.10e} {b / 2:.10e} {-b / 2:.10e} {c:.4e}\n")
+
+
+def test_wake_frequency_plot(tmp_path):
+    write_wakef(tmp_path / "wakef" / "tt" / "wakef.dat")
+    path = pdsh.wake_frequency(str(tmp_path), str(tmp_path))
+    with open(path, "rb") as fh:
+        assert fh.read(8) == PNG_MAGIC
+
+
+def test_wake_frequency_needs_a_pulse(tmp_path):
+    write_wakef(tmp_path / "wakef" / "tt" / "wakef.dat", pulses=False)
+    with pytest.raises(pdsh.km.MeasError):
+        pdsh.wake_frequency(str(tmp_path), str(tmp_path))
+
+
+def test_wake_frequency_missing_run(tmp_path):
+    with pytest.raises(SystemExit):
+        pdsh.wake_frequency(str(tmp_path), str(tmp_path))

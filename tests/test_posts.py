@@ -516,3 +516,199 @@ def test_post_loop_on_ngspice_file_never_crosses(tmp_path):
         (tmp_path / "loop.dat").write_text(src.read())
     p, figs = run("post_loop.py", tmp_path, "--vec", "v(out)")
     assert p.returncode != 0 and "no unity-gain crossing" in p.stderr and not figs
+
+
+# ---------------------------------------------------------------- block benches
+
+def write_buf(d, duty_p=0.47, duty_n=0.53, t_end=300e-9, flat=None):
+    t = uneven_time(0.0, t_end, 1 / 400e6 / 40)
+    outp = square(t, 400e6, duty_p, 0.0, 1.8)
+    outn = square(t + 1.25e-9, 400e6, duty_n, 0.05, 1.7)
+    if flat:
+        outn = np.full_like(t, 0.9)
+    write_dat(d / "buf.dat", [("time", t), ("v(outp)", outp), ("v(outn)", outn)])
+
+
+@pytest.mark.parametrize("dp, dn", [(0.47, 0.53), (0.53, 0.47)])
+def test_post_block_buf_known(tmp_path, dp, dn):
+    write_buf(tmp_path, dp, dn)
+    p, figs = run("post_block.py", tmp_path, "buf", env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode == 0, p.stderr
+    assert [n for n, _ in figs] == ["swing_v", "swing_v", "duty_pct", "duty_pct", "fout_mhz"]
+    assert [v for n, v in figs if n == "swing_v"] == pytest.approx([1.8, 1.65], abs=0.002)
+    assert [v for n, v in figs if n == "duty_pct"] == pytest.approx([100 * dp, 100 * dn], abs=0.2)
+    assert fig(figs, "fout_mhz") == pytest.approx(400.0, abs=0.1)
+
+
+def test_post_block_buf_dead_output_fails(tmp_path):
+    write_buf(tmp_path, flat=True)
+    p, figs = run("post_block.py", tmp_path, "buf", env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode != 0 and "no whole period" in p.stderr and not figs
+
+
+def test_post_block_buf_missing_and_no_supply(tmp_path):
+    p, figs = run("post_block.py", tmp_path, "buf", env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode != 0 and "buf.dat: no such file" in p.stderr and not figs
+    write_buf(tmp_path)
+    p, figs = run("post_block.py", tmp_path, "buf")
+    assert p.returncode != 0 and "SIGNOFF_VDD" in p.stderr and not figs
+
+
+def write_div(d, f_div=120e6, t_end=400e-9, drop=None):
+    t = uneven_time(0.0, t_end, 1 / 480e6 / 40)
+    cols = [("time", t), ("v(clk)", square(t, 480e6, 0.5)), ("v(div4)", square(t, f_div, 0.5))]
+    write_dat(d / "div.dat", [c for c in cols if c[0] != drop])
+
+
+@pytest.mark.parametrize("f_div, ratio", [(120e6, 4.0), (240e6, 2.0), (118e6, 480 / 118)])
+def test_post_block_div_ratio(tmp_path, f_div, ratio):
+    write_div(tmp_path, f_div)
+    p, figs = run("post_block.py", tmp_path, "div", env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode == 0, p.stderr
+    assert fig(figs, "fclk_mhz") == pytest.approx(480.0, abs=0.01)
+    assert fig(figs, "fdiv_mhz") == pytest.approx(f_div / 1e6, abs=0.01)
+    assert fig(figs, "div_ratio") == pytest.approx(ratio, abs=1e-3)
+
+
+@pytest.mark.parametrize("kw, msg", [
+    ({"t_end": 300e-9}, "div4: 16 whole cycles"),  # 150 ns after the 150 ns settling time
+    ({"drop": "v(div4)"}, "no vector 'v(div4)'"),
+    ({"drop": "v(clk)"}, "no vector 'v(clk)'"),
+])
+def test_post_block_div_unmeasurable(tmp_path, kw, msg):
+    write_div(tmp_path, **kw)
+    p, figs = run("post_block.py", tmp_path, "div", env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode != 0 and msg in p.stderr and not figs
+
+# ---------------------------------------------------------------- wakef and codestep
+
+DT_CARRIER = 125e-12  # 20 points a cycle: crossings good to about 0.01 MHz a window
+TOL = 0.012e6
+
+
+def carrier(t, f_of_t, amp=1.0):
+    """v(tankp), v(tankn) of a carrier whose frequency follows f_of_t (phase integrated)."""
+    f = f_of_t(t)
+    ph = 2 * np.pi * np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    s = 0.5 * amp * np.sin(ph)
+    return 0.9 + s, 0.9 - s
+
+
+WAKEF_SEG = 3.5e-6
+
+
+def write_wakef(d, errors, byp_us, pulses=(20e-9, 300e-9, 1e-6), tail_slope=0.0,
+                tune_offset=0.0):
+    """Release at 2 ns, then pd pulses; after release i the carrier stands errors[i] Hz
+    off 400 MHz for 1.5 us (plus tune_offset over 0.7-0.9 us after the first), and byp
+    stays high for byp_us[i] us; tail_slope (Hz/s) ramps the carrier over the record's
+    last microsecond.
+    """
+    rel = [2e-9]
+    starts = []
+    for w in pulses:
+        starts.append(rel[-1] + WAKEF_SEG)
+        rel.append(starts[-1] + w)
+    t_end = rel[-1] + WAKEF_SEG
+    t = uneven_time(0.0, t_end, DT_CARRIER)
+    pd = (t < rel[0]).astype(float)
+    for s, r in zip(starts, rel[1:]):
+        pd[(t >= s) & (t < r)] = 1.0
+    byp = pd.copy()
+    f = np.full_like(t, 400e6)
+    f[(t >= rel[0] + 0.7e-6) & (t < rel[0] + 0.9e-6)] += tune_offset
+    for r, e, b in zip(rel, errors, byp_us):
+        f[(t >= r) & (t < r + 1.5e-6)] += e
+        byp[(t >= r) & (t < r + b * 1e-6)] = 1.0
+    f += tail_slope * np.maximum(t - (t_end - 1e-6), 0.0)
+    tp, tn = carrier(t, lambda _: f)
+    amp = np.where(pd > 0.5, 0.0, 1.0)
+    tp, tn = 0.9 + (tp - 0.9) * amp, 0.9 + (tn - 0.9) * amp
+    write_dat(d / "wakef.dat", [("time", t), ("v(tankp)", tp), ("v(tankn)", tn),
+                                ("v(pd)", 1.8 * pd), ("v(xdut.xbias.byp)", 1.8 * byp)])
+    return rel
+
+
+@pytest.mark.parametrize("errors, want", [((0.1e6, -0.3e6, 0.2e6, 0.15e6), 0.3),
+                                          ((-0.35e6, 0.3e6, 0.2e6, -0.1e6), 0.35)])
+def test_post_wakef_known(tmp_path, errors, want):
+    write_wakef(tmp_path, errors, (3.0, 2.5, 2.8, 3.2), tune_offset=-0.5e6)
+    p, figs = run("post_wakef.py", tmp_path, env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode == 0, p.stderr
+    assert fig(figs, "ferr_mhz") == pytest.approx(want, abs=TOL / 1e6)
+    for name, e in zip(("wake", "pulse1", "pulse2", "pulse3"), errors):
+        assert fig(figs, f"ferr_{name}_mhz") == pytest.approx(abs(e) / 1e6, abs=TOL / 1e6)
+        assert 1.0 <= fig(figs, f"ferr_{name}_at_us") <= 1.5
+    assert fig(figs, "pulse1_ns") == pytest.approx(20, abs=0.5)
+    assert fig(figs, "pulse2_ns") == pytest.approx(300, abs=0.5)
+    assert fig(figs, "pulse3_ns") == pytest.approx(1000, abs=0.5)
+    assert fig(figs, "byp_pulse1_us") == pytest.approx(2.5, abs=0.002)
+    assert fig(figs, "byp_us_min") == pytest.approx(2.5, abs=0.002)
+    assert fig(figs, "f_settled_mhz") == pytest.approx(400.0, abs=0.005)
+    assert fig(figs, "settle_drift_mhz") < 0.02
+    # the first case's error plus the offset over the tune window
+    assert fig(figs, "tune_window_mhz") == pytest.approx((errors[0] - 0.5e6) / 1e6, abs=TOL / 1e6)
+
+
+def test_post_wakef_not_settled(tmp_path):
+    # 0.05 MHz over the last microsecond
+    write_wakef(tmp_path, (0.0,) * 4, (3.0,) * 4, tail_slope=0.05e6 / 1e-6)
+    p, figs = run("post_wakef.py", tmp_path, env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode != 0 and "not settled" in p.stderr and not figs
+
+
+def test_post_wakef_missing_pulse_and_file(tmp_path):
+    write_wakef(tmp_path, (0.0,) * 3, (3.0,) * 3, pulses=(20e-9, 300e-9))
+    p, figs = run("post_wakef.py", tmp_path, env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode != 0 and "3 releases" in p.stderr and not figs
+    os.remove(tmp_path / "wakef.dat")
+    p, figs = run("post_wakef.py", tmp_path, env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode != 0 and "no such file" in p.stderr and not figs
+
+
+def test_post_wakef_bypass_never_opens(tmp_path):
+    write_wakef(tmp_path, (0.0,) * 4, (3.0, 3.0, 3.0, 10.0))
+    p, figs = run("post_wakef.py", tmp_path, env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode != 0 and "still asserted" in p.stderr
+
+
+def write_codestep(d, errors, settled=(395e6, 390e6), tail_slope=0.0, rise=True):
+    """Code 8 until 1 us, 0111 until 3 us, 1000 to 5 us; after step i the carrier stands
+    errors[i] Hz off its settled value for 0.6 us."""
+    ts = (1e-6, 3e-6)
+    t = uneven_time(0.0, 5e-6, DT_CARRIER)
+    f = np.full_like(t, 390e6)
+    msb = np.where((t >= ts[0]) & ((t < ts[1]) | (not rise)), 0.0, 1.8)
+    for s, e, fs, end in zip(ts, errors, settled, (ts[1], 5e-6)):
+        seg = (t >= s) & (t < end)
+        f[seg] = fs
+        f[(t >= s) & (t < s + 0.6e-6)] += e
+    f += tail_slope * np.maximum(t - 4e-6, 0.0)
+    tp, tn = carrier(t, lambda _: f)
+    write_dat(d / "codestep.dat", [("time", t), ("v(tankp)", tp), ("v(tankn)", tn),
+                                   ("v(code3)", msb)])
+
+
+@pytest.mark.parametrize("errors, want", [((0.2e6, -0.1e6), 0.2), ((0.1e6, -0.2e6), 0.2)])
+def test_post_codestep_known(tmp_path, errors, want):
+    write_codestep(tmp_path, errors)
+    p, figs = run("post_codestep.py", tmp_path, env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode == 0, p.stderr
+    assert fig(figs, "ferr_mhz") == pytest.approx(want, abs=TOL / 1e6)
+    assert fig(figs, "ferr_step1_mhz") == pytest.approx(abs(errors[0]) / 1e6, abs=TOL / 1e6)
+    assert fig(figs, "ferr_step2_mhz") == pytest.approx(abs(errors[1]) / 1e6, abs=TOL / 1e6)
+    assert fig(figs, "f_settled1_mhz") == pytest.approx(395.0, abs=0.005)
+    assert fig(figs, "f_settled2_mhz") == pytest.approx(390.0, abs=0.005)
+    assert fig(figs, "f_step1_mhz") == pytest.approx(395.0 + errors[0] / 1e6, abs=TOL / 1e6)
+
+
+def test_post_codestep_failures(tmp_path):
+    write_codestep(tmp_path, (0.0, 0.0), tail_slope=0.05e6 / 1e-6)
+    p, figs = run("post_codestep.py", tmp_path, env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode != 0 and "not settled" in p.stderr and not figs
+    write_codestep(tmp_path, (0.0, 0.0), rise=False)
+    p, figs = run("post_codestep.py", tmp_path, env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode != 0 and "0 rises" in p.stderr and not figs
+    os.remove(tmp_path / "codestep.dat")
+    p, figs = run("post_codestep.py", tmp_path, env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode != 0 and "no such file" in p.stderr
