@@ -6,7 +6,8 @@ Kawvo design review table
 =========================
 
 Every finding of the three reviews: the plan's first review (R1-R9), its second review
-(cases 1-5) and the review of the first landed circuit (R10-R17). Severity: *high* breaks a
+(cases 1-5), the review of the first landed circuit (R10-R17), and findings R18-R24 of
+the review of the whole built specification. Severity: *high* breaks a
 binding row or the part's function at some corner; *medium* breaks a required showing
 (stability, a figure's validity) or a reliability limit; *low* narrows a margin.
 
@@ -19,6 +20,10 @@ Runs named below:
   clone, empty HOME, 2026-12-25 17:19-18:28 UTC, SIGNOFF PASS), the same corners and netlists, with the
   model bench, the logic's flow and the pd bench with the logic as kit-cell transistors.
   Rows whose figures did not move since f7474ac keep that run's name.
+- **CI run of fedca89**: ``.ci/run`` in a fresh clone with an empty HOME, 2026-12-26 from
+  01:07 UTC, every locked corner, the core, buffer and divider drawn and extracted, the
+  bias schematic; SIGNOFF PASS for the four configurations (doc/ci_time.md). R18-R23 name
+  this run.
 - **crossings**: ``make crossings`` and ``make mismatch-ss-cold`` (records/crossings.toml,
   extracted core), recorded in doc/crossings.md.
 - **one-corner run**: ``signoff sim`` of one bench at one corner while the repair was made,
@@ -209,3 +214,75 @@ Runs named below:
        30 ns after the tail conducts, at every passive corner.
      - wake bench at ss with passives low (crossings).
      - wake code 15: 154.9 ns at ss -40 C and 70.8 ns at ss 85 C with passives low (crossings); 122 ns and 85 ns on the schematic core when the timer went in (one-corner runs)
+   * - R18
+     - A pd pulse shorter than about 1 us did not restart the wake-up bypass; the carrier
+       came back several MHz off for microseconds.
+     - high
+     - A 2 um PMOS on pdb charges the bypass timer's capacitor within about 10 ns of pd
+       rising; the 2 MOhm still sets the 2-4 us.
+     - wakef bench: full power-down and pd pulses of 20 ns, 300 ns and 1 us from a
+       settled carrier; row wake_frequency; byp's asserted time after each release.
+     - wakef.ferr_mhz 0.055-0.075 MHz (ff_hot worst); byp asserted 2.58-3.83 us after the
+       20 ns pulse against 2.58-3.86 us after a full power-down (CI run of fedca89)
+   * - R19
+     - The carrier drifted about 1 MHz over some 20 us after the bypass opened, through the
+       slices' 0.26 uA of gate current in the 100 kOhm filter.
+     - high
+     - The 0.26 uA was ngspice's Newton error on the slices' gate charge (the kit models no
+       gate current); the DC servo is removed, and the benches of the running carrier
+       solve to reltol 1e-5 with trtol 700 (doc/failures.md items 56, 57).
+     - wakef bench (row wake_frequency), and its print of the tune window against the
+       settled carrier.
+     - the carrier stays within 0.075 MHz of its settled value from 1 us after release at
+       every corner; the tune window reads 0.059-0.075 MHz above it (CI run of fedca89);
+       at tt and 12.5 ps, 0.108 MHz; at control 0.3 V up to 0.25 MHz at tt (one-corner
+       runs, datasheet section 6.3): not within the 0.1 MHz aim at 0.3 V
+   * - R20
+     - A bank bit switched off took about 1.3 us to bias its switch off.
+     - low
+     - vmid's pull-up 96 uA with a follower three times as wide; the drawn 0.42 um bit
+       pull-up stays (a 4 um one gave 0.003 MHz on the schematic core and is not drawn).
+     - codestep bench: live steps 1000 to 0111 and back at 0.9 V; row code_settle.
+     - codestep.ferr_mhz 0.004-0.055 MHz, ss_cold worst (CI run of fedca89)
+   * - R21
+     - CI spent 431 CPU minutes (68 minutes on 8 cores); on 2 cores it would need about
+       215 minutes against the 120-minute limit.
+     - high (project)
+     - tune, kvco and the search's band runs at 50 ps (the trapezoidal rule reads 0.45-0.5
+       MHz low there, the same in every run); osc at 50 ps over 600-1000 ns. The wake
+       window could not move earlier: at 550-620 ns the 1.5 V runs still drift 0.3-0.5 MHz
+       between the window's halves at ss_cold. Not met: see doc/ci_time.md for each
+       bench's CPU minutes and what is left to cut.
+     - doc/ci_time.md from the CI run; the step study (doc/ci_time.md section 4).
+     - 482 CPU minutes in the spec phase, 79 min 37 s and 518 CPU minutes in all on 8 cores (CI run of fedca89):
+       not met
+   * - R22
+     - The phase-noise estimate left out the varactor taps' noise (12.8-25.1 nV/rtHz at
+       1 MHz on the slices' channel).
+     - medium (stretch row)
+     - The pn bench measures each tap's and the tail gate's sensitivity with a small probe
+       current and adds their terms; every term is printed. Not fixed: the estimate then
+       misses the stretch row at tt, ss_hot and ff_hot. A low-pass on each ladder tap
+       (doc/failures.md item 53) is proposed, not built; listed in signoff/pending.
+     - pn bench, every corner (stretch row phase_noise).
+     - pn.l1m_dbc -125.47 (ss_cold) to -123.03 dBc/Hz (ff_hot), tt -123.9; taps 2 and 3
+       -129.6 and -128.0 dBc/Hz at tt against the gates' -130.2 (CI run of fedca89):
+       stretch row missed
+   * - R23
+     - Magic counts met4 over met3 across each MIM's own area (84.03 aF/um2), which capm
+       shields in silicon; the fixed MIM was sized on that.
+     - medium
+     - ``make pex`` removes that term (scripts/mim_shield.py, with its tests) for every
+       drawn block; the fixed MIMs went from 32.3 to 33.3 um squares.
+     - doc/extraction.md: extracted against schematic capacitance per net, the rule, the
+       runs; core bench (signoff/core.toml).
+     - 2.22 pF of Magic's 4.90 pF in the core was this term, 0.26 pF across the tank;
+       core_f0 377.1-412.3 MHz, code 8 at 0.9 V 392.9 MHz at tt (osc) (CI run of fedca89)
+   * - R24
+     - The model's C(vctrl) is one cubic fitted at code 8: code 0 at 1.5 V reads 1.4%
+       high and its KVCO variation 26.6% where the transistors read 7.4% (tt).
+     - medium
+     - Not built in this cut: a C(vctrl) that follows the three slices, fitted from the
+       model bench's .ac runs. Listed in signoff/pending (model_band_ends).
+     - None yet: the model bench's comparison at the band's corners is to be added.
+     - open

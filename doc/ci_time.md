@@ -1,55 +1,111 @@
 # CI time
 
 Wall time of CI (`.ci/run`) on 8 cores, and what each bench costs. CI aims at 30 minutes
-(specification, part 2).
+on 8 cores and at most 200 CPU minutes in all (specification, part 2; review R21). The
+aim is not met: the run below took 79 min 37 s and 518 CPU minutes (508 user, 10 system).
 
 ## 1. The measured run
 
-CI run of commit a059316 (fresh clone, empty HOME, 2026-12-25 17:19-18:28 UTC, 8 cores,
-extracted core): 68 min 23 s in all (431 CPU minutes); install, build and `make test`
-about 1 min; `signoff run signoff/core.toml` about 1 min; `signoff run
-signoff/kawvo.toml` 67 min 9 s: spec 3367 s, faults 662 s (the bank fault rebuilds the
-layout and its extraction, then reruns the model bench at the four corners; the ladder
-fault reruns pd). The table is read from that run's folders (build/signoff/kawvo/spec:
-each job's first and last file).
+CI run of commit fedca89 (fresh clone, empty HOME, 2026-12-26 01:07-02:27 UTC, 8 cores; the
+core, buffer and divider extracted, the bias schematic): 79 min 37 s in all; install, build,
+`make test` and the three block configurations (core, buf, div) about 3 minutes;
+`signoff run signoff/kawvo.toml` about 77 minutes: spec 3752 s, faults 820 s (the bank fault
+rebuilds the layouts and their extractions, then reruns the model bench at the four
+corners; the ladder fault reruns pd; the logic fault reruns the Icarus bench). Runs outside
+CI (one to three ngspice processes) shared the machine for the spec phase's first 15
+minutes and for two minutes later.
+The table is read from that run's folders (build/signoff/kawvo/spec: each job's first and
+last file), in wall minutes of jobs that each held one core.
 
 | bench | jobs | serial runs per job | CPU minutes, all jobs | longest job, min |
 |---|---|---|---|---|
-| kvco | 4 | 33 transients of 0.82 us | 116.2 | 30.0 |
-| tune | 4 | 32 transients of 0.82 us | 111.5 | 28.4 |
-| search | 4 | the search (about 15 us, d_cosim) and 2 band runs of 0.82 us | 78.2 | 21.3 |
-| osc | 22 (3 codes x 4 corners, 10 mismatch samples) | 1 of 1.3 us | 38.1 | 1.9 |
-| model | 4 | .ac (29 points), DC sweep, a driven run of 1.1 us, the transistor run of 1 us, model runs and the model's 128-cycle search (82 us, d_cosim) | 21.4 | 5.5 |
-| pd | 4 | 2 transients of 1.2 us with the logic as 306 kit cells | 14.6 | 3.9 |
-| wake | 8 (2 codes x 4 corners) | 1 of 1.3 us | 10.9 | 1.4 |
-| pn | 4 | 3 transients and 4 .noise | 7.8 | 2.1 |
-| flow | 1 | ORFS (sky130hd) to a routed block, and its timing at two corners | 2.4 | 2.4 |
-| stress, loop, rtl | 9 | | 1.4 | 0.3 |
+| kvco | 4 | 33 transients of 0.82 us at 50 ps | 92.7 | 24.0 |
+| tune | 4 | 32 transients of 0.82 us at 50 ps | 89.8 | 23.6 |
+| search | 4 | the search (about 15 us, d_cosim) and 2 band runs of 0.82 us | 85.8 | 23.4 |
+| wakef | 4 | 1 of 20.3 us (four releases), reltol 1e-5 | 75.1 | 19.0 |
+| codestep | 4 | 1 of 8.5 us, reltol 1e-5 | 33.2 | 8.5 |
+| model | 4 | .ac, DC sweep, driven runs, the transistor run, model runs and the model's 128-cycle search | 26.6 | 6.9 |
+| pn | 4 | 3 transients, 6 probe runs and .noise | 22.5 | 5.8 |
+| pd | 4 | 2 transients of 1.2 us with the logic as 306 kit cells | 18.6 | 5.0 |
+| osc | 22 (3 codes x 4 corners, 10 mismatch samples) | 1 of 1.0 us at 50 ps | 18.5 | 1.0 |
+| wake | 8 (2 codes x 4 corners) | 1 of 1.3 us | 15.2 | 2.0 |
+| flow | 1 | ORFS (sky130hd) to a routed block, and its timing at two corners | 2.6 | 2.6 |
+| stress, loop, rtl | 9 | | 1.9 | 0.5 |
 
-signoff again started tune and kvco first (17:20) and the search jobs last (from 17:55);
-the spec ended with the search at 18:16. With faults the run adds 11 minutes.
-
-The run before it (commit 69ab403, the same benches without the follower's new zero
-resistor) took 73 minutes for the spec phase while other work shared the machine; its
-figures are not used here.
+The spec phase holds 482 CPU minutes over 62.4 minutes. signoff started tune and kvco
+first, the search and model jobs after them and wakef and codestep last, so wakef (19
+minutes a job) set the end of the phase.
 
 ## 2. Before this run
 
-The landed circuit's CI took 42 minutes on the schematic with tune and kvco at 340-420 ns.
-The settled window that review R16 asked for first sat at 1100-1170 ns, which with the
-extracted core gave an estimate of about 95 minutes (tune and kvco about 64 minutes a
-job); the faster bias (doc/failures.md item 40) brought the window to 750-820 ns.
+The CI run of a059316 took 68 minutes and 431 CPU minutes. Since then tune, kvco and the
+search's band runs moved from 25 to 50 ps (about 20% less under a full machine), and osc
+from 20 ps over 1.3 us to 50 ps over 1.0 us (38 to 18.5 CPU minutes). The new benches
+wakef and codestep (review R18-R20) add 108 CPU minutes, the pn bench's probe runs (R22)
+14, and the faster vmid and the drawn buffer and divider a few percent on every transient.
 
 ## 3. What is left to cut
 
-- **The wake-up settling** sets the length of 65 of the 89 transient runs: the varactor
-  gate nodes (2.25 kOhm x 22 pF after the kick-start's common-mode step) and vbp settle
-  for about 0.75 us. A kick that leaves the tank's common mode where it runs, or gate
-  nodes precharged to their running value, would let the window start near 0.35 us:
-  tune and kvco would fall to about half.
-- **The search**: 15 us of logic time is the 16-cycle search itself (6 windows of 16
-  reference cycles); about 23 minutes a corner.
-- **Order**: the search jobs started last; started with tune and kvco they would end the
-  spec phase near the CPU bound (about 54 minutes for 431 CPU minutes on 8 cores).
-- **Faults**: the bank fault's model runs (about 6 minutes a corner after a 1-minute
-  rebuild) and the ladder fault's pd runs (about 4 minutes a corner) add 11 minutes.
+- **tune and kvco** (183 CPU minutes): 65 wake-ups of 0.82 us a corner, of which 0.75 us
+  is settling. A live code step settles to within 0.06 MHz in 400 ns (codestep), so one
+  wake-up per control end for tune, stepping the codes live, and one per control value
+  for kvco, stepping codes 0, 8 and 15, would take about 16 and 19 us a corner against 26
+  and 27 us. The window cannot start earlier with the present bias (section 4): at
+  ss_cold the 1.5 V runs still move 0.3-0.5 MHz between the halves of a window at
+  550-620 ns, while vbp and the taps settle.
+  A deck of that scheme (under build/, not a bench) ran once at ss_cold: control 0.3 and
+  1.5 V, codes 0 to 15 stepped every 470 ns, each read over the 70 ns that end 470 ns after
+  its step, 50 ps. At reltol 1e-3 each run took 6.1-6.3 CPU minutes (12.4 for the corner
+  against 23.6 for the tune job); codes 0-7, read before the bypass opened, agreed with the
+  CI run's tune figures within 0.05 MHz, and codes 8-15, read after it, lay 0.14-0.42 MHz
+  (0.3 V) and 0.15-0.21 MHz (1.5 V) lower. At reltol 1e-5 (7.9-8.1 CPU minutes a run,
+  0.3 V only) codes 8-15 lay up to 0.15 MHz (ss_cold) and 0.25 MHz (tt) below codes 0-7's
+  offset: at 0.3 V the running carrier sits further from the bypassed state than the
+  0.07 MHz that wakef reads at 0.9 V. A tune bench of this kind must read every code
+  either before the bypass opens or after it settles.
+- **wakef** (75 CPU minutes): four segments of 4.5 us, set by the bypass's 2-4 us.
+  Separate runs per case would cut the wall time, not the CPU time.
+- **The search** (86 CPU minutes): the 16-cycle search itself, about 15 us a corner.
+- **Faults**: the bank fault's four model runs after a rebuild and the ladder fault's
+  four pd runs.
+- KLU in place of the sparse solver saved 7% on one osc run (52.5 against 56.4 s at tt),
+  and is not used.
+- On 2 cores the present run would need about 260 minutes, over CI's 120-minute limit.
+
+## 4. Step size of the transient benches
+
+The tune bench's run (code 8 at 0.3 V and at 1.5 V, woken at 2 ns, frequency from the
+rising zero crossings of v(tankp) - v(tankn) over 750-820 ns) was run once for each step,
+at tt on the extraction of 0ba9838, through `signoff sim` of a configuration under build/.
+The tran step is also the largest internal step and the print step. CPU is the user time
+of the whole `signoff sim`. The table gives each run's frequency in MHz and its CPU
+seconds.
+
+| step | trap 0.3 V | CPU s | trap 1.5 V | CPU s | gear 0.3 V | CPU s | gear 1.5 V | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| 2.5 ps | | | 403.9599 | 489 | | | | |
+| 6.25 ps | 383.6786 | 206 | 403.9608 | 212 | 383.6544 | 187 | 403.9341 | 185 |
+| 10 ps | | | 403.9467 | 134 | | | | |
+| 12.5 ps | 383.6574 | 107 | 403.9320 | 110 | 383.5692 | 104 | 403.8352 | 103 |
+| 25 ps | 383.5644 | 59 | 403.8105 | 63 | 383.2249 | 62 | 403.4285 | 62 |
+| 50 ps | 383.2089 | 37 | 403.4236 | 40 | 382.1405 | 43 | 402.2326 | 46 |
+| 100 ps | 382.1074 | 29 | 402.2424 | 32 | 379.8127 | 46 | 400.0039 | 44 |
+
+Against a quarter of its step, the trapezoidal rule reads -0.114 and -0.150 MHz at 25 ps,
+-0.449 and -0.508 MHz at 50 ps and -1.457 and -1.568 MHz at 100 ps (0.3 V and 1.5 V). The
+error follows the rule's phase error, -(w h)^2 / 12, to within about 15%, and is the same
+in every run of a bench, so it moves every band by the same fraction. Gear is worse at
+every step and no faster. tune, kvco and the search's band runs take 50 ps: their rows
+hold margins of several MHz (tune_cover) or compare frequencies of one bench (kvco), and
+the drift check compares two halves of one window. A tune run at ss_cold (750-820 ns) then
+drifted 0.083 MHz at most between its halves (limit 0.1 MHz) against 0.087 MHz at 25 ps.
+The osc bench takes 50 ps over 600-1000 ns: at ss_hot it read the carrier 0.38 MHz lower
+and the tail's margin 1.1 mV lower than at 20 ps over 900-1300 ns, with swing, duty and
+power unchanged to the fourth digit, in 48 against 129 CPU s.
+
+The window could not move earlier. At 550-620 ns, the 1.5 V runs of tune at ss_cold still
+drifted 0.30-0.52 MHz between the window's halves, and one kvco run 0.105 MHz.
+
+wakef and codestep solve to reltol 1e-5 with trtol 700 at 50 ps (doc/failures.md items 56
+and 57). At tt the wakef run at 12.5 ps (52 CPU min) gave ferr_mhz 0.108 against 0.071 at
+50 ps.

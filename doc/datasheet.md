@@ -6,9 +6,9 @@
 
 Every figure is from simulation (ngspice 45, SKY130 `libs.tech/combined`; Icarus for the
 logic); nothing is measured silicon. Unless a line names another run, figures come from the
-CI run of commit a059316 (2026-12-25, fresh clone, `.ci/run`, doc/ci_time.md), whose
-sign-off table is in README.md. In that run the core (kawvo_core with its tank) is drawn and extracted
-(capacitance only); bias, buffer and divider are schematics with estimated wire loads.
+CI run of commit fedca89 (2026-12-26, fresh clone, `.ci/run`, doc/ci_time.md), whose
+sign-off table is in README.md. In that run the core (kawvo_core with its tank), the buffer
+and the divider are drawn and extracted (capacitance only); the bias is a schematic.
 
 ## 1. Overview
 
@@ -22,7 +22,8 @@ sign-off table is in README.md. In that run the core (kawvo_core with its tank) 
   copy of a tail unit about 30 ns after the tail conducts; no reliance on noise.
 - Quiet tuning port: the varactor gate bias and the tail gate are low-passed once awake
   (vctrl to the gates -3 dB at 54-82 kHz over the corners) and bypassed for the first
-  2.2-3.8 us after release. A PLL around the VCO sees this pole.
+  2.2-3.8 us after every release, however short the power-down. A PLL around the VCO sees
+  this pole.
 - Outputs: a self-biased CMOS buffer per side, rail to rail; TSPC divide-by-four on outp.
 - Band search kawvo_cal (rtl/kawvo_cal.sv): successive approximation from the MSB, counting
   div4 over 16-128 cycles of a 10 MHz reference, then the nearer of codes C and C+1.
@@ -97,40 +98,62 @@ in doc/crossings.md.
 
 ## 4. Electrical characteristics
 
-Every locked row and the project's row gate_oxide: its limit, the worst figure over the
-corners, where it fell, the netlist it comes from and the run that made it; running rows
-first, then the band search, the model, wake-up and power-down.
+Every locked row and the project's rows: its limit, the worst figure over the corners,
+where it fell, the netlist it comes from and the run that made it; running rows first,
+then the band search, the model, wake-up and power-down.
 
 | row | limit | worst | where | from | run |
 |---|---|---|---|---|---|
-| tune_cover: 390-410 MHz inside some code's band, 0.3-1.5 V (smallest inside margin) | >= 0 MHz | 6.885 MHz | ff_hot | extracted core, schematic bias/buffer/divider | CI a059316 |
-| kvco_linearity: local KVCO against the band's mean, 0.4-1.4 V | <= 30 % | 12.66 % | ss_cold | extracted core, schematic bias/buffer/divider | CI a059316 |
-| main_typical: div4 at code 8, 0.9 V | 96-104 MHz | 98.44 MHz | tt | extracted core, schematic bias/buffer/divider | CI a059316 |
-| main_corners: div4 at code 8, 0.9 V | 88-112 MHz | 94.15 MHz | ss_hot | extracted core, schematic bias/buffer/divider | CI a059316 |
-| buf_swing: each output into the divider + 100 fF, codes 0 and 15 | >= 1.2 V pp | 1.742 V | ss_hot code=15 | extracted core, schematic bias/buffer/divider | CI a059316 |
-| buf_duty: each output, codes 0 and 15 | 45-55 % | 48.05 % | ff_hot code=0 | extracted core, schematic bias/buffer/divider | CI a059316 |
-| buf_duty_mismatch: 10 seeded samples at tt | 45-55 % | 48.84 % | tt sample 6 | extracted core, schematic bias/buffer/divider | CI a059316 |
-| div_ratio: div4 period over outp period | 3.99-4.01 | 4.000 | ss_hot code=0 | extracted core, schematic bias/buffer/divider | CI a059316 |
-| run_power: code 8, 0.9 V | <= 6.5 mW | 3.228 mW | tt | extracted core, schematic bias/buffer/divider | CI a059316 |
-| tail_saturation: tail V_SD over V_SD,sat while running | >= 0 mV | 72.81 mV | ss_hot | extracted core, schematic bias/buffer/divider | CI a059316 |
-| gate_oxide (project's row): slices, off bank switches, pair; code 0, 0.3 V | <= 1.98 V | 1.919 V | ss_cold | extracted core, schematic bias/buffer/divider | CI a059316 |
-| buf_loop_pm: buffer self-bias loop | >= 60 deg | 74.35 deg | ss_cold | schematic buffer (loop bench) | CI a059316 |
-| vvar_loop_pm: varactor gate-bias follower with its load | >= 60 deg | 63.98 deg | ff_hot | schematic bias and tank (loop bench) | CI a059316 |
-| phase_noise (stretch): 1 MHz offset, ESTIMATE from .noise | <= -125 dBc/Hz | -127.6 dBc/Hz | ff_hot | extracted core, schematic bias/buffer/divider | CI a059316 |
-| search_band: 400 MHz inside the chosen code's band, 16-cycle search | >= 0 MHz | 6.267 MHz | ss_hot | extracted core, schematic bias/buffer/divider; logic RTL in d_cosim | CI a059316 |
-| logic_bench: failed checks of the self-checking bench | 0 | 0 | tt | RTL, Icarus | CI a059316 |
-| logic_reset: output bits unknown after reset | 0 | 0 | tt | RTL, Icarus | CI a059316 |
-| logic_setup: worst setup slack, slow and fast, 5 % derate | >= 0 ns | 0.678 ns | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | routed logic, sky130_fd_sc_hd (ORFS) | CI a059316 |
-| logic_hold: worst hold slack, slow and fast, 5 % derate | >= 0 ns | 0.239 ns | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | routed logic, sky130_fd_sc_hd (ORFS) | CI a059316 |
-| logic_route: routing, antenna and DRC violations | 0 | 0 | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | routed logic, sky130_fd_sc_hd (ORFS) | CI a059316 |
-| model_match: model against transistors, code 8, 0.9 V | <= 1 % | 0.237 % | ss_cold | Verilog-A model against the extracted core, schematic bias/buffer/divider | CI a059316 |
-| cal_model: model, 128-cycle search, distance from 400 MHz at 0.9 V | <= 4 MHz | 2.033 MHz | ss_hot | Verilog-A model; logic RTL in d_cosim | CI a059316 |
-| wake_t90: release to the envelope staying >= 90 % of settled, codes 0 and 15 | <= 1000 ns | 175.8 ns | ss_cold code=15 | extracted core, schematic bias/buffer/divider | CI a059316 |
-| buf_startup: release to both outputs 1.2 V pp at 45-55 % | <= 1000 ns | 177.6 ns | ss_cold code=15 | extracted core, schematic bias/buffer/divider | CI a059316 |
-| pd_current: every pin of the macro and kawvo_cal in power-down, 85 C, clk_ref running | <= 1 uA | 0.223 uA | ff_hot temp=85 | extracted core, schematic bias/buffer/divider, logic as kit-cell transistors | CI a059316 |
+| tune_cover: 390-410 MHz inside some code's band, 0.3-1.5 V (smallest inside margin) | >= 0 MHz | 6.739 MHz | ss_hot | extracted core, buffer, divider; schematic bias | CI fedca89 |
+| kvco_linearity: local KVCO against the band's mean, 0.4-1.4 V | <= 30 % | 12.7 % | ss_cold | extracted core, buffer, divider; schematic bias | CI fedca89 |
+| main_typical: div4 at code 8, 0.9 V | 96-104 MHz | 98.23 MHz | tt | extracted core, buffer, divider; schematic bias | CI fedca89 |
+| main_corners: div4 at code 8, 0.9 V | 88-112 MHz | 93.78 MHz | ss_hot | extracted core, buffer, divider; schematic bias | CI fedca89 |
+| buf_swing: each output into the divider + 100 fF, codes 0 and 15 | >= 1.2 V pp | 1.756 V | ss_hot code=15 | extracted core, buffer, divider; schematic bias | CI fedca89 |
+| buf_duty: each output, codes 0 and 15 | 45-55 % | 48.1 % | ff_hot code=0 | extracted core, buffer, divider; schematic bias | CI fedca89 |
+| buf_duty_mismatch: 10 seeded samples at tt | 45-55 % | 48.78 % | tt sample 4 | extracted core, buffer, divider; schematic bias | CI fedca89 |
+| div_ratio: div4 period over outp period | 3.99-4.01 | 4 | ff_hot code=0 | extracted core, buffer, divider; schematic bias | CI fedca89 |
+| run_power: code 8, 0.9 V | <= 6.5 mW | 3.47 mW | tt | extracted core, buffer, divider; schematic bias | CI fedca89 |
+| tail_saturation: tail V_SD over V_SD,sat while running | >= 0 mV | 71.61 mV | ss_hot | extracted core, buffer, divider; schematic bias | CI fedca89 |
+| gate_oxide (project's row): slices, off bank switches, pair; code 0, 0.3 V | <= 1.98 V | 1.879 V | ss_cold | extracted core, buffer, divider; schematic bias | CI fedca89 |
+| buf_loop_pm: buffer self-bias loop | >= 60 deg | 74.35 deg | ss_cold | schematic buffer (loop bench) | CI fedca89 |
+| vvar_loop_pm: varactor gate-bias follower with its load | >= 60 deg | 63.99 deg | ff_hot | schematic bias and tank (loop bench) | CI fedca89 |
+| phase_noise (stretch): 1 MHz offset, ESTIMATE from .noise with the taps' term (missed) | <= -125 dBc/Hz | -123 dBc/Hz | ff_hot | extracted core, buffer, divider; schematic bias | CI fedca89 |
+| search_band: 400 MHz inside the chosen code's band, 16-cycle search | >= 0 MHz | 7.389 MHz | ff_hot | extracted core, buffer, divider; schematic bias; logic RTL in d_cosim | CI fedca89 |
+| logic_bench: failed checks of the self-checking bench | 0 | 0 | tt | RTL, Icarus | CI fedca89 |
+| logic_reset: output bits unknown after reset | 0 | 0 | tt | RTL, Icarus | CI fedca89 |
+| logic_setup: worst setup slack, slow and fast, 5 % derate | >= 0 ns | 0.6783 ns | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | routed logic, sky130_fd_sc_hd (ORFS) | CI fedca89 |
+| logic_hold: worst hold slack, slow and fast, 5 % derate | >= 0 ns | 0.2391 ns | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | routed logic, sky130_fd_sc_hd (ORFS) | CI fedca89 |
+| logic_route: routing, antenna and DRC violations | 0 | 0 | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | routed logic, sky130_fd_sc_hd (ORFS) | CI fedca89 |
+| model_match: model against transistors, code 8, 0.9 V | <= 1 % | 0.231 % | ss_cold | Verilog-A model against the extracted core, buffer, divider; schematic bias | CI fedca89 |
+| cal_model: model, 128-cycle search, distance from 400 MHz at 0.9 V | <= 4 MHz | 2.907 MHz | ss_cold | Verilog-A model; logic RTL in d_cosim | CI fedca89 |
+| wake_t90: release to the envelope staying >= 90 % of settled, codes 0 and 15 | <= 1000 ns | 177.3 ns | ss_cold code=15 | extracted core, buffer, divider; schematic bias | CI fedca89 |
+| buf_startup: release to both outputs 1.2 V pp at 45-55 % | <= 1000 ns | 177.8 ns | ss_cold code=15 | extracted core, buffer, divider; schematic bias | CI fedca89 |
+| pd_current: every pin of the macro and kawvo_cal in power-down, 85 C, clk_ref running | <= 1 uA | 0.223 uA | ff_hot temp=85 | extracted core, buffer, divider; schematic bias, logic as kit-cell transistors | CI fedca89 |
+| wake_frequency (project's row): carrier from its settled value from 1 us after release, full power-down and pd pulses of 20 ns, 300 ns, 1 us | <= 0.25 MHz | 0.07496 MHz | ff_hot | extracted core, buffer, divider; schematic bias | CI fedca89 |
+| code_settle (project's row): carrier 400 ns after a live step 1000 to 0111 and back | <= 0.25 MHz | 0.05473 MHz | ss_cold | extracted core, buffer, divider; schematic bias | CI fedca89 |
 
 The core alone (signoff/core.toml, same run): tank frequency at code 8 and 0.9 V within
-352-448 MHz, 378.1 MHz worst (ss_cold); DRC 0 errors in Magic and KLayout, LVS matched.
+352-448 MHz, 377.1 MHz worst (ss_cold), 412.3 MHz at ff_hot; DRC 0 errors in Magic and
+KLayout, LVS matched.
+
+The buffer and the divider are drawn too, and signoff/kawvo.toml simulates their
+extractions. Each also has its own configuration (signoff/buf.toml, signoff/div.toml) whose
+rows run on that block's extraction alone. The buffer bench drives tankp and tankn from
+400 MHz sines of 0.9 V peak differential, a little under the lowest running amplitude of
+the macro (0.94 V, ss_hot, code 15), through about 290 Ohm a side in res_high_po; each
+output drives the divider's clock input or its dummy (schematic) and 100 fF. The divider
+bench clocks the extracted divider from the buffer's schematic with the same drive at
+480 MHz. Both ended SIGNOFF PASS in the same CI run (DRC 0 errors in Magic and KLayout, LVS
+matched):
+
+| row | limit | tt | ss_cold | ff_hot | netlist |
+|---|---|---|---|---|---|
+| buf_swing: each output's peak-to-peak swing | >= 1.2 V | 1.849 V | 1.784 V | 1.921 V | extracted buffer, schematic divider |
+| buf_duty: each output's duty cycle | 45-55 % | 48.98 % | 49.10 % | 48.44 % | extracted buffer, schematic divider |
+| div_ratio: clock period over div4 period at 480 MHz | 3.99-4.01 | 4.000 | 4.000 | 4.000 | extracted divider, schematic buffer |
+
+On the schematics at tt the same benches give 1.836 V, 49.39 % and 4.000 (`signoff sim
+--schematic`).
 
 ### 4.1 Typical and spread figures (no row)
 
@@ -148,6 +171,7 @@ Figures printed by the same benches in the same run, for design-in:
 | phase noise at tt, ESTIMATE | tank term -136.9, baseband term -129.9, sum -129.1 dBc/Hz | pn |
 | buffer loop / vvar follower phase margin, best corner | 95.0 deg / 72.2 deg | loop |
 | core area, drawn | 96,527 um2 | signoff/core.toml |
+| buffer and divider areas, drawn (guard rings included) | 2,736 um2 and 2,670 um2 | signoff/buf.toml, signoff/div.toml |
 
 ## 5. Band search (kawvo_cal)
 
@@ -237,14 +261,14 @@ system's reference must be off.
 
 Current into every pin at 85 C, the macro and kawvo_cal together (pd bench: the logic as
 kit-cell transistors, clk_ref running at 10 MHz, codes 0000 and 1111 held by the logic; the
-worse code; each column its worse code; CI run of a059316):
+worse code; each column its worse code; CI run of fedca89):
 
 | corner | macro (uA) | logic (uA) | every pin (uA) |
 |---|---|---|---|
-| tt | 0.0150 | 0.0783 | 0.0933 |
+| tt | 0.0150 | 0.0784 | 0.0934 |
 | ss_cold | 0.0021 | 0.0702 | 0.0723 |
 | ss_hot | 0.0021 | 0.0702 | 0.0723 |
-| ff_hot | 0.1155 | 0.1090 | 0.2226 |
+| ff_hot | 0.1155 | 0.1090 | 0.2230 |
 
 By block at ff_hot, control 1.5 V, codes 0 / 15 (benches/blocks/pd_split.sp, doc/failures.md
 item 39; macro alone): core 0.081 uA, bias 0.004 / 0.017 uA, buffer 0.019 uA; divider, iref
@@ -257,19 +281,74 @@ input. The plan budgets the macro 0.4 uA and the logic 0.6 uA of the 1 uA.
 On pd falling (the system's reference turning on with it): the fast-start path charges the
 tail gate, the kick-start clamp lets go about 30 ns after the tail conducts and leaves a
 differential kick that starts the carrier, and the buffer's self-bias settles. The wake
-bench starts powered down with no seed; its figures in the CI run of f7474ac, times from
+bench starts powered down with no seed; its figures in the CI run of fedca89, times from
 release:
 
 | corner, code | first gain (ns) | envelope at 90 % (ns) | outputs good (ns) | settled amplitude (V peak) |
 |---|---|---|---|---|
-| tt, 0 / 15 | 24.8 / 1.0 | 45.5 / 58.4 | 41.3 / 45.9 | 1.18 / 1.02 |
-| ss_cold, 0 / 15 | 38.2 / 55.2 | 133.9 / 176.1 | 139.6 / 177.6 | 1.16 / 0.99 |
-| ss_hot, 0 / 15 | 28.6 / 1.1 | 52.7 / 76.7 | 50.8 / 58.3 | 1.19 / 0.94 |
-| ff_hot, 0 / 15 | 16.3 / 15.8 | 30.3 / 36.4 | 32.2 / 33.7 | 1.17 / 1.04 |
+| tt, 0 / 15 | 3.1 / 1.6 | 46.2 / 58.2 | 42.6 / 47.4 | 1.18 / 1.03 |
+| ss_cold, 0 / 15 | 32.1 / 55.8 | 139.4 / 177.3 | 144.1 / 177.8 | 1.16 / 1.00 |
+| ss_hot, 0 / 15 | 2.7 / 3.0 | 53.5 / 75.5 | 53.4 / 59.9 | 1.19 / 0.96 |
+| ff_hot, 0 / 15 | 2.4 / 15.9 | 30.6 / 36.2 | 34.5 / 35.0 | 1.17 / 1.05 |
 
 For the first 2.2-3.8 us after release the gate-bias and tail-gate filters are bypassed and
-a 600 kOhm wake divider loads vctrl; then the tuning port's 54-82 kHz pole takes over. When
-the bypass opens the carrier moves by up to about 1 MHz over some 20 us (section 9).
+a 600 kOhm wake divider loads vctrl; then the tuning port's 54-82 kHz pole takes over. The
+bypass timer's capacitor is charged within about 10 ns of pd rising, so a power-down pulse
+of any length restarts the full bypass (section 6.3).
+
+### 6.3 Carrier after a release and after a code step
+
+Every release restarts the bypass for its full 2-4 us, and the carrier then stays within
+0.075 MHz of its settled frequency from 1 us after release, whatever the power-down before
+it. The wakef bench wakes the macro at code 8 and 0.9 V from a full power-down, then
+releases it three more times after pd pulses of 20 ns, 300 ns and 1 us, each from a
+settled carrier with the bypass open, in one transient. Its figure is the largest distance
+of the carrier (40-cycle windows, one every 0.25 us, from the tank's zero crossings) from
+the run's settled frequency, counted from 1 us after each release. The settled frequency is
+the mean over the run's last microsecond, which must drift by less than 0.02 MHz or the run
+fails. The run also prints how long byp stays asserted after each release and the
+frequency that tune and kvco read (750-820 ns after release, bypass on) less the settled
+one. Results of the CI run of fedca89 (extracted core, buffer and divider, schematic bias):
+
+| corner | ferr_mhz (limit 0.25) | byp after 20 ns pulse / full power-down (us) | tune window less settled (MHz) | settled (MHz) | last-us drift (MHz) |
+|---|---|---|---|---|---|
+| tt | 0.070 | 3.07 / 3.07 | +0.070 | 392.91 | 0.003 |
+| ss_cold | 0.066 | 3.70 / 3.73 | +0.071 | 376.19 | 0.002 |
+| ss_hot | 0.055 | 3.83 / 3.86 | +0.059 | 375.10 | 0.002 |
+| ff_hot | 0.075 | 2.58 / 2.58 | +0.075 | 411.48 | 0.004 |
+
+The four cases give the same error to within 0.001 MHz at each corner. It is the step that
+the bypass's opening leaves, the carrier about 0.07 MHz lower from then on, mostly the tail
+gate settling about 1 mV below vtd through the 3 MOhm. The bench solves to reltol 1e-5 with
+trtol 700 and a 50 ps step (doc/failures.md items 56 and 57). At tt, the same run at
+12.5 ps (52 CPU min, one-corner run) gave ferr_mhz 0.108, the tune window +0.108 MHz and a
+settled frequency of 393.80 MHz: the figure moves by 0.037 MHz with the step, and the
+trapezoidal rule's own error of 0.41 MHz cancels in it. At control 0.3 V the bypass's
+opening moves the carrier further: in a one-corner run with live code steps at reltol
+1e-5 (doc/ci_time.md section 3) the codes read after it lay up to 0.25 MHz (tt) and
+0.15 MHz (ss_cold) below those read before it, so the tune bench's 0.3 V band ends sit up
+to about 0.25 MHz above the running carrier's.
+
+The carrier's frequency against time after release, at tt, for the full power-down and
+the 20 ns pulse (CI run of fedca89):
+
+![carrier after release](img/wake_frequency.png)
+
+The codestep bench steps the code live from 1000 to 0111 at 4.5 us (the bypass open) and
+back at 6.5 us, and reads the carrier in the 40-cycle window that starts 400 ns after each
+step against that step's settled value (taken as in wakef). Its figure is the larger error
+of the two steps (CI run of fedca89, extracted blocks):
+
+| corner | ferr_mhz (limit 0.25) | step to 0111 / back to 1000 (MHz) |
+|---|---|---|
+| tt | 0.004 | 0.001 / 0.004 |
+| ss_cold | 0.055 | 0.055 / 0.007 |
+| ss_hot | 0.040 | 0.040 / 0.004 |
+| ff_hot | 0.015 | 0.015 / 0.007 |
+
+The step to 0111 switches bit 3 off, whose 0.42 um pull-up from vmid charges the eight
+units' plates; vmid's 96 uA pull-up holds vmid meanwhile. A 4 um bit pull-up gave 0.003 MHz
+at ss_cold on the schematic core (one-corner run) and is not drawn.
 
 ## 7. Verilog-A model (model/kawvo_vco.va)
 
@@ -310,29 +389,29 @@ taken at the DC operating point instead of after a wake-up ran 1.6 % slow
 
 ### 7.2 Fitted values
 
-The model bench of the CI run of a059316 fitted these values and printed these figures
+The model bench of the CI run of fedca89 fitted these values and printed these figures
 (every one also printed with its source simulation in the bench's log):
 
 | parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| cfix (pF) | 6.598 | 7.126 | 7.136 | 6.072 |
-| cb0, cb1, cb2, cb3 (pF) | 0.215, 0.430, 0.861, 1.721 | 0.242, 0.485, 0.970, 1.940 | 0.241, 0.483, 0.966, 1.932 | 0.189, 0.379, 0.758, 1.517 |
-| cv1 (pF/V), cv2 (pF/V^2), cv3 (pF/V^3) | -0.983, -0.069, 0.311 | -1.221, -0.024, 0.519 | -0.914, -0.035, 0.257 | -0.822, -0.079, 0.207 |
-| dcls (pF) | -0.134 | -0.161 | -0.123 | -0.102 |
-| gl (mS) | 0.799 | 0.797 | 0.923 | 0.780 |
-| isat (mA) | 1.772 | 1.718 | 1.793 | 1.778 |
+| cfix (pF) | 6.684 | 7.244 | 7.257 | 6.123 |
+| cb0, cb1, cb2, cb3 (pF) | 0.206, 0.413, 0.826, 1.653 | 0.234, 0.468, 0.936, 1.871 | 0.233, 0.466, 0.932, 1.864 | 0.181, 0.362, 0.724, 1.448 |
+| cv1 (pF/V), cv2 (pF/V^2), cv3 (pF/V^3) | -0.966, -0.071, 0.306 | -1.205, -0.027, 0.512 | -0.902, -0.037, 0.253 | -0.805, -0.080, 0.202 |
+| dcls (pF) | -0.137 | -0.162 | -0.125 | -0.101 |
+| gl (mS) | 0.780 | 0.780 | 0.898 | 0.761 |
+| isat (mA) | 1.773 | 1.719 | 1.794 | 1.778 |
 | vlim (V) | 0.1371 | 0.1195 | 0.1633 | 0.1506 |
-| running amplitude, driven (V peak) | 1.089 | 1.062 | 1.042 | 1.098 |
-| transistors: f (MHz), amplitude (V peak) | 393.742, 1.073 | 377.646, 1.047 | 376.598, 1.021 | 411.554, 1.082 |
-| model: f (MHz), amplitude (V peak) | 392.929, 1.054 | 376.752, 1.024 | 375.913, 1.004 | 410.829, 1.066 |
-| model_match err_pct (%) | 0.207 | 0.237 | 0.182 | 0.176 |
-| model search: code, f at 0.9 V (MHz) | 7, 398.188 | 4, 399.061 | 4, 397.967 | 10, 400.823 |
-| cal_ferr_mhz (MHz) | 1.812 | 0.939 | 2.033 | 0.823 |
+| running amplitude, driven (V peak) | 1.097 | 1.070 | 1.053 | 1.107 |
+| transistors: f (MHz), amplitude (V peak) | 393.371, 1.082 | 376.597, 1.055 | 375.512, 1.033 | 412.000, 1.091 |
+| model: f (MHz), amplitude (V peak) | 392.595, 1.064 | 375.726, 1.034 | 374.852, 1.016 | 411.307, 1.076 |
+| model_match err_pct (%) | 0.197 | 0.231 | 0.176 | 0.168 |
+| model search: code, f at 0.9 V (MHz) | 6, 402.851 | 3, 402.907 | 3, 401.714 | 10, 401.704 |
+| cal_ferr_mhz (MHz) | 2.851 | 2.907 | 1.714 | 1.704 |
 
 ## 8. Curves
 
 Made by `python3 scripts/plot_datasheet.py RUN/spec` (`make datasheet-plots`) from the
-waveforms of the CI run of a059316 (extracted core, schematic bias/buffer/divider).
+waveforms of the CI run of fedca89 (extracted core, buffer and divider, schematic bias).
 
 Every code's band, control 0.3 to 1.5 V, at each corner (tune bench; grey: 390-410 MHz):
 
@@ -351,28 +430,49 @@ differential tank voltage over the last 10 ns of each run, with each run's frequ
 
 ![model against transistors](img/model_vs_transistor.png)
 
-The drawn core (layout/plot_core.py, `make layout-png`, from the same tree):
+The drawn core (layout/plot_layout.py, `make layout-png`, from the same tree):
 
 ![layout of kawvo_core](img/kawvo_core_layout.png)
 
+The drawn buffer: side p left of the axis, side n its mirror image, each with Cc and the
+Rf meander outside and the inverters' units in two rows (NMOS ABABA, PMOS HABAH HABAH, A
+for the output inverter, B for the first, H for the header) between dummies, inside one
+substrate ring:
+
+![layout of kawvo_buf](img/kawvo_buf_layout.png)
+
+The drawn divider: stage 1 left of the axis with its clock dummy mirrored on the right,
+stage 2 above stage 1, the header, PD inverter and div4 hold-low above the dummy and the
+2 pF MIM on vdi at the left, inside one substrate ring:
+
+![layout of kawvo_div](img/kawvo_div_layout.png)
+
 ## 9. Limits of this cut and known issues
 
+- The bias is a transistor schematic; the core, buffer and divider are drawn and
+  extracted. The wiring between the blocks at the macro's top level is not drawn, so no
+  wire load stands for it beyond the code pins' 10 fF estimates.
+- A 4 um bank-bit pull-up would settle a live code step ten times closer (section 6.3); the
+  drawn 0.42 um one meets code_settle with a margin of four and stays.
+- CI takes about 500 CPU minutes against its aim of 200 (doc/ci_time.md section 3), so it
+  would not finish within its 120-minute limit on a 2-core machine.
+- The crossings (doc/crossings.md), the model records (doc/model_records.md), each band's
+  reach about 0.9 V (`make reach`) and the varactor C-V (`make review-runs`) were not run
+  again after the bias repairs of R18-R20 and the drawn buffer and divider.
 - The logic's power-down share comes from the kit's SPICE cells, whose leakage is 30-50
   times below the kit's Liberty tables (dfrtp_1: 0.56 nA in SPICE at ff, 100 C, 1.95 V
   against 18 nA in sky130_fd_sc_hd__ff_100C_1v95; one-cell runs). At the Liberty's
   figures the logic's 50 flip-flops alone would draw about 0.9 uA at that corner, beyond
   the locked corners' 1.89 V and 85 C; the row is judged on the SPICE cells.
 - The model is a frequency model: its small-signal conductance is about twice the macro's
-  (its growth at start-up is faster), its C(vctrl) is one cubic fitted at code 8, and it
-  has no carrier drift after the wake-up bypass (section 7; doc/model_records.md).
-- The carrier moves by up to about 1 MHz over some 20 us after the wake-up bypass opens
-  (doc/failures.md item 43); tune, kvco and the search's band runs measure the bypassed
-  state, and a search (14.5 us at 16 cycles, 82 us at 128) outlasts the bypass.
-- Magic's extraction counts met4 over met3 across each MIM's own area, which the capm plate
-  shields in silicon; the fixed MIM was sized on the extraction, so silicon would run higher
-  by up to about 3 % (doc/failures.md item 25).
+  (its growth at start-up is faster), and its C(vctrl) is one cubic fitted at code 8, which
+  misses the transistors' tuning curve at the band's ends by up to 1.4% (review R24, listed
+  in signoff/pending; section 7; doc/model_records.md).
+- The extraction that the benches simulate leaves out Magic's met4-over-met3 term across
+  each MIM's own area, which the capm plate shields in silicon (doc/extraction.md); the
+  plates' fringe stays in.
 - Phase noise is an estimate from .noise at the running point (Gamma_rms^2 = 1/2) plus the
-  gate node's baseband term, not a periodic noise analysis; it leaves out flicker
-  up-conversion and the varactor taps' noise.
-- Each band's reach about 0.9 V (`make reach`) and the varactor C-V (`make review-runs`)
-  were not run again on the drawn core.
+  baseband terms of the gate nodes, the three taps and the tail gate, not a periodic noise
+  analysis; it leaves out flicker up-conversion. With the taps' terms it misses -125
+  dBc/Hz at tt, ss_hot and ff_hot (doc/failures.md item 53).
+

@@ -194,9 +194,8 @@ schematic runs (ngspice 45, SKY130 `libs.tech/combined`) unless a line says othe
    9 nA into 3 MOhm, 28 mV at ff_hot. Fix: L 0.5 (23 uV).
 38. **The slices rectify their swing into the gate filter.** Cause: about 0.26 uA DC from
    the gate nodes; 52 mV across 200 kOhm in a test with ideal taps. Fix: a DC servo on the
-   follower's inverting input, and 100 kOhm. Open: about 8 mV of sag 2-10 us after the
-   bypass opens (kawvo_bias with a driven tank, not the whole macro), back within 1 mV by
-   20 us; no CI bench runs past the opening.
+   follower's inverting input, and 100 kOhm. This cause was wrong and the servo is gone
+   (item 56).
 39. **Power-down current with every pin counted was 2.25 uA at ff_hot** (review R11, R12:
    the control divider 1.645 uA, divider 0.213, core 0.119, bias 0.113, buffer 0.082,
    iref pin 0.079). Fix: the divider's foot opens on pdb and it is 3 MOhm; L 0.5 or
@@ -224,14 +223,13 @@ schematic runs (ngspice 45, SKY130 `libs.tech/combined`) unless a line says othe
    against long runs, not on the drift.
 42. **A search start raised before 550 ns is refused** (the logic's reset event clears by the
    550 ns edge). Fix: reset released at 20 ns, start raised at 600 ns, checked in Icarus.
-43. **The carrier moves after the wake-up bypass opens** (open). The slices draw about
+43. **The carrier moves after the wake-up bypass opens** (fixed, items 50 and 51). The slices draw about
    0.26 uA from their gate nodes while oscillating; once the bypass opens (2.2-3.8 us after
    release) that current flows through the filter and the servo takes it back over some
    20 us: at tt, code 8, vvar fell 0.3143 to 0.2944 V and the frequency 393.15 to 392.09
    MHz by 7.6 us (8 us run, bias of that morning, before the servo's final values), and
    the search bench's later windows count a carrier that drifts about 0.25 MHz/us. tune,
-   kvco and the search's band runs measure the bypassed state. Not solved here: a
-   bypass that opens slowly, or a servo as fast as the bypass.
+   kvco and the search's band runs measure the bypassed state.
 44. **The vvar follower's phase margin at two crossings was under 60 deg** (fixed; it stood
    in signoff/pending). loop.vvar_pm_deg: 59.5 deg at ss, 1.71 V, -40 C, passives low and
    57.9 deg at ff, 1.89 V, -40 C, passives low (make crossings, loop bench); 60.7 deg at
@@ -269,3 +267,81 @@ schematic runs (ngspice 45, SKY130 `libs.tech/combined`) unless a line says othe
    absorb it. This was a parameter-scaling run on the model, not the patched circuit, and
    it is not a planted fault; the planted circuit fault is the half-size unit
    (tests/faults/bank_unit_half_size.patch), which leaves the fast corner without range.
+
+## Drawn buffer and divider
+
+49. **First DRC pass of the buffer**: licon.4 on the guard ring's top contacts and m1.2 at
+   its corners. Cause: res_high_po's implant and NPC boxes cover both head extents even
+   where the meander has no head, and they reached the ring; the ring's m1 strips met 0.04
+   um apart at the corners. Fix: the ring 2 um higher, and m1 over the full height of its
+   sides.
+50. **The buffer's input coupled 4.5 fF to its first inverter's output** (Magic's
+   extraction), a Miller load on the AC-coupled input. Cause: the in and mid buses ran
+   side by side over the PMOS row. Fix: in runs between the quiet pd and pdb buses and
+   mid's lane moved to the other end of the row: 2.2 fF.
+51. **The divider's pdn and Xd4 were more than 15 um from a substrate tap** (LU.2, Magic).
+   Fix: a p-tap beside them, and taps under both rows of every stage.
+52. **vss shorted to vdi in the divider (LVS).** Cause: the met1 riser that joins stage 2's
+   vss rail to stage 1's ran through the via of stage 1's n-well tap. Fix: the riser runs
+   outside the stage cells.
+
+## Review R22-R23
+
+53. **The phase-noise estimate left out the varactor taps** (review R22, open). The taps
+   carry their followers' and the ladder's noise straight onto the slices' channel. With
+   each tap's term (its noise at 1 MHz times the carrier's slope against the tap, from a 3
+   uA probe into the tap) the estimate is -123.8 dBc/Hz at tt, -125.4 at ss_cold, -124.1 at
+   ss_hot and -122.9 at ff_hot (pn bench, extracted core, one-corner runs; -123.9 and -123.0
+   in the CI run of fedca89), against -125 (stretch row
+   phase_noise). Taps 2 and 3 give -129.5 and -128.0 dBc/Hz at tt, as much as the gates'
+   term (-130.0). Cause: the 355 kOhm ladder's resistors make 71% and 81% of those two taps'
+   noise at 1 MHz (21.1 and 25.3 nV/rtHz; .noise breakdown at tt), and nothing filters the
+   ladder's nodes. Proposed fix: a low-pass on each ladder tap before its follower's gate
+   (a few MOhm of res_high_po and a few pF of MIM, bypassed on byp through the wake-up as
+   the tail gate is), which would leave the followers' and sources' own 11 nV/rtHz.
+54. **The fixed MIM was sized on an extraction that counted the MIMs twice** (review R23).
+   Cause: Magic's sky130A rules keep the capm plane out of the met3-met4 order, so each
+   MIM's top-plate met4 is charged against its bottom-plate met3 at 84.03 aF/um2 over the
+   whole plate (2.22 pF in the core, 0.26 pF across the tank). Fix: `make pex` removes
+   that term (scripts/mim_shield.py, doc/extraction.md), and the fixed MIMs went from
+   32.3 to 33.3 um squares: code 8 at 0.9 V 393.65 MHz at tt on the core bench (400.15
+   MHz at 32.3 um).
+
+## Running carrier (R18-R20)
+
+55. **A short power-down pulse did not restart the bypass** (review R18). Cause: the timer
+   capacitor (1.5 pF) charged from pd only through the 2 MOhm, so a pulse under about 1 us
+   left it below the inverter's threshold; after a 300 ns pulse at tt the carrier came
+   back 0.24-0.66 MHz high and still moved 7 us later (extracted core, 100 ps step). Fix: a
+   2 um PMOS on pdb charges the capacitor within about 10 ns of pd rising; byp then stays
+   asserted for 3.07 us after a 20 ns, 300 ns or 1 us pulse as after a full power-down
+   (wakef bench, tt).
+56. **The slices' "gate current" was ngspice's Newton error** (review R19, items 38, 43).
+   The kit's pfet_01v8 has igcmod = igbmod = 0, so the model carries no gate current. One
+   slice driven by a 0.55 V sine through its 16 pF (ss_cold, gate held at 0.3 V through
+   2.25 kOhm, reltol 1e-3) drew a DC current from its n-well into its gate of 0.5 nA at a
+   50 ps step, 18 nA at 20 ps, 0.12 uA at 10 ps, 1.06 uA at 5 ps and 0.61 uA at 2 ps; at
+   reltol 1e-5 it was 0.1 pA (5 ps). The current follows the step and the tolerance, not
+   the device. Fix: the DC servo is removed, because it answered a current that silicon
+   does not draw and left a 4.5 us state of its own (after a 300 ns pulse vvar came back
+   8 mV low and overshot by 6 mV over the next 7 us). The benches that read the running
+   carrier (wakef, codestep) solve to reltol 1e-5 with trtol 700, so the step control stays
+   that of reltol 1e-3. At tt, over 10 us, reltol 1e-3 took 5.6 CPU min, 1e-4 15.3 min,
+   1e-5 28.6 min, and 1e-5 with trtol 700 6.0 min.
+57. **The trapezoidal rule reads the carrier low by (w h)^2 / 12.** At a 100 ps step the
+   tank read 392.3 MHz against 393.8 MHz at 14 ps (tt), and its 40-cycle windows scattered
+   by up to 0.05 MHz wherever the step control shortened a few steps. Fix: wakef and
+   codestep take 50 ps (0.13% low, steady from window to window); a run at 12.5 ps is
+   recorded in doc/datasheet.md section 6.3.
+58. **A bank bit switched off took 1.3 us to bias its switch off** (review R20). Cause: the
+   bit bias was a 0.42 um PMOS from vmid (7.5 uA at ss_cold with vmid about 1.2 V), which
+   charges the 16 MIM plates of bit 3 (8.5 pC) at about 1 V/us, and vmid's 32 uA pull-up
+   could not have sourced a stronger one. The carrier stood 0.061 MHz from its settled
+   value 400 ns after 1000 to 0111 at ss_cold (codestep bench, schematic core). Fix: vmid's pull-up is 96 uA with a follower three
+   times as wide, so vmid holds its value while a bit's plates charge; the drawn 0.42 um bit
+   pull-up stays. On the extracted core the carrier then stands 0.058 MHz from its settled
+   value 400 ns after the step at ss_cold (codestep bench). A 4 um bit pull-up (nf 4, about
+   80 uA at ss_cold) gave 0.003 MHz on the schematic core; it is not drawn. The bank's off
+   switches see less gate-oxide voltage at the start (1.883 against 1.919 V at ss_cold,
+   stress bench), because the wider follower pulls vmid down from the supply faster after
+   release.
