@@ -2,7 +2,7 @@
 # Makefile: build, test and sign off the Kawvo VCO macro
 # ----------------------------------------------------------------------------
 # setup main test build signoff pending; recorded runs: review-runs, datasheet-plots,
-# mk/records.mk (reach, crossings, mismatch-ss-cold), mk/blocks.mk, mk/layout.mk, mk/rtl.mk
+# mk/records.mk (reach, crossings, mismatch-ss-cold, running-carrier), mk/blocks.mk, mk/layout.mk, mk/rtl.mk
 
 PYTHON ?= python3
 export TMPDIR ?= /tmp

@@ -10,12 +10,19 @@ CROSS       := records/crossings.toml
 SIM         := signoff sim
 CROSS_SIM   = $(SIM) $(CROSS) $(1) --samples 0 -j $(RECORDS_J) --out $(RECORDS_OUT)/crossings/$(1)
 
-.PHONY: reach crossings mismatch-ss-cold
+.PHONY: reach crossings mismatch-ss-cold running-carrier
 
 # review R4: each band's reach about 0.9 V (48 runs a corner), locked corners
 reach:
 	$(SIM) signoff/kawvo.toml reach --corner tt,ss_cold,ss_hot,ff_hot --samples 0 \
 	  -j $(RECORDS_J) --out $(RECORDS_OUT)/reach
+
+# review R19: the tune window against the carrier settled after the bypass opens, codes 0
+# and 15 at control 0.3 and 1.5 V (16 runs of 7 us at reltol 1e-5), locked corners
+running-carrier:
+	$(SIM) signoff/kawvo.toml running --corner $(RUNNING_CORNERS) --at code=0,15 \
+	  --at vctrl=0.3,1.5 --samples 0 -j $(RECORDS_J) --out $(RECORDS_OUT)/running
+RUNNING_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
 
 # each block's shortest bench once at the crossings that bear on it
 crossings:

@@ -650,6 +650,25 @@ def test_post_wakef_known(tmp_path, errors, want):
     assert fig(figs, "tune_window_mhz") == pytest.approx((errors[0] - 0.5e6) / 1e6, abs=TOL / 1e6)
 
 
+@pytest.mark.parametrize("err, offset", [(0.12e6, -0.3e6), (-0.2e6, 0.4e6)])
+def test_post_wakef_one_release(tmp_path, err, offset):
+    # the running bench: one release, no pulses
+    write_wakef(tmp_path, (err,), (2.0,), pulses=(), tune_offset=offset)
+    p, figs = run("post_wakef.py", tmp_path, "--releases", "1", env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode == 0, p.stderr
+    assert fig(figs, "ferr_mhz") == pytest.approx(abs(err) / 1e6, abs=TOL / 1e6)
+    assert fig(figs, "tune_window_mhz") == pytest.approx((err + offset) / 1e6, abs=TOL / 1e6)
+    assert fig(figs, "byp_wake_us") == pytest.approx(2.0, abs=0.002)
+    assert not any(n.startswith("pulse") for n, _ in figs)
+
+
+def test_post_wakef_releases_differ(tmp_path):
+    # four releases read as one: fails
+    write_wakef(tmp_path, (0.0,) * 4, (3.0,) * 4)
+    p, figs = run("post_wakef.py", tmp_path, "--releases", "1", env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode != 0 and "releases" in p.stderr and not figs
+
+
 def test_post_wakef_not_settled(tmp_path):
     # 0.05 MHz over the last microsecond
     write_wakef(tmp_path, (0.0,) * 4, (3.0,) * 4, tail_slope=0.05e6 / 1e-6)

@@ -63,6 +63,29 @@ wakef and codestep (review R18-R20) add 108 CPU minutes, the pn bench's probe ru
   offset: at 0.3 V the running carrier sits further from the bypassed state than the
   0.07 MHz that wakef reads at 0.9 V. A tune bench of this kind must read every code
   either before the bypass opens or after it settles.
+- **Settled starts** for tune, kvco and the search's band runs were tried once (decks under
+  build/exp, not kept; tt and ss_cold, code 0 at 1.5 V and code 15 at 0.3 V, 50 ps): the
+  macro started running from its operating point (pd low from t = 0, so the bypass timer has
+  run down and every filter sits at its DC value) and a bench current of 1 mA for 1 ns
+  across the tank kicked the oscillation. None reached a settled window sooner than the
+  wake start at every corner:
+  - bypass open (the timer's operating point): the slices' charge at the onset of
+    oscillation pulls vvar 0.12-0.15 V below the follower, and while running it comes back
+    through the 100 kOhm with a time constant of about 5 us; the carrier rose 2.5 MHz (tt)
+    and 3.7 MHz (ss_cold) over 2.4 us;
+  - vvar held at the follower's output through a 100 Ohm bench switch for the first 150 ns:
+    vvar still lay 13-30 mV below the follower after release, because the amplitude grows
+    on while vbp settles (running, vbp sits 0.07-0.08 V above its operating point, time
+    constant 0.15 us); at reltol 1e-5 the carrier still crept 0.013-0.02 MHz per 100 ns at
+    3 us;
+  - bypass closed at the start (the timer's capacitor set to vdd by `.ic`): the follower
+    slews the onset charge at its 30 uA; settled within 0.02 MHz by 0.5 us at tt and by
+    1.1 us at ss_cold, against the wake start's 0.75 us.
+  A start that saves time needs a vbp and a vvar whose running values are known before the
+  run, or a follower that takes the onset charge in well under 100 ns.
+- **kvco** could step the control live while the bypass holds (2.6 us at the least after a
+  release, wakef): two wake-ups a code of six and five control points at about 0.2 us each
+  would take about 4 us a code against 9 us, some 50 CPU minutes less in all; not built.
 - **wakef** (75 CPU minutes): four segments of 4.5 us, set by the bypass's 2-4 us.
   Separate runs per case would cut the wall time, not the CPU time.
 - **The search** (86 CPU minutes): the 16-cycle search itself, about 15 us a corner.
