@@ -136,6 +136,20 @@ def fundamental(t, v, i, f, t0, cycles):
     return vp, ip / vp
 
 
+def window_capacitance(t, v, i, f, t_end, cycles):
+    """(amplitude, G, C, dC): the driven port over `cycles` whole periods ending at t_end,
+    and dC = C(second half) - C(first half), signed: a C still moving shows here.
+    cycles must be even."""
+    if cycles < 4 or cycles % 2:
+        raise FitError(f"window_capacitance: {cycles} cycles (an even number, 4 or more)")
+    w = 2 * math.pi * f
+    t0 = t_end - cycles / f
+    vp, y = fundamental(t, v, i, f, t0, cycles)
+    _, y1 = fundamental(t, v, i, f, t0, cycles // 2)
+    _, y2 = fundamental(t, v, i, f, t0 + (cycles // 2) / f, cycles // 2)
+    return float(abs(vp)), float(y.real), float(y.imag / w), float((y2.imag - y1.imag) / w)
+
+
 def running_amplitude(amps, gs, g_need):
     """(A, k): the amplitude where the large-signal conductance equals g_need, by linear
     interpolation between the two driven amplitudes; k is its place between them (0 at

@@ -21,6 +21,8 @@ module kawvo_vco(p, n, vc, c0, c1, c2, c3, out);
     parameter real cb2  = 0.86e-12 from [0:inf);   // F, bit 2
     parameter real cb3  = 1.72e-12 from [0:inf);   // F, bit 3
     parameter real vref = 0.9;                     // V, control of the fit's centre
+    // C(vctrl) from runs driven at the running amplitude: the swing spreads each
+    // slice's step, so the .ac C(vctrl) would overstate KVCO's bow (review R24)
     parameter real cv1  = 0.0;                     // F/V
     parameter real cv2  = 0.0;                     // F/V^2
     parameter real cv3  = 0.0;                     // F/V^3

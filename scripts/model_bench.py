@@ -27,6 +27,11 @@ A1, A2 = 0.8, 1.2               # driven peak amplitudes, V (bound the running o
 T_A2 = 700e-9                   # second amplitude from here (whole periods)
 T_DRV = 1100e-9                 # end of the driven run
 T_WIN = 140e-9                  # window before each amplitude's end
+VC_LS = [0.3, 0.6, 0.9, 1.2, 1.5]           # driven controls, V (review R24)
+T_VC, T_VC_WIN = 1100e-9, 100e-9           # each run, its window before its end: vvar
+#                                             settles from the forced swing by 1 us (ss_cold)
+VC_SETTLE_MAX = 5e-15                       # F, C between the window's halves
+BAND_ENDS = [("top", 0, 1.5), ("bottom", 15, 0.3)]        # the band's corners (R24)
 T_TR, T_TR_SETTLE = 1000e-9, 750e-9      # transistor run, as tune (review R16)
 T_MOD, T_MOD_SETTLE = 1200e-9, 600e-9    # model runs
 T_RST, T_START, T_SEARCH = 20e-9, 600e-9, 100e-6         # model search, 128 cycles
@@ -161,10 +166,47 @@ wrdata fit_drive.dat vtank imac
     return out
 
 
-def transistor_run(vdd):
-    """The macro with its coil at code 8 and 0.9 V, woken at 2 ns."""
-    deck = "Kawvo model bench: transistor oscillation at code 8, 0.9 V\n"
-    deck += macro(vdd, CODE_M, VREF, wake(vdd), True)
+def drive_vc_fit(vdd, f, amp):
+    """Tank port driven at f and the running amplitude (coil removed), code 8, one wake-up
+    at each control of VC_LS: the large-signal C(vctrl). The control pin's path is too slow
+    to step within one bypass (doc/failures.md item 59).
+
+    Each run is read over T_VC_WIN before its end, at 50 ps: the trapezoidal rule's C error
+    there is a common offset, and only the shape is kept. The C of the window's two halves
+    must agree within VC_SETTLE_MAX."""
+    out = []
+    n = int(T_VC_WIN * f) // 2 * 2
+    for vc in VC_LS:
+        name = f"fit_vc_{vc:g}"
+        deck = f"Kawvo model bench: tank driven at the running amplitude, {vc:g} V\n"
+        deck += macro(vdd, CODE_M, vc, wake(vdd), False)
+        deck += f"""vdr1 tankp tankn dc 0 sin(0 {amp:.6g} {f:.6g} 0)
+.control
+set num_threads=1
+save v(tankp) v(tankn) i(vdr1)
+tran 50p {T_VC * 1e9:g}n
+let imac = -i(vdr1)
+let vtank = v(tankp) - v(tankn)
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.dat vtank imac
+.endc
+.end
+"""
+        run(f"{name}.sp", deck)
+        d = wr(f"{name}.dat")
+        t = d[next(iter(d))]
+        v = km.vector(d, "vtank", f"{name}.dat")
+        i = km.vector(d, "imac", f"{name}.dat")
+        a, g, c, dc = fit.window_capacitance(t, v, i, f, T_VC - 1e-9, n)
+        out.append((vc, a, g, c, abs(dc)))
+    return out
+
+
+def transistor_run(vdd, code=CODE_M, vctrl=VREF, name="tr_osc"):
+    """The macro with its coil at one code and control, woken at 2 ns."""
+    deck = f"Kawvo model bench: transistor oscillation at code {code}, {vctrl} V\n"
+    deck += macro(vdd, code, vctrl, wake(vdd), True)
     deck += f""".control
 set num_threads=1
 save v(tankp) v(tankn)
@@ -172,15 +214,15 @@ tran 20p {T_TR * 1e9:g}n
 let vtank = v(tankp) - v(tankn)
 set wr_singlescale
 set wr_vecnames
-wrdata tr_osc.dat vtank
+wrdata {name}.dat vtank
 .endc
 .end
 """
-    run("tr_osc.sp", deck)
-    d = wr("tr_osc.dat")
+    run(f"{name}.sp", deck)
+    d = wr(f"{name}.dat")
     t = d[next(iter(d))]
-    v = km.vector(d, "vtank", "tr_osc.dat")
-    km.check_oscillating(t, v, T_TR_SETTLE, 0.1, "transistor run")
+    v = km.vector(d, "vtank", f"{name}.dat")
+    km.check_oscillating(t, v, T_TR_SETTLE, 0.1, f"transistor run {name}")
     amp = 0.5 * km.swing_pp(t, v, T_TR_SETTLE)
     return km.frequency(t, v, T_TR_SETTLE), km.drift(t, v, T_TR_SETTLE), amp
 
@@ -298,14 +340,11 @@ def fit_all(vdd):
     at_ref = [(k, c) for k, v, g, c in ac if v == VREF]
     cfix, cb, res_b = fit.bank_weights([k for k, _ in at_ref], [c for _, c in at_ref])
     vc_pts = sorted({v: c for k, v, g, c in ac if k == CODE_M}.items())
-    cv1, cv2, cv3, c_m, res_v = fit.varactor_cubic([v for v, _ in vc_pts],
-                                                   [c for _, c in vc_pts], VREF)
+    ac_cv = fit.varactor_cubic([v for v, _ in vc_pts], [c for _, c in vc_pts], VREF)
     g_ss = next(g for k, v, g, c in ac if k == CODE_M and v == VREF)
     c_ss = next(c for k, v, g, c in ac if k == CODE_M and v == VREF)
     for k in ("cfix", "cb0", "cb1", "cb2", "cb3"):
         src[k] = "fit_ac.sp: .ac admittance at 400 MHz, codes 0-15 at 0.9 V"
-    for k in ("cv1", "cv2", "cv3"):
-        src[k] = "fit_ac.sp: .ac admittance at 400 MHz, code 8, control 0.3-1.5 V"
 
     v, i = dc_fit(vdd)
     g_dc, isat_dc, vlim, rms = fit.tanh_fit(v, i)
@@ -317,6 +356,17 @@ def fit_all(vdd):
     c_ls = fit.interpolate(k, c_1, c_2)
     dcls = c_ls - c_ss
     gl, isat = fit.conductances([a_1, a_2], [g_1, g_2], vlim)
+    # C(vctrl) in the large signal: the swing spreads each slice's step (review R24)
+    vc_ls = drive_vc_fit(vdd, f_ss, a_run)
+    settle = max(r[4] for r in vc_ls)
+    if settle > VC_SETTLE_MAX:
+        raise km.MeasError(f"fit_vc_*.sp: C moves {settle * 1e15:.2f} fF between the "
+                           "halves of a window (not settled)")
+    cv1, cv2, cv3, _, res_v = fit.varactor_cubic([r[0] for r in vc_ls],
+                                                 [r[3] for r in vc_ls], VREF)
+    for name in ("cv1", "cv2", "cv3"):
+        src[name] = (f"fit_vc_*.sp: tank driven at {a_run:.3f} V peak after the wake-up, "
+                     f"code 8, one wake-up at each control {VC_LS[0]:g}-{VC_LS[-1]:g} V")
     src["dcls"] = ("fit_drive.sp: tank driven after the wake-up at "
                    f"{A1:g} and {A2:g} V peak, interpolated to the running amplitude")
     src["gl"] = src["isat"] = ("fit_drive.sp: large-signal conductance at both amplitudes "
@@ -326,7 +376,8 @@ def fit_all(vdd):
              vref=VREF, cv1=cv1, cv2=cv2, cv3=cv3, dcls=dcls, gl=gl, isat=isat, vlim=vlim)
     info = dict(res_b=res_b, res_v=res_v, g_ss=g_ss, c_ss=c_ss, g_dc=g_dc,
                 isat_dc=isat_dc, rms=rms, f_ss=f_ss, a_run=a_run, k=k,
-                drive=[(a_1, g_1, c_1), (a_2, g_2, c_2)], ac=ac)
+                drive=[(a_1, g_1, c_1), (a_2, g_2, c_2)], ac=ac, ac_cv=ac_cv,
+                vc_ls=vc_ls, vc_settle=settle)
     return p, src, info
 
 
@@ -340,8 +391,15 @@ def report(p, src, info):
         print(f"p_{k}_{u} = {p[k] * s:.6g}")
     for code, vc, g, c in info["ac"]:
         print(f"# ac code {code} control {vc:g} V: {g * 1e3:.4f} mS, {c * 1e12:.4f} pF")
+    for vc, a, g, c, dc in info["vc_ls"]:
+        print(f"# driven code 8 control {vc:g} V: {a:.4f} V peak, {g * 1e3:.4f} mS, "
+              f"{c * 1e12:.4f} pF, halves {dc * 1e15:.2f} fF apart")
+    a1, a2, a3, _, a_res = info["ac_cv"]
+    print(f"# the same cubic from the .ac C: {a1 * 1e12:.4g}, {a2 * 1e12:.4g}, "
+          f"{a3 * 1e12:.4g} pF/V^k, worst residual {a_res * 1e15:.3f} fF")
     print(f"fit_bank_res_ff = {info['res_b'] * 1e15:.3f}")
     print(f"fit_var_res_ff = {info['res_v'] * 1e15:.3f}")
+    print(f"fit_vc_settle_ff = {info['vc_settle'] * 1e15:.3f}")
     print(f"fit_css_pf = {info['c_ss'] * 1e12:.4f}")
     print(f"fit_gss_ms = {info['g_ss'] * 1e3:.4f}")
     print(f"fit_model_gss_ms = {(p['gl'] - p['isat'] / p['vlim']) * 1e3:.4f}")
@@ -378,6 +436,22 @@ def main():
     if abs(d_m) > DRIFT_MAX_HZ:
         raise km.MeasError(f"model run not settled: drift {d_m / 1e6:.4f} MHz")
     print(f"err_pct = {abs(f_m - f_tr) / f_tr * 100:.3f}")
+
+    # the band's corners, transistors against the model (review R24)
+    errs = []
+    for end, code, vc in BAND_ENDS:
+        f_t, d_t, _ = transistor_run(vdd, code, vc, f"tr_{end}")
+        f_b, d_b, _ = model_run(p, vdd, code, vc, f"model_{end}")
+        print(f"band_{end}_tr_f_mhz = {f_t / 1e6:.3f}")
+        print(f"band_{end}_tr_drift_mhz = {d_t / 1e6:.4f}")
+        print(f"band_{end}_model_f_mhz = {f_b / 1e6:.3f}")
+        for what, d_x in (("transistor", d_t), ("model", d_b)):
+            if abs(d_x) > DRIFT_MAX_HZ:
+                raise km.MeasError(f"{what} run at the band's {end} not settled: drift "
+                                   f"{d_x / 1e6:.4f} MHz")
+        errs.append(abs(f_b - f_t) / f_t * 100)
+        print(f"band_{end}_err_pct = {errs[-1]:.3f}")
+    print(f"band_err_pct = {km.worst(errs, 'max'):.3f}")
 
     code, done, err, t_end = model_search(p, vdd)
     print(f"cal_code = {code}")

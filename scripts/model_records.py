@@ -109,10 +109,10 @@ def main():
              f"Model parameters from the model bench of {a.about or a.run} (fitted on the extracted "
              "core with schematic bias, buffer and divider). Every figure below is from the "
              "model (model/kawvo_vco.va), not from transistors; the searches use Gear "
-             "integration, the frequencies the default. The KVCO variation comes from a cubic "
-             "C(vctrl) fitted at code 8 and applied to every code, so it can read higher than "
-             "the transistor kvco bench (row kvco_linearity): it records the model, not the "
-             "design."]
+             "integration, the frequencies the default. The KVCO variation comes from one cubic "
+             "C(vctrl), fitted on driven runs at code 8 and the running amplitude and applied "
+             "to every code; the transistor kvco bench (row kvco_linearity) reads codes 0, 8 "
+             "and 15 of the design. These tables record the model, not the design."]
     with ProcessPoolExecutor(max_workers=len(CORNERS)) as ex:
         parts = list(ex.map(corner_lines, [a.run] * 4, [a.out] * 4, CORNERS))
     failed = sum(ln.count(" | - | - | - | ") for part in parts for ln in part)

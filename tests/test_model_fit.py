@@ -132,6 +132,37 @@ def test_fundamental_refuses_window_outside():
         fit.fundamental(t, v, i, 400e6, 60e-9, 20)
 
 
+def test_window_capacitance_known():
+    t, v, i = driven(400e6, 1.1, -1.3e-3, 8.2e-12, cycles=60)
+    a, g, c, dc = fit.window_capacitance(t, v, i, 400e6, 140e-9, 40)
+    assert a == pytest.approx(1.1, rel=1e-4)
+    assert g == pytest.approx(-1.3e-3, rel=1e-3)
+    assert c == pytest.approx(8.2e-12, rel=1e-4)
+    assert abs(dc) < 1e-16
+
+
+@pytest.mark.parametrize("c1, c2", [(8.2e-12, 8.1e-12), (8.1e-12, 8.2e-12)])
+def test_window_capacitance_moving(c1, c2):
+    # C steps at the window's middle: C is the mean, dC the step with its sign
+    f = 400e6
+    ta, va, ia = driven(f, 1.0, 0.0, c1, phase=0.0, cycles=40)
+    tb, vb, ib = driven(f, 1.0, 0.0, c2, phase=0.0, cycles=40)
+    half = ta < 20 / f
+    t = ta
+    i = np.where(half, ia, ib)
+    v = np.where(half, va, vb)
+    a, g, c, dc = fit.window_capacitance(t, v, i, f, 39 / f, 38)
+    assert c == pytest.approx(0.5 * (c1 + c2), rel=2e-3)
+    assert dc == pytest.approx(c2 - c1, rel=0.05)
+
+
+@pytest.mark.parametrize("cycles", [3, 5, 0])
+def test_window_capacitance_refuses_odd(cycles):
+    t, v, i = driven(400e6, 1.0, 0.0, 8e-12)
+    with pytest.raises(fit.FitError):
+        fit.window_capacitance(t, v, i, 400e6, 20e-9, cycles)
+
+
 def test_running_amplitude_both_orders():
     a, k = fit.running_amplitude([0.8, 1.2], [-2.0e-3, -1.0e-3], -1.326e-3)
     assert a == pytest.approx(0.8 + 0.4 * 0.674, rel=1e-9)
