@@ -20,10 +20,11 @@ Runs named below:
   clone, empty HOME, 2026-12-25 17:19-18:28 UTC, SIGNOFF PASS), the same corners and netlists, with the
   model bench, the logic's flow and the pd bench with the logic as kit-cell transistors.
   Rows whose figures did not move since f7474ac keep that run's name.
-- **CI run of fedca89**: ``.ci/run`` in a fresh clone with an empty HOME, 2026-12-26 from
-  01:07 UTC, every locked corner, the core, buffer and divider drawn and extracted, the
-  bias schematic; SIGNOFF PASS for the four configurations (doc/ci_time.md). R18-R23 name
-  this run.
+- **CI run of dab3c46**: ``.ci/run`` in a fresh clone with an empty HOME, 2026-12-26
+  08:19-09:56 UTC, every locked corner, the core, buffer and divider drawn and extracted,
+  the bias schematic; SIGNOFF PASS for the four configurations (doc/ci_time.md). R18-R24
+  name this run. It repeats every figure of the CI run of fedca89 (2026-12-26 from 01:07
+  UTC), whose circuit is the same, and adds the model's row model_band_ends.
 - **crossings**: ``make crossings`` and ``make mismatch-ss-cold`` (records/crossings.toml,
   extracted core), recorded in doc/crossings.md.
 - **one-corner run**: ``signoff sim`` of one bench at one corner while the repair was made,
@@ -223,7 +224,7 @@ Runs named below:
      - wakef bench: full power-down and pd pulses of 20 ns, 300 ns and 1 us from a
        settled carrier; row wake_frequency; byp's asserted time after each release.
      - wakef.ferr_mhz 0.055-0.075 MHz (ff_hot worst); byp asserted 2.58-3.83 us after the
-       20 ns pulse against 2.58-3.86 us after a full power-down (CI run of fedca89)
+       20 ns pulse against 2.58-3.86 us after a full power-down (CI run of dab3c46)
    * - R19
      - The carrier drifted about 1 MHz over some 20 us after the bypass opened, through the
        slices' 0.26 uA of gate current in the 100 kOhm filter.
@@ -232,18 +233,22 @@ Runs named below:
        gate current); the DC servo is removed, and the benches of the running carrier
        solve to reltol 1e-5 with trtol 700 (doc/failures.md items 56, 57).
      - wakef bench (row wake_frequency), and its print of the tune window against the
-       settled carrier.
+       settled carrier; running bench (make running-carrier): the same print at codes 0
+       and 15, control 0.3 and 1.5 V.
      - the carrier stays within 0.075 MHz of its settled value from 1 us after release at
-       every corner; the tune window reads 0.059-0.075 MHz above it (CI run of fedca89);
-       at tt and 12.5 ps, 0.108 MHz; at control 0.3 V up to 0.25 MHz at tt (one-corner
-       runs, datasheet section 6.3): not within the 0.1 MHz aim at 0.3 V
+       every corner; the tune window reads 0.059-0.075 MHz above it (CI run of dab3c46);
+       at tt and 12.5 ps, 0.108 MHz. make running-carrier at the four corners (runs of
+       12338ff, datasheet section 6.3): the tune window 0.036-0.104 MHz above the settled
+       carrier, within the 0.1 MHz aim but for code 0 at 1.5 V at ss_cold (0.102) and
+       ss_hot (0.104), where the carrier still rises 0.003-0.006 MHz over the last
+       microsecond toward it
    * - R20
      - A bank bit switched off took about 1.3 us to bias its switch off.
      - low
      - vmid's pull-up 96 uA with a follower three times as wide; the drawn 0.42 um bit
        pull-up stays (a 4 um one gave 0.003 MHz on the schematic core and is not drawn).
      - codestep bench: live steps 1000 to 0111 and back at 0.9 V; row code_settle.
-     - codestep.ferr_mhz 0.004-0.055 MHz, ss_cold worst (CI run of fedca89)
+     - codestep.ferr_mhz 0.004-0.055 MHz, ss_cold worst (CI run of dab3c46)
    * - R21
      - CI spent 431 CPU minutes (68 minutes on 8 cores); on 2 cores it would need about
        215 minutes against the 120-minute limit.
@@ -254,8 +259,9 @@ Runs named below:
        between the window's halves at ss_cold. Not met: see doc/ci_time.md for each
        bench's CPU minutes and what is left to cut.
      - doc/ci_time.md from the CI run; the step study (doc/ci_time.md section 4).
-     - 482 CPU minutes in the spec phase, 79 min 37 s and 518 CPU minutes in all on 8 cores (CI run of fedca89):
-       not met
+     - 489 CPU minutes in the spec phase, 96 min 55 s and 565 CPU minutes in all on 8
+       cores (CI run of dab3c46; 518 CPU minutes before the model bench's R24 runs): not
+       met
    * - R22
      - The phase-noise estimate left out the varactor taps' noise (12.8-25.1 nV/rtHz at
        1 MHz on the slices' channel).
@@ -266,7 +272,7 @@ Runs named below:
        (doc/failures.md item 53) is proposed, not built; listed in signoff/pending.
      - pn bench, every corner (stretch row phase_noise).
      - pn.l1m_dbc -125.47 (ss_cold) to -123.03 dBc/Hz (ff_hot), tt -123.9; taps 2 and 3
-       -129.6 and -128.0 dBc/Hz at tt against the gates' -130.2 (CI run of fedca89):
+       -129.6 and -128.0 dBc/Hz at tt against the gates' -130.2 (CI run of dab3c46):
        stretch row missed
    * - R23
      - Magic counts met4 over met3 across each MIM's own area (84.03 aF/um2), which capm
@@ -277,12 +283,18 @@ Runs named below:
      - doc/extraction.md: extracted against schematic capacitance per net, the rule, the
        runs; core bench (signoff/core.toml).
      - 2.22 pF of Magic's 4.90 pF in the core was this term, 0.26 pF across the tank;
-       core_f0 377.1-412.3 MHz, code 8 at 0.9 V 392.9 MHz at tt (osc) (CI run of fedca89)
+       core_f0 377.1-412.3 MHz, code 8 at 0.9 V 392.9 MHz at tt (osc) (CI run of dab3c46)
    * - R24
      - The model's C(vctrl) is one cubic fitted at code 8: code 0 at 1.5 V reads 1.4%
        high and its KVCO variation 26.6% where the transistors read 7.4% (tt).
      - medium
-     - Not built in this cut: a C(vctrl) that follows the three slices, fitted from the
-       model bench's .ac runs. Listed in signoff/pending (model_band_ends).
-     - None yet: the model bench's comparison at the band's corners is to be added.
-     - open
+     - cv1-cv3 are fitted on the tank port driven at the running amplitude, one wake-up at
+       each control 0.3-1.5 V at code 8: the swing spreads each slice's step, which the
+       .ac C does not see (doc/failures.md item 59). One cubic still serves every code.
+     - model bench: the model against its own transistor runs at code 0, 1.5 V and code
+       15, 0.3 V, every corner; row model_band_ends (1 %).
+     - model.band_err_pct 0.203-0.281 %, ss_hot worst (CI run of dab3c46); at tt the
+       .ac cubic had given 1.39 % and the model's KVCO variation 26.7 / 25.3 / 24.5 % at
+       codes 0 / 8 / 15, the driven cubic 0.22 % and 7.1 / 7.8 / 8.6 % (one-corner runs);
+       doc/model_records.md from the CI run's fits: the model's KVCO variation 6.5-14.5 %
+       at codes 0, 8 and 15 against the kvco bench's 6.0-12.7 % (datasheet section 7.1)

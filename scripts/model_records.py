@@ -72,7 +72,7 @@ def corner_lines(run, out, c):
     d = os.path.abspath(os.path.join(run, "spec", "model", c))
     p = read_params(os.path.join(d, "kawvo_vco.params"))
     vdd = p.pop("vdd")
-    work = os.path.join(os.path.dirname(os.path.abspath(out)), "model_records", c)
+    work = os.path.abspath(os.path.join("build", "records", "model_records", c))
     os.makedirs(work, exist_ok=True)
     os.environ["SIGNOFF_DIR"] = work
     kv = kvco_table(p, vdd)

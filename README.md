@@ -16,9 +16,10 @@ calibrated by the band search in d_cosim; the band search goes through the kit's
 flow (flow/run_flow.sh); the power-down bench simulates the logic as kit-cell transistors.
 The carrier comes back on frequency after every release, a full power-down or a pd pulse
 of any length (rows wake_frequency and code_settle, datasheet section 6.3).
-`signoff/pending` lists what is not met: the stretch phase-noise estimate once the
-varactor taps' noise is counted, and the model's fit at the band's ends (review R24). CI
-does not yet meet its aim of 200 CPU minutes (doc/ci_time.md).
+The model also meets the transistors at the band's corners (row model_band_ends, review
+R24). `signoff/pending` lists what is not met: the stretch phase-noise estimate once the
+varactor taps' noise is counted. CI does not yet meet its aim of 200 CPU minutes
+(doc/ci_time.md).
 
 ## Block diagram
 
@@ -49,22 +50,21 @@ code is [f(0.3 V), f(1.5 V)].
 
 ## Results
 
-From the CI run of commit fedca89 (fresh clone, empty HOME, `.ci/run`, 2026-12-26 from
-01:07 UTC, on 8 cores; doc/ci_time.md): every corner of the lock and 10 seeded mismatch
-samples at tt. In `signoff/kawvo.toml` the core, the buffer and the divider are the drawn
-ones, extracted (Magic, capacitance only, the MIMs' shielded met4-met3 term taken out by
-scripts/mim_shield.py, the core's parallel fingers merged by layout/merge_fingers.py, each
-matched against its schematic by signoff); the bias is a schematic, so signoff labels
-every row of the whole macro "on the schematic". The model rows compare the Verilog-A
-model with that netlist; the logic rows are Icarus runs and the routed logic (ORFS). The
-tables are the ones signoff wrote (build/signoff/NAME/spec/table.md of that run). That run
-ended SIGNOFF PASS for the four configurations: every binding row was met at every locked corner, and the stretch row
-phase_noise was missed once the varactor taps' noise is counted (listed in
-`signoff/pending`), the three planted faults of kawvo.toml caught (the bank fault by
-cal_model, 14.6 MHz at ff_hot) and the core's layout fault caught. `.ci/run` exited 0
-after 79 min 37 s (508 CPU minutes). Commits after fedca89 change
-documents, the datasheet plots and their tests, and the MIM script's shared helpers (its
-netlists compared equal).
+From the CI run of commit dab3c46 (fresh clone, empty HOME, `.ci/run`, 2026-12-26
+08:19-09:56 UTC, on 8 cores; doc/ci_time.md): every corner of the lock and 10 seeded
+mismatch samples at tt. In `signoff/kawvo.toml` the core, the buffer and the divider are
+the drawn ones, extracted (Magic, capacitance only, the MIMs' shielded met4-met3 term taken
+out by scripts/mim_shield.py, the core's parallel fingers merged by
+layout/merge_fingers.py, each matched against its schematic by signoff); the bias is a
+schematic, so signoff labels every row of the whole macro "on the schematic". The model
+rows compare the Verilog-A model with that netlist; the logic rows are Icarus runs and the
+routed logic (ORFS). The tables are the ones signoff wrote (build/signoff/NAME/spec/table.md
+of that run). That run ended SIGNOFF PASS for the four configurations: every binding row
+was met at every locked corner, and the stretch row phase_noise was missed once the
+varactor taps' noise is counted (listed in `signoff/pending`), the three planted faults of
+kawvo.toml caught (the bank fault by cal_model, 14.6 MHz at ff_hot) and the core's layout
+fault caught. `.ci/run` exited 0 after 96 min 55 s (565 CPU minutes). Commits after
+dab3c46 change documents only (and the model records' working folder, outside CI).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -94,6 +94,7 @@ netlists compared equal).
 | Phase noise at 1 MHz offset, estimated from .noise (an estimate, not a periodic noise analysis) | at most -125 | -123.03 | dBc/Hz | ff_hot | -125.47 | -123.03 | missed on the schematic (stretch) |
 | Largest distance of the carrier from its settled frequency from 1 us after release, full power-down and pd pulses of 20 ns, 300 ns and 1 us | at most 0.25 | 0.074957 | MHz | ff_hot | 0.05487 | 0.074957 | met on the schematic |
 | Distance of the carrier 400 ns after a live code step (1000 to 0111 and back) from its settled value after that step | at most 0.25 | 0.054726 | MHz | ss_cold | 0.0038144 | 0.054726 | met on the schematic |
+| Model frequency against its own transistor runs at the band's corners, code 0 at 1.5 V and code 15 at 0.3 V | at most 1 | 0.281 | % | ss_hot | 0.203 | 0.281 | met on the schematic |
 | Largest gate-oxide voltage of the varactor slices (gate to channel), the off bank switches and the pair, code 0, control 0.3 V | at most 1.98 | 1.8786 | V | ss_cold | 1.7086 | 1.8786 | met on the schematic |
 
 The core alone (`signoff/core.toml`, same run, kind analog: DRC in Magic and KLayout 0
@@ -165,7 +166,8 @@ installs what it uses, builds, runs `make test`, runs the four configurations an
 `signoff/pending`. Runs outside CI, with their results recorded: `make reach`,
 `make crossings`, `make mismatch-ss-cold` (doc/crossings.md), `make review-runs`,
 `make model-records` (the model's KVCO over every code and its search over the coil's
-spread, doc/model_records.md), `make flow` (the logic's flow alone).
+spread, doc/model_records.md), `make running-carrier` (the tune window against the settled
+running carrier, datasheet section 6.3), `make flow` (the logic's flow alone).
 
 ## Layout of the repository
 

@@ -6,7 +6,7 @@
 
 Every figure is from simulation (ngspice 45, SKY130 `libs.tech/combined`; Icarus for the
 logic); nothing is measured silicon. Unless a line names another run, figures come from the
-CI run of commit fedca89 (2026-12-26, fresh clone, `.ci/run`, doc/ci_time.md), whose
+CI run of commit dab3c46 (2026-12-26, fresh clone, `.ci/run`, doc/ci_time.md), whose
 sign-off table is in README.md. In that run the core (kawvo_core with its tank), the buffer
 and the divider are drawn and extracted (capacitance only); the bias is a schematic.
 
@@ -104,33 +104,34 @@ then the band search, the model, wake-up and power-down.
 
 | row | limit | worst | where | from | run |
 |---|---|---|---|---|---|
-| tune_cover: 390-410 MHz inside some code's band, 0.3-1.5 V (smallest inside margin) | >= 0 MHz | 6.739 MHz | ss_hot | extracted core, buffer, divider; schematic bias | CI fedca89 |
-| kvco_linearity: local KVCO against the band's mean, 0.4-1.4 V | <= 30 % | 12.7 % | ss_cold | extracted core, buffer, divider; schematic bias | CI fedca89 |
-| main_typical: div4 at code 8, 0.9 V | 96-104 MHz | 98.23 MHz | tt | extracted core, buffer, divider; schematic bias | CI fedca89 |
-| main_corners: div4 at code 8, 0.9 V | 88-112 MHz | 93.78 MHz | ss_hot | extracted core, buffer, divider; schematic bias | CI fedca89 |
-| buf_swing: each output into the divider + 100 fF, codes 0 and 15 | >= 1.2 V pp | 1.756 V | ss_hot code=15 | extracted core, buffer, divider; schematic bias | CI fedca89 |
-| buf_duty: each output, codes 0 and 15 | 45-55 % | 48.1 % | ff_hot code=0 | extracted core, buffer, divider; schematic bias | CI fedca89 |
-| buf_duty_mismatch: 10 seeded samples at tt | 45-55 % | 48.78 % | tt sample 4 | extracted core, buffer, divider; schematic bias | CI fedca89 |
-| div_ratio: div4 period over outp period | 3.99-4.01 | 4 | ff_hot code=0 | extracted core, buffer, divider; schematic bias | CI fedca89 |
-| run_power: code 8, 0.9 V | <= 6.5 mW | 3.47 mW | tt | extracted core, buffer, divider; schematic bias | CI fedca89 |
-| tail_saturation: tail V_SD over V_SD,sat while running | >= 0 mV | 71.61 mV | ss_hot | extracted core, buffer, divider; schematic bias | CI fedca89 |
-| gate_oxide (project's row): slices, off bank switches, pair; code 0, 0.3 V | <= 1.98 V | 1.879 V | ss_cold | extracted core, buffer, divider; schematic bias | CI fedca89 |
-| buf_loop_pm: buffer self-bias loop | >= 60 deg | 74.35 deg | ss_cold | schematic buffer (loop bench) | CI fedca89 |
-| vvar_loop_pm: varactor gate-bias follower with its load | >= 60 deg | 63.99 deg | ff_hot | schematic bias and tank (loop bench) | CI fedca89 |
-| phase_noise (stretch): 1 MHz offset, ESTIMATE from .noise with the taps' term (missed) | <= -125 dBc/Hz | -123 dBc/Hz | ff_hot | extracted core, buffer, divider; schematic bias | CI fedca89 |
-| search_band: 400 MHz inside the chosen code's band, 16-cycle search | >= 0 MHz | 7.389 MHz | ff_hot | extracted core, buffer, divider; schematic bias; logic RTL in d_cosim | CI fedca89 |
-| logic_bench: failed checks of the self-checking bench | 0 | 0 | tt | RTL, Icarus | CI fedca89 |
-| logic_reset: output bits unknown after reset | 0 | 0 | tt | RTL, Icarus | CI fedca89 |
-| logic_setup: worst setup slack, slow and fast, 5 % derate | >= 0 ns | 0.6783 ns | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | routed logic, sky130_fd_sc_hd (ORFS) | CI fedca89 |
-| logic_hold: worst hold slack, slow and fast, 5 % derate | >= 0 ns | 0.2391 ns | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | routed logic, sky130_fd_sc_hd (ORFS) | CI fedca89 |
-| logic_route: routing, antenna and DRC violations | 0 | 0 | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | routed logic, sky130_fd_sc_hd (ORFS) | CI fedca89 |
-| model_match: model against transistors, code 8, 0.9 V | <= 1 % | 0.231 % | ss_cold | Verilog-A model against the extracted core, buffer, divider; schematic bias | CI fedca89 |
-| cal_model: model, 128-cycle search, distance from 400 MHz at 0.9 V | <= 4 MHz | 2.907 MHz | ss_cold | Verilog-A model; logic RTL in d_cosim | CI fedca89 |
-| wake_t90: release to the envelope staying >= 90 % of settled, codes 0 and 15 | <= 1000 ns | 177.3 ns | ss_cold code=15 | extracted core, buffer, divider; schematic bias | CI fedca89 |
-| buf_startup: release to both outputs 1.2 V pp at 45-55 % | <= 1000 ns | 177.8 ns | ss_cold code=15 | extracted core, buffer, divider; schematic bias | CI fedca89 |
-| pd_current: every pin of the macro and kawvo_cal in power-down, 85 C, clk_ref running | <= 1 uA | 0.223 uA | ff_hot temp=85 | extracted core, buffer, divider; schematic bias, logic as kit-cell transistors | CI fedca89 |
-| wake_frequency (project's row): carrier from its settled value from 1 us after release, full power-down and pd pulses of 20 ns, 300 ns, 1 us | <= 0.25 MHz | 0.07496 MHz | ff_hot | extracted core, buffer, divider; schematic bias | CI fedca89 |
-| code_settle (project's row): carrier 400 ns after a live step 1000 to 0111 and back | <= 0.25 MHz | 0.05473 MHz | ss_cold | extracted core, buffer, divider; schematic bias | CI fedca89 |
+| tune_cover: 390-410 MHz inside some code's band, 0.3-1.5 V (smallest inside margin) | >= 0 MHz | 6.739 MHz | ss_hot | extracted core, buffer, divider; schematic bias | CI dab3c46 |
+| kvco_linearity: local KVCO against the band's mean, 0.4-1.4 V | <= 30 % | 12.7 % | ss_cold | extracted core, buffer, divider; schematic bias | CI dab3c46 |
+| main_typical: div4 at code 8, 0.9 V | 96-104 MHz | 98.23 MHz | tt | extracted core, buffer, divider; schematic bias | CI dab3c46 |
+| main_corners: div4 at code 8, 0.9 V | 88-112 MHz | 93.78 MHz | ss_hot | extracted core, buffer, divider; schematic bias | CI dab3c46 |
+| buf_swing: each output into the divider + 100 fF, codes 0 and 15 | >= 1.2 V pp | 1.756 V | ss_hot code=15 | extracted core, buffer, divider; schematic bias | CI dab3c46 |
+| buf_duty: each output, codes 0 and 15 | 45-55 % | 48.1 % | ff_hot code=0 | extracted core, buffer, divider; schematic bias | CI dab3c46 |
+| buf_duty_mismatch: 10 seeded samples at tt | 45-55 % | 48.78 % | tt sample 4 | extracted core, buffer, divider; schematic bias | CI dab3c46 |
+| div_ratio: div4 period over outp period | 3.99-4.01 | 4 | ff_hot code=0 | extracted core, buffer, divider; schematic bias | CI dab3c46 |
+| run_power: code 8, 0.9 V | <= 6.5 mW | 3.47 mW | tt | extracted core, buffer, divider; schematic bias | CI dab3c46 |
+| tail_saturation: tail V_SD over V_SD,sat while running | >= 0 mV | 71.61 mV | ss_hot | extracted core, buffer, divider; schematic bias | CI dab3c46 |
+| gate_oxide (project's row): slices, off bank switches, pair; code 0, 0.3 V | <= 1.98 V | 1.879 V | ss_cold | extracted core, buffer, divider; schematic bias | CI dab3c46 |
+| buf_loop_pm: buffer self-bias loop | >= 60 deg | 74.35 deg | ss_cold | schematic buffer (loop bench) | CI dab3c46 |
+| vvar_loop_pm: varactor gate-bias follower with its load | >= 60 deg | 63.99 deg | ff_hot | schematic bias and tank (loop bench) | CI dab3c46 |
+| phase_noise (stretch): 1 MHz offset, ESTIMATE from .noise with the taps' term (missed) | <= -125 dBc/Hz | -123 dBc/Hz | ff_hot | extracted core, buffer, divider; schematic bias | CI dab3c46 |
+| search_band: 400 MHz inside the chosen code's band, 16-cycle search | >= 0 MHz | 7.389 MHz | ff_hot | extracted core, buffer, divider; schematic bias; logic RTL in d_cosim | CI dab3c46 |
+| logic_bench: failed checks of the self-checking bench | 0 | 0 | tt | RTL, Icarus | CI dab3c46 |
+| logic_reset: output bits unknown after reset | 0 | 0 | tt | RTL, Icarus | CI dab3c46 |
+| logic_setup: worst setup slack, slow and fast, 5 % derate | >= 0 ns | 0.6783 ns | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | routed logic, sky130_fd_sc_hd (ORFS) | CI dab3c46 |
+| logic_hold: worst hold slack, slow and fast, 5 % derate | >= 0 ns | 0.2391 ns | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | routed logic, sky130_fd_sc_hd (ORFS) | CI dab3c46 |
+| logic_route: routing, antenna and DRC violations | 0 | 0 | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | routed logic, sky130_fd_sc_hd (ORFS) | CI dab3c46 |
+| model_match: model against transistors, code 8, 0.9 V | <= 1 % | 0.231 % | ss_cold | Verilog-A model against the extracted core, buffer, divider; schematic bias | CI dab3c46 |
+| cal_model: model, 128-cycle search, distance from 400 MHz at 0.9 V | <= 4 MHz | 2.907 MHz | ss_cold | Verilog-A model; logic RTL in d_cosim | CI dab3c46 |
+| wake_t90: release to the envelope staying >= 90 % of settled, codes 0 and 15 | <= 1000 ns | 177.3 ns | ss_cold code=15 | extracted core, buffer, divider; schematic bias | CI dab3c46 |
+| buf_startup: release to both outputs 1.2 V pp at 45-55 % | <= 1000 ns | 177.8 ns | ss_cold code=15 | extracted core, buffer, divider; schematic bias | CI dab3c46 |
+| pd_current: every pin of the macro and kawvo_cal in power-down, 85 C, clk_ref running | <= 1 uA | 0.223 uA | ff_hot temp=85 | extracted core, buffer, divider; schematic bias, logic as kit-cell transistors | CI dab3c46 |
+| wake_frequency (project's row): carrier from its settled value from 1 us after release, full power-down and pd pulses of 20 ns, 300 ns, 1 us | <= 0.25 MHz | 0.07496 MHz | ff_hot | extracted core, buffer, divider; schematic bias | CI dab3c46 |
+| code_settle (project's row): carrier 400 ns after a live step 1000 to 0111 and back | <= 0.25 MHz | 0.05473 MHz | ss_cold | extracted core, buffer, divider; schematic bias | CI dab3c46 |
+| model_band_ends (project's row): model against its own transistor runs, code 0 at 1.5 V and code 15 at 0.3 V | <= 1 % | 0.281 % | ss_hot | Verilog-A model against the extracted core, buffer, divider; schematic bias | CI dab3c46 |
 
 The core alone (signoff/core.toml, same run): tank frequency at code 8 and 0.9 V within
 352-448 MHz, 377.1 MHz worst (ss_cold), 412.3 MHz at ff_hot; DRC 0 errors in Magic and
@@ -261,7 +262,7 @@ system's reference must be off.
 
 Current into every pin at 85 C, the macro and kawvo_cal together (pd bench: the logic as
 kit-cell transistors, clk_ref running at 10 MHz, codes 0000 and 1111 held by the logic; the
-worse code; each column its worse code; CI run of fedca89):
+worse code; each column its worse code; CI run of dab3c46):
 
 | corner | macro (uA) | logic (uA) | every pin (uA) |
 |---|---|---|---|
@@ -281,7 +282,7 @@ input. The plan budgets the macro 0.4 uA and the logic 0.6 uA of the 1 uA.
 On pd falling (the system's reference turning on with it): the fast-start path charges the
 tail gate, the kick-start clamp lets go about 30 ns after the tail conducts and leaves a
 differential kick that starts the carrier, and the buffer's self-bias settles. The wake
-bench starts powered down with no seed; its figures in the CI run of fedca89, times from
+bench starts powered down with no seed; its figures in the CI run of dab3c46, times from
 release:
 
 | corner, code | first gain (ns) | envelope at 90 % (ns) | outputs good (ns) | settled amplitude (V peak) |
@@ -308,7 +309,7 @@ the run's settled frequency, counted from 1 us after each release. The settled f
 the mean over the run's last microsecond, which must drift by less than 0.02 MHz or the run
 fails. The run also prints how long byp stays asserted after each release and the
 frequency that tune and kvco read (750-820 ns after release, bypass on) less the settled
-one. Results of the CI run of fedca89 (extracted core, buffer and divider, schematic bias):
+one. Results of the CI run of dab3c46 (extracted core, buffer and divider, schematic bias):
 
 | corner | ferr_mhz (limit 0.25) | byp after 20 ns pulse / full power-down (us) | tune window less settled (MHz) | settled (MHz) | last-us drift (MHz) |
 |---|---|---|---|---|---|
@@ -323,21 +324,54 @@ gate settling about 1 mV below vtd through the 3 MOhm. The bench solves to relto
 trtol 700 and a 50 ps step (doc/failures.md items 56 and 57). At tt, the same run at
 12.5 ps (52 CPU min, one-corner run) gave ferr_mhz 0.108, the tune window +0.108 MHz and a
 settled frequency of 393.80 MHz: the figure moves by 0.037 MHz with the step, and the
-trapezoidal rule's own error of 0.41 MHz cancels in it. At control 0.3 V the bypass's
-opening moves the carrier further: in a one-corner run with live code steps at reltol
-1e-5 (doc/ci_time.md section 3) the codes read after it lay up to 0.25 MHz (tt) and
-0.15 MHz (ss_cold) below those read before it, so the tune bench's 0.3 V band ends sit up
-to about 0.25 MHz above the running carrier's.
+trapezoidal rule's own error of 0.41 MHz cancels in it.
+
+The band ends are read in the same bypassed window. The running bench (`make
+running-carrier`, no row) wakes the macro once at codes 0 and 15 and control 0.3 and 1.5 V,
+runs 7 us at reltol 1e-5 and prints the same figures as wakef (extracted core, buffer and
+divider, schematic bias; runs of 12338ff, whose circuit is that of the CI run):
+
+| corner | bypass opens (us) | code | control (V) | settled carrier (MHz) | drift over the last us (MHz) | tune window less settled (MHz) | largest distance from 1 us (MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 3.07 | 0 | 0.3 | 425.32 | 0.003 | 0.075 | 0.071 |
+| tt | 3.07 | 0 | 1.5 | 451.56 | 0.006 | 0.089 | 0.084 |
+| tt | 3.07 | 15 | 0.3 | 354.82 | 0.002 | 0.053 | 0.053 |
+| tt | 3.07 | 15 | 1.5 | 370.55 | 0.004 | 0.058 | 0.058 |
+| ss_cold | 3.73 | 0 | 0.3 | 408.61 | 0.002 | 0.085 | 0.069 |
+| ss_cold | 3.73 | 0 | 1.5 | 433.92 | 0.006 | 0.102 | 0.084 |
+| ss_cold | 3.73 | 15 | 0.3 | 338.52 | 0.002 | 0.052 | 0.050 |
+| ss_cold | 3.73 | 15 | 1.5 | 353.66 | 0.004 | 0.036 | 0.059 |
+| ss_hot | 3.86 | 0 | 0.3 | 408.61 | 0.002 | 0.065 | 0.053 |
+| ss_hot | 3.86 | 0 | 1.5 | 430.74 | 0.003 | 0.104 | 0.059 |
+| ss_hot | 3.86 | 15 | 0.3 | 338.81 | 0.002 | 0.043 | 0.042 |
+| ss_hot | 3.86 | 15 | 1.5 | 352.26 | 0.003 | 0.069 | 0.044 |
+| ff_hot | 2.58 | 0 | 0.3 | 443.78 | 0.005 | 0.075 | 0.074 |
+| ff_hot | 2.58 | 0 | 1.5 | 471.19 | 0.008 | 0.084 | 0.082 |
+| ff_hot | 2.58 | 15 | 0.3 | 372.81 | 0.003 | 0.054 | 0.054 |
+| ff_hot | 2.58 | 15 | 1.5 | 389.31 | 0.004 | 0.055 | 0.055 |
+
+The tune window stands 0.036-0.104 MHz above the settled carrier: within 0.1 MHz but for
+code 0 at 1.5 V at ss_cold (0.102 MHz) and ss_hot (0.104 MHz). Against the band's 6.7 MHz
+of cover margin (tune_cover) this is a reading offset, not a gap.
+
+After the opening, vvar sits 0.3-0.5 mV low and comes back through the 100 kOhm with a
+time constant of about 5 us (the same runs with vvar saved, decks under build/exp, tt and
+ss_cold), so each settled figure is still rising by 0.002-0.008 MHz over its last
+microsecond toward the tune window. A first cut of this check, with live code steps read
+470 ns after each step, had put the 0.3 V band ends up to 0.25 MHz above the running
+carrier: with the bypass open, each step starts such a 5 us recovery, and those windows
+were read inside it.
 
 The carrier's frequency against time after release, at tt, for the full power-down and
-the 20 ns pulse (CI run of fedca89):
+the 20 ns pulse (waveforms of the CI run of fedca89, whose figures the CI run of dab3c46
+repeats):
 
 ![carrier after release](img/wake_frequency.png)
 
 The codestep bench steps the code live from 1000 to 0111 at 4.5 us (the bypass open) and
 back at 6.5 us, and reads the carrier in the 40-cycle window that starts 400 ns after each
 step against that step's settled value (taken as in wakef). Its figure is the larger error
-of the two steps (CI run of fedca89, extracted blocks):
+of the two steps (CI run of dab3c46, extracted blocks):
 
 | corner | ferr_mhz (limit 0.25) | step to 0111 / back to 1000 (MHz) |
 |---|---|---|
@@ -375,7 +409,7 @@ and divider) in the same run, never from the oscillation that the model is compa
 | parameters | simulation | what it sees |
 |---|---|---|
 | cfix, cb0..cb3 | .ac admittance of the tank port, coil removed, pd low, codes 0-15 at 0.9 V, 400 MHz | the small-signal C per code, pair, buffer and wiring included |
-| cv1, cv2, cv3 | the same at code 8, control 0.3-1.5 V | the varactors' C(vctrl) |
+| cv1, cv2, cv3 | tank port driven at the running amplitude and the .ac resonance, code 8, one wake-up at each control 0.3, 0.6, 0.9, 1.2, 1.5 V, read at 1.0-1.1 us | the varactors' large-signal C(vctrl): the swing spreads each slice's step |
 | vlim | DC sweep of the tank port, -1.2 to 1.2 V, code 8 | the shape of the DC-coupled NMOS pair's tanh |
 | dcls | tank port driven at 0.8 and 1.2 V peak after a wake-up like the benches', C at the amplitude where the drive's conductance equals -gc | the large-signal C at the running amplitude, less the .ac C |
 | gl, isat | the conductances of those two driven runs | the loss and the pair's strength at 400 MHz |
@@ -385,18 +419,38 @@ alone (isat about 0.65 mA); the tanh's strength comes from the driven runs (abou
 The model's small-signal conductance (gl + gc - isat/vlim) is therefore about twice the
 .ac figure: it sets the model's start-up growth, not its frequency or amplitude. A fit
 taken at the DC operating point instead of after a wake-up ran 1.6 % slow
-(doc/failures.md items 45 and 46).
+(doc/failures.md items 45 and 46). The .ac C(vctrl) at code 8 falls 0.54 pF from 0.9 to
+1.5 V where the driven C falls 0.39 pF (tt): a cubic fitted on the .ac C put the band's top
+corner 1.39 % high and read a KVCO variation of about 25 % at every code (doc/failures.md
+item 59). The bench prints the .ac cubic beside the driven one.
+
+Besides model_match at code 8 and 0.9 V, the bench runs the transistors and the model at
+the band's corners, code 0 at 1.5 V and code 15 at 0.3 V (row model_band_ends, at most 1 %).
+
+KVCO variation over 0.4-1.4 V, model (doc/model_records.md, from the fits of the CI run of
+dab3c46) against the transistors (kvco bench, same run), codes 0 / 8 / 15, in %:
+
+| corner | model | transistors |
+|---|---|---|
+| tt | 7.1 / 7.8 / 8.6 | 6.5 / 6.6 / 7.0 |
+| ss_cold | 12.4 / 13.7 / 14.5 | 10.5 / 11.6 / 12.7 |
+| ss_hot | 6.5 / 7.7 / 8.4 | 6.2 / 6.0 / 7.0 |
+| ff_hot | 9.9 / 8.7 / 7.9 | 9.1 / 9.5 / 9.1 |
+
+The model's 128-cycle search ends within 2.91 MHz of 400 MHz over the coil's L spread of
+-6 to +6 % at every corner (28 searches, doc/model_records.md).
 
 ### 7.2 Fitted values
 
-The model bench of the CI run of fedca89 fitted these values and printed these figures
+The model bench of the CI run of dab3c46 fitted these values and printed these figures
 (every one also printed with its source simulation in the bench's log):
 
 | parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | cfix (pF) | 6.684 | 7.244 | 7.257 | 6.123 |
 | cb0, cb1, cb2, cb3 (pF) | 0.206, 0.413, 0.826, 1.653 | 0.234, 0.468, 0.936, 1.871 | 0.233, 0.466, 0.932, 1.864 | 0.181, 0.362, 0.724, 1.448 |
-| cv1 (pF/V), cv2 (pF/V^2), cv3 (pF/V^3) | -0.966, -0.071, 0.306 | -1.205, -0.027, 0.512 | -0.902, -0.037, 0.253 | -0.805, -0.080, 0.202 |
+| cv1 (pF/V), cv2 (pF/V^2), cv3 (pF/V^3), driven | -0.720, 0.049, 0.126 | -0.798, 0.094, 0.157 | -0.702, 0.047, 0.114 | -0.655, 0.022, 0.112 |
+| the same from the .ac C (not used) | -0.966, -0.071, 0.306 | -1.205, -0.027, 0.512 | -0.902, -0.037, 0.253 | -0.805, -0.080, 0.202 |
 | dcls (pF) | -0.137 | -0.162 | -0.125 | -0.101 |
 | gl (mS) | 0.780 | 0.780 | 0.898 | 0.761 |
 | isat (mA) | 1.773 | 1.719 | 1.794 | 1.778 |
@@ -405,13 +459,17 @@ The model bench of the CI run of fedca89 fitted these values and printed these f
 | transistors: f (MHz), amplitude (V peak) | 393.371, 1.082 | 376.597, 1.055 | 375.512, 1.033 | 412.000, 1.091 |
 | model: f (MHz), amplitude (V peak) | 392.595, 1.064 | 375.726, 1.034 | 374.852, 1.016 | 411.307, 1.076 |
 | model_match err_pct (%) | 0.197 | 0.231 | 0.176 | 0.168 |
+| code 0 at 1.5 V: transistors, model (MHz) | 452.215, 452.796 | 434.479, 435.133 | 431.334, 432.545 | 471.916, 472.312 |
+| code 15 at 0.3 V: transistors, model (MHz) | 355.173, 354.375 | 338.837, 337.971 | 339.123, 338.427 | 373.212, 372.454 |
+| model_band_ends band_err_pct (%) | 0.225 | 0.256 | 0.281 | 0.203 |
 | model search: code, f at 0.9 V (MHz) | 6, 402.851 | 3, 402.907 | 3, 401.714 | 10, 401.704 |
 | cal_ferr_mhz (MHz) | 2.851 | 2.907 | 1.714 | 1.704 |
 
 ## 8. Curves
 
 Made by `python3 scripts/plot_datasheet.py RUN/spec` (`make datasheet-plots`) from the
-waveforms of the CI run of fedca89 (extracted core, buffer and divider, schematic bias).
+waveforms of the CI run of fedca89 (extracted core, buffer and divider, schematic bias),
+whose figures the CI run of dab3c46 repeats.
 
 Every code's band, control 0.3 to 1.5 V, at each corner (tune bench; grey: 390-410 MHz):
 
@@ -454,20 +512,21 @@ stage 2 above stage 1, the header, PD inverter and div4 hold-low above the dummy
   wire load stands for it beyond the code pins' 10 fF estimates.
 - A 4 um bank-bit pull-up would settle a live code step ten times closer (section 6.3); the
   drawn 0.42 um one meets code_settle with a margin of four and stays.
-- CI takes about 500 CPU minutes against its aim of 200 (doc/ci_time.md section 3), so it
+- CI takes about 565 CPU minutes against its aim of 200 (doc/ci_time.md section 3), so it
   would not finish within its 120-minute limit on a 2-core machine.
-- The crossings (doc/crossings.md), the model records (doc/model_records.md), each band's
-  reach about 0.9 V (`make reach`) and the varactor C-V (`make review-runs`) were not run
-  again after the bias repairs of R18-R20 and the drawn buffer and divider.
+- The crossings (doc/crossings.md), each band's reach about 0.9 V (`make reach`) and the
+  varactor C-V (`make review-runs`) were not run again after the bias repairs of R18-R20
+  and the drawn buffer and divider. The model records (doc/model_records.md) are from the
+  fits of the CI run of dab3c46.
 - The logic's power-down share comes from the kit's SPICE cells, whose leakage is 30-50
   times below the kit's Liberty tables (dfrtp_1: 0.56 nA in SPICE at ff, 100 C, 1.95 V
   against 18 nA in sky130_fd_sc_hd__ff_100C_1v95; one-cell runs). At the Liberty's
   figures the logic's 50 flip-flops alone would draw about 0.9 uA at that corner, beyond
   the locked corners' 1.89 V and 85 C; the row is judged on the SPICE cells.
 - The model is a frequency model: its small-signal conductance is about twice the macro's
-  (its growth at start-up is faster), and its C(vctrl) is one cubic fitted at code 8, which
-  misses the transistors' tuning curve at the band's ends by up to 1.4% (review R24, listed
-  in signoff/pending; section 7; doc/model_records.md).
+  (its growth at start-up is faster), and its C(vctrl) is one cubic fitted on driven runs
+  at code 8, applied to every code; at the band's corners it stands within 0.281 % of
+  the transistors (row model_band_ends, section 7).
 - The extraction that the benches simulate leaves out Magic's met4-over-met3 term across
   each MIM's own area, which the capm plate shields in silicon (doc/extraction.md); the
   plates' fringe stays in.

@@ -347,9 +347,9 @@ schematic runs (ngspice 45, SKY130 `libs.tech/combined`) unless a line says othe
    release.
 59. **The model's tuning curve missed the transistors' at the band's ends** (review R24).
    Cause: cv1-cv3 were a cubic fitted to the .ac C(vctrl) at code 8, the small-signal C at
-   the operating point; in the running tank each slice's gate swings about 0.45 V peak, which
-   spreads each slice's step, so the large-signal C falls by 0.39 pF from 0.9 to 1.5 V
-   where the .ac C falls by 0.54 pF (tt, code 8). At tt the model put code 0 at 1.5 V at
+   the operating point; in the running tank each slice's gate swings about 0.45 V peak,
+   which spreads each slice's step, so the large-signal C falls by 0.39 pF from 0.9 V to
+   1.5 V where the .ac C falls by 0.54 pF (tt, code 8). At tt the model put code 0 at 1.5 V at
    458.49 MHz against the transistors' 452.22 (1.39%), code 15 at 0.3 V at 353.22 against
    355.17 (0.55%), and read a KVCO variation of 26.7, 25.3 and 24.5% at codes 0, 8 and 15
    over 0.4-1.4 V. Fix: cv1-cv3 are fitted on five runs with the tank port driven at the
@@ -358,7 +358,7 @@ schematic runs (ngspice 45, SKY130 `libs.tech/combined`) unless a line says othe
    model_band_ends, 1%). At tt: 0.13 and 0.22%, and a KVCO variation of 7.1, 7.8 and 8.6%
    (one-corner runs, the model's curve from the same fit). A first cut stepped the control
    every 250 ns within one driven run: the control's path to the slices is too slow for
-   that (C still moving 30 fF in 25 ns at the end of each step). A second cut read each
-   run at 750-850 ns: at ss_cold and 1.5 V vvar still came back from a 0.15 V excursion
-   that the forced swing starts (C moved 21 fF between the window's halves); the window is
-   at 1.0-1.1 us, where it moves under 5 fF.
+   that (C still moving 30 fF in 25 ns at the end of each step). A second cut read each run
+   at 750-850 ns: at ss_cold and 1.5 V vvar still came back from a 0.15 V excursion that
+   the forced swing starts (C moved 21 fF between the window's halves); the window is at
+   1.0-1.1 us, where it moves under 5 fF.
