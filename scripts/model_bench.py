@@ -49,6 +49,30 @@ def wr(name):
     return km.read_wrdata(os.path.join(env("SIGNOFF_DIR"), name))
 
 
+def driven_control(step, t_stop, name):
+    """The .control block of a run whose tank port is driven through vdr1: the tank's
+    voltage and the current into it, written to name.dat."""
+    return f""".control
+set num_threads=1
+save v(tankp) v(tankn) i(vdr1)
+tran {step} {t_stop * 1e9:g}n
+let imac = -i(vdr1)
+let vtank = v(tankp) - v(tankn)
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.dat vtank imac
+.endc
+.end
+"""
+
+
+def driven_read(name):
+    """(t, v, i) of a driven run's name.dat."""
+    d = wr(f"{name}.dat")
+    return (d[next(iter(d))], km.vector(d, "vtank", f"{name}.dat"),
+            km.vector(d, "imac", f"{name}.dat"))
+
+
 def bits(code, vdd):
     return [vdd * ((code >> k) & 1) for k in range(4)]
 
@@ -141,23 +165,10 @@ def drive_fit(vdd, f):
     deck += macro(vdd, CODE_M, VREF, wake(vdd), False)
     deck += f"""vdr1 tankp tmid dc 0 sin(0 {A1} {f:.6g} 0)
 vdr2 tmid tankn dc 0 sin(0 {A2 - A1:.6g} {f:.6g} {td:.9g})
-.control
-set num_threads=1
-save v(tankp) v(tankn) i(vdr1)
-tran 20p {T_DRV * 1e9:g}n
-let imac = -i(vdr1)
-let vtank = v(tankp) - v(tankn)
-set wr_singlescale
-set wr_vecnames
-wrdata fit_drive.dat vtank imac
-.endc
-.end
 """
+    deck += driven_control("20p", T_DRV, "fit_drive")
     run("fit_drive.sp", deck)
-    d = wr("fit_drive.dat")
-    t = d[next(iter(d))]
-    v = km.vector(d, "vtank", "fit_drive.dat")
-    i = km.vector(d, "imac", "fit_drive.dat")
+    t, v, i = driven_read("fit_drive")
     n = int(T_WIN * f)
     out = []
     for t_end in (td, T_DRV):
@@ -180,24 +191,10 @@ def drive_vc_fit(vdd, f, amp):
         name = f"fit_vc_{vc:g}"
         deck = f"Kawvo model bench: tank driven at the running amplitude, {vc:g} V\n"
         deck += macro(vdd, CODE_M, vc, wake(vdd), False)
-        deck += f"""vdr1 tankp tankn dc 0 sin(0 {amp:.6g} {f:.6g} 0)
-.control
-set num_threads=1
-save v(tankp) v(tankn) i(vdr1)
-tran 50p {T_VC * 1e9:g}n
-let imac = -i(vdr1)
-let vtank = v(tankp) - v(tankn)
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.dat vtank imac
-.endc
-.end
-"""
+        deck += f"vdr1 tankp tankn dc 0 sin(0 {amp:.6g} {f:.6g} 0)\n"
+        deck += driven_control("50p", T_VC, name)
         run(f"{name}.sp", deck)
-        d = wr(f"{name}.dat")
-        t = d[next(iter(d))]
-        v = km.vector(d, "vtank", f"{name}.dat")
-        i = km.vector(d, "imac", f"{name}.dat")
+        t, v, i = driven_read(name)
         a, g, c, dc = fit.window_capacitance(t, v, i, f, T_VC - 1e-9, n)
         out.append((vc, a, g, c, abs(dc)))
     return out

@@ -64,7 +64,9 @@ was met at every locked corner, and the stretch row phase_noise was missed once 
 varactor taps' noise is counted (listed in `signoff/pending`), the three planted faults of
 kawvo.toml caught (the bank fault by cal_model, 14.6 MHz at ff_hot) and the core's layout
 fault caught. `.ci/run` exited 0 after 96 min 55 s (565 CPU minutes). Commits after
-dab3c46 change documents only (and the model records' working folder, outside CI).
+dab3c46 change documents, the model records' working folder (outside CI) and one helper
+of scripts/model_bench.py for its driven decks, whose decks and printed figures were
+replayed against that run's decks and logs at the four corners and came out identical.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
