@@ -13,7 +13,6 @@ Kawvo loop bench: loop gains of the buffer's self-bias and the vvar follower
 .param vcm=0.75
 .param rs=290
 .param vctrl=0.9
-.csparam vbyp_on={vdd}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -36,29 +35,39 @@ Lbrk mid rfo 1e6
 Cinj rfo inj 1
 Vinj inj 0 DC 0 AC 1
 
-* 2. vvar follower on a running kawvo_bias's vtail and taps, its input at 0.35 vctrl
-* through 0.68 MOhm, into kawvo_vflt and both varactor sides; broken at its inverting input
+* 2. tuning follower on a running kawvo_bias's vtail and taps, into the 2 pF on vvar and both
+* varactor sides; its input from the attenuator (running) or from the wake divider's tap
+* through its two switches, about 30 kOhm (wake-up); broken at its inverting input
 Iref 0 irefp 10u
 Xbias vdd vss irefp pdf vdd vtail vbp vctrlb vvarb vsd1 vsd2 vsd3 vmid kawvo_bias
 Vpdf pdfs 0 0
 Rpdf pdfs pdf 1k
 Vcb vctrlb 0 {vctrl}
+* attenuator as in kawvo_bias, its foot switch on
+Vat vats 0 {vctrl}
+Xra1 vats vatt vss sky130_fd_pr__res_high_po w=0.35 l=19551
+Xra2 vatt vaft vss sky130_fd_pr__res_high_po w=0.35 l=10515
+Xca1 vatt vats sky130_fd_pr__cap_mim_m3_1 w=47.6 l=47.6
+Xca2 vatt vaft sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+Xaft vaft vdd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* wake divider's tap
 Vin vins 0 {0.35*vctrl}
-Rin vins vin 680k
-Xvut vdd vss vin fbk vvf vtail kawvo_vfol
-Vbyp bypsrc 0 0
-Rbyp bypsrc byp 1k
-Xflt vss vvf vvar byp kawvo_vflt
+Rin vins vinw 30k
+Vsel vsels 0 0
+* the wake tap adds to the attenuator, as in kawvo_bias: the attenuator always hangs on vin
+Rsa vatt vin 1
+Rsw vinw vin r={1e12+1-1e12*v(vsels)}
+Xvut vdd vss vin fbk vvar vtail kawvo_vtun
+Xcvv vvar vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 Vtcm tcms 0 {vcm}
 Rtp tcms tankp {rs}
 Rtn tcms tankn {rs}
 Xvp tankp gvp vvar vsd1 vsd2 vsd3 vdd vss kawvo_var_side
 Xvn tankn gvn vvar vsd1 vsd2 vsd3 vdd vss kawvo_var_side
 * loop-break fixture (bench only), at the follower's inverting input
-Lbrf vvf fbk 1e6
+Lbrf vvar fbk 1e6
 Cinf fbk injf 1
 Vinf injf 0 DC 0 AC 0
-
 * 3. the replica's V-I converter on that vtail: Vk2 through the ladder's 50 kOhm, its sink
 * on the replica as in kawvo_bias; broken between vx and inm (printed only)
 Vk2 vk2s 0 {0.16*vdd/1.8}
@@ -104,21 +113,22 @@ echo "pm_deg = $&pm_deg"
 * two poles: no -180 deg below 10 GHz, so the phase at 10 GHz stands in for a gain margin
 meas ac ph_top find tph at=10e9
 echo "ph_10g_deg = $&ph_top"
-* 2. vvar follower, bypass open (running) and on (wake-up), at vctrl 0.3, 0.9, 1.5 V
+* 2. tuning follower from the attenuator (running) and from the wake tap, at vctrl 0.3, 0.9, 1.5 V
 alter Vinj ac = 0
 alter Vinf ac = 1
 foreach vc 0.3 0.9 1.5
   alter Vcb dc = $vc
+  alter Vat dc = $vc
   let vdivx = 0.35*$vc
   alter Vin dc = $&vdivx
-  alter Vbyp dc = 0
+  alter Vsel dc = 0
   ac dec 40 10 1g
-  let t = -v(vvf)/v(fbk)
-  wrdata vfol_filt_{$vc}.dat t
-  alter Vbyp dc = $&vbyp_on
+  let t = -v(vvar)/v(fbk)
+  wrdata vfol_run_{$vc}.dat t
+  alter Vsel dc = 1
   ac dec 40 10 1g
-  let t = -v(vvf)/v(fbk)
-  wrdata vfol_byp_{$vc}.dat t
+  let t = -v(vvar)/v(fbk)
+  wrdata vfol_wake_{$vc}.dat t
 end
 * 3. V-I converter
 alter Vinf ac = 0

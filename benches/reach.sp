@@ -3,59 +3,81 @@ Kawvo reach bench: each band at control 0.3, 0.9 and 1.5 V
 * reach.sp: each band's reach about control 0.9 V (outside CI)
 * ----------------------------------------------------------------------------
 * no row, outside CI (make reach); reviews R4, R16
+* the tune bench's steps, with a third wake-up at 0.9 V
 .include spice/kawvo.spice
 .include benches/coil.spice
 .include benches/fixture.spice
 xcoil tankp tankn coil
 .param vdd=1.8
+
+* step times
+* Woken at 2 ns, code 0 is read over 750-820 ns (KAWVO_TSETTLE) and every later code over
+* the last 70 ns of its hold (post_tune.py's HOLD and MSB_HOLD). Code 8 switches bits 0-2
+* off at once, which settles slowest: at ss_cold and 1.5 V it was 0.04 MHz short 400 ns
+* after the step, so it is held 1.5 holds (the tune bench's).
+.param tfirst=820n
+.param hold=400n
+.param hold8={1.5*hold}
+.param tedge=0.1n
+.param s1={tfirst}
+.param s2={s1+hold}
+.param s3={s2+hold}
+.param s4={s3+hold}
+.param s5={s4+hold}
+.param s6={s5+hold}
+.param s7={s6+hold}
+.param s8={s7+hold}
+.param s9={s8+hold8}
+.param s10={s9+hold}
+.param s11={s10+hold}
+.param s12={s11+hold}
+.param s13={s12+hold}
+.param s14={s13+hold}
+.param s15={s14+hold}
+.csparam tstop={s15+hold}
+
+* Newton tolerance and step as in wakef.sp: each run outlasts the tail gate filter's 3.6 us,
+* and at reltol 1e-3 the carrier drifted about 0.04 MHz over it (ss_cold)
+.option reltol=1e-5 trtol=700
+
 vdd vdd 0 {vdd}
 vrs vref_sup 0 {vdd}
 vpd pd_drv 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 vvc vctrl_drv 0 0.9
-vc0 c0_drv 0 0
-vc1 c1_drv 0 0
-vc2 c2_drv 0 0
-vc3 c3_drv 0 0
+
+* code k from sk
+vc0 c0_drv 0 pwl(0 0 {s1} 0 {s1+tedge} {vdd} {s2} {vdd} {s2+tedge} 0
++ {s3} 0 {s3+tedge} {vdd} {s4} {vdd} {s4+tedge} 0 {s5} 0 {s5+tedge} {vdd}
++ {s6} {vdd} {s6+tedge} 0 {s7} 0 {s7+tedge} {vdd} {s8} {vdd} {s8+tedge} 0
++ {s9} 0 {s9+tedge} {vdd} {s10} {vdd} {s10+tedge} 0 {s11} 0 {s11+tedge} {vdd}
++ {s12} {vdd} {s12+tedge} 0 {s13} 0 {s13+tedge} {vdd} {s14} {vdd} {s14+tedge} 0
++ {s15} 0 {s15+tedge} {vdd})
+vc1 c1_drv 0 pwl(0 0 {s2} 0 {s2+tedge} {vdd} {s4} {vdd} {s4+tedge} 0
++ {s6} 0 {s6+tedge} {vdd} {s8} {vdd} {s8+tedge} 0 {s10} 0 {s10+tedge} {vdd}
++ {s12} {vdd} {s12+tedge} 0 {s14} 0 {s14+tedge} {vdd})
+vc2 c2_drv 0 pwl(0 0 {s4} 0 {s4+tedge} {vdd} {s8} {vdd} {s8+tedge} 0
++ {s12} 0 {s12+tedge} {vdd})
+vc3 c3_drv 0 pwl(0 0 {s8} 0 {s8+tedge} {vdd})
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tankp) v(tankn) v(vdd)
-let vsup = 0
-op
-let vsup = v(vdd)
-foreach b3 0 1
- foreach b2 0 1
-  foreach b1 0 1
-   foreach b0 0 1
-    let code = 8*$b3+4*$b2+2*$b1+$b0
-    set cs = $&code
-    let v0 = $b0*vsup
-    let v1 = $b1*vsup
-    let v2 = $b2*vsup
-    let v3 = $b3*vsup
-    alter vc0 dc = $&v0
-    alter vc1 dc = $&v1
-    alter vc2 dc = $&v2
-    alter vc3 dc = $&v3
-    * band ends and mid: lo = 0.3 V, mid = 0.9 V, hi = 1.5 V
-    foreach vc 0.3 0.9 1.5
-     alter vvc dc = $vc
-     set vn = mid
-     if $vc < 0.5
-      set vn = lo
-     end
-     if $vc > 1.2
-      set vn = hi
-     end
-     * woken at 2 ns; window 750-820 ns (KAWVO_TSETTLE): >= 23 cycles at 338 MHz; 50 ps (doc/ci_time.md)
-     tran 50p 820n
-     wrdata tune_c{$cs}_v{$vn}.dat v(tankp) v(tankn)
-     destroy
-    end
-   end
-  end
+save v(tankp) v(tankn) v(c0_drv) v(c1_drv) v(c2_drv) v(c3_drv)
+
+* band ends and mid: lo = 0.3 V, mid = 0.9 V, hi = 1.5 V; 50 ps (doc/ci_time.md)
+foreach vc 0.3 0.9 1.5
+ alter vvc dc = $vc
+ set vn = mid
+ if $vc < 0.5
+  set vn = lo
  end
+ if $vc > 1.2
+  set vn = hi
+ end
+ tran 50p $&tstop 0 50p
+ wrdata tune_v{$vn}.dat v(tankp) v(tankn) v(c0_drv) v(c1_drv) v(c2_drv) v(c3_drv)
+ destroy
 end
 .endc
 .end

@@ -1,9 +1,9 @@
 Kawvo running bench: the carrier from release until settled, one code and control
 * ----------------------------------------------------------------------------
-* running.sp: one release, then 7 us of running carrier
+* running.sp: one release, then 3 us of running carrier
 * ----------------------------------------------------------------------------
-* no row (R19, recorded by make running-carrier): the tune window (750-820 ns, bypass
-* held) against the carrier settled after the bypass has opened; code and vctrl by --at
+* no row (R19, recorded by make running-carrier): the tune window (750-820 ns) against the
+* carrier settled over the run's last microsecond; code and vctrl by --at
 .include spice/kawvo.spice
 .include benches/coil.spice
 .include benches/fixture.spice
@@ -22,8 +22,8 @@ vc3 c3_drv 0 {vdd*floor(code/8)}
 .control
 set num_threads=1
 save v(tankp) v(tankn) v(pd) v(xdut.xbias.byp)
-* bypass opens 2.6-3.9 us after release; its last microsecond is the settled reference
-tran 50p 7u 0 50p
+* bypass opens 0.4-0.6 us after release; the last microsecond is the settled reference
+tran 50p 3u 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata wakef.dat v(tankp) v(tankn) v(pd) v(xdut.xbias.byp)

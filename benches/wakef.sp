@@ -9,9 +9,9 @@ Kawvo wakef bench: the carrier after a power-down release and after short pd pul
 .include benches/fixture.spice
 xcoil tankp tankn coil
 .param vdd=1.8 code=8 vctrl=0.9
-* segments: the bypass (2-4 us) has opened before each pulse; the last one holds 1 us more,
-* settled, for the reference
-.param seg=4.5u
+* segments: the bypass (0.4-0.6 us) has opened and the carrier settled before each pulse; the
+* last one holds 1 us more, settled, for the reference
+.param seg=1.6u
 .param t1={2n+seg}
 .param t2={t1+20n+seg}
 .param t3={t2+300n+seg}
@@ -29,7 +29,8 @@ vc1 c1_drv 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vc2 c2_drv 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vc3 c3_drv 0 {vdd*floor(code/8)}
 * Newton tolerance 1e-5: at the default 1e-3 the error on the slices' gate charge reads as
-* a DC gate current (0.01-1 uA, changing with the step) that the 100 kOhm turns into drift.
+* a DC gate current (0.01-1 uA, changing with the step), which high-impedance nodes such as
+* the tail gate's filter turn into drift.
 * trtol 700 keeps the step control of reltol 1e-3; 50 ps keeps the trapezoidal rule's
 * frequency error (-(w h)^2 / 12, 0.13% at 50 ps) steady from window to window.
 .option reltol=1e-5 trtol=700

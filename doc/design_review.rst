@@ -5,9 +5,11 @@
 Kawvo design review table
 =========================
 
-Every finding of the three reviews: the plan's first review (R1-R9), its second review
-(cases 1-5), the review of the first landed circuit (R10-R17), and findings R18-R24 of
-the review of the whole built specification. Severity: *high* breaks a
+Every finding of the reviews: the plan's first review (R1-R9), its second review (cases
+1-5), the review of the first landed circuit (R10-R17), findings R18-R24 of the review of
+the whole built specification, R25-R29 of the review of the bias repair and the drawn
+buffer and divider, and R30-R33 of the review of the fast tuning path (made after it was
+built, on the working tree, with one-corner runs and decks of the reviewer's own). Severity: *high* breaks a
 binding row or the part's function at some corner; *medium* breaks a required showing
 (stability, a figure's validity) or a reliability limit; *low* narrows a margin.
 
@@ -25,6 +27,10 @@ Runs named below:
   the bias schematic; SIGNOFF PASS for the four configurations (doc/ci_time.md). R18-R24
   name this run. It repeats every figure of the CI run of fedca89 (2026-12-26 from 01:07
   UTC), whose circuit is the same, and adds the model's row model_band_ends.
+- **one-corner runs of the fast tuning path**: ``signoff sim`` of one bench at one or
+  more corners on the working tree of 2026-12-26 (after commit 1103fec) with the final bias
+  of R25-R29, extracted core, buffer and divider; named with their corners. R25-R33 name
+  these runs and the CI run of the commit that lands them.
 - **crossings**: ``make crossings`` and ``make mismatch-ss-cold`` (records/crossings.toml,
   extracted core), recorded in doc/crossings.md.
 - **one-corner run**: ``signoff sim`` of one bench at one corner while the repair was made,
@@ -298,3 +304,103 @@ Runs named below:
        codes 0 / 8 / 15, the driven cubic 0.22 % and 7.1 / 7.8 / 8.6 % (one-corner runs);
        doc/model_records.md from the CI run's fits: the model's KVCO variation 6.5-14.5 %
        at codes 0, 8 and 15 against the kvco bench's 6.0-12.7 % (datasheet section 7.1)
+   * - R25
+     - The transistor search ran at reltol 1e-3 while vvar sank 15-30 mV under the
+       follower after the bypass opened (time constant about 4 us): the carrier fell 1.6
+       MHz during the search.
+     - serious
+     - The fast tuning path (R26) drives vvar from the follower directly, so the gate nodes
+       no longer hang on a high resistance. The search bench prints each trial's carrier
+       against a settled run of the same code (live steps, one run), and ``make
+       search-reltol`` reruns the search at reltol 1e-3 and 1e-5 and prints each trial's
+       count side by side.
+     - search bench, every corner (trial_K_err_mhz, trial_err_mhz); make search-reltol.
+     - see the CI run's search figures (README) and doc/ci_time.md section 4
+   * - R26
+     - The tuning port's pole was about 36 kHz (vctrl to the gates through the vvar
+       filter's 100 kOhm into 46 pF), inside any PLL's bandwidth.
+     - moderate
+     - The control divider became a compensated attenuator (19.5 over 10.5 MOhm, each arm
+       shunted by a MIM of the same time constant), and a follower of four times the gm
+       (kawvo_vtun) drives vvar and the gates directly; the 100 kOhm filter and its bypass
+       are gone (doc/failures.md items 60-63). The bypass timer stays, shortened to 0.3-0.5
+       us, for the tail gate's filter and the wake divider's tap.
+     - tpole bench (.ac), every corner, project row tuning_pole (1000 kHz); loop bench
+       (row vvar_loop_pm).
+     - tpole.pole_khz 2087-3127 kHz, ss_hot lowest; 1975-3440 kHz at the crossings; gain
+       0.349-0.350 below the pole, no peaking; 2.6-3.8 pF and 26-38 nA at the pin; phase
+       margin 83.3 deg worst (ss_cold) (one-corner runs of the fast tuning path)
+   * - R27
+     - The code-step bench took its reference inside the recovery that the step starts
+       (at ss_cold the error was 3.6 times the printed figure).
+     - moderate
+     - The recovery now ends within a few hundred ns. The bench steps as the search does
+       (1000 to 0100, 0100 to 0110, 0110 to 0010) as well as the row's 1000 to 0111 and
+       back, and fits a single exponential to each recovery: its asymptote is the
+       reference, its time constant is printed, and a segment shorter than three time
+       constants fails the run.
+     - codestep bench, every corner; row code_settle (row's steps), ferr_search_mhz
+       printed.
+     - see the CI run's codestep figures (README)
+   * - R28
+     - The bank bit's off transition was set by its 0.42 um pull-up; vmid's pull-up had
+       been tripled to 96 uA to no effect.
+     - minor
+     - Bit pull-up 4 um in four fingers at L 0.5, drawn in the core (L 0.15 leaked 0.6 uA
+       in power-down at ff_hot with the bits on); vmid's pull-up back to 32 uA with a
+       16 um follower. Running power 4.21 mW at tt with the whole bias repair (3.47 mW
+       before it).
+     - codestep bench; pd bench; signoff/core.toml (DRC, LVS, core_f0).
+     - codestep.ferr_mhz 0.011 at tt on the first cut at L 0.15 (one-corner run);
+       pd.idd_ua 0.214 uA at ff_hot at L 0.5 (0.848 at L 0.15); core SIGNOFF PASS
+       (one-corner runs of the fast tuning path)
+   * - R29
+     - CI spent 565 CPU minutes and 97 minutes, within 23 minutes of its limit.
+     - serious (project)
+     - With the fast path: wakef's segments 4.5 to 1.6 us; tune and kvco step the code
+       and the control live inside one wake-up per control end or code; the bank fault is
+       caught by model_reach, a short bench of the model's .ac fit, instead of the whole
+       model bench. Each change of window or step was shown against the old one on one
+       run (doc/ci_time.md section 4).
+     - doc/ci_time.md from the CI run.
+     - see doc/ci_time.md
+   * - R30
+     - Every release draws 16-21 pC from vctrl (the wake divider's 43-72 uA during the
+       bypass, and the attenuator's 2.9 pF shared at release). Through a PLL's loop filter
+       the held control falls 35-152 mV and the carrier moves an estimated 0.6-2.5 MHz
+       (reviewer's runs at tt, control held at 0.9 V); the benches' 1 kOhm driver from an
+       ideal source hides it.
+     - serious (tuning port)
+     - Not fixed: the wake divider fed from a replica follower of vctrl, or an input stage
+       whose turn-on needs no tap, is proposed. Listed in signoff/pending; the pin's
+       current during the bypass is in the datasheet.
+     - none yet; proposed: wakef with the pin driven through a stated loop filter.
+     - open
+   * - R31
+     - At ss_cold and vctrl 1.5 V the tuning follower's tail source keeps 33 mV of V_SD
+       and 44 of its 200 uA (reviewer's DC run, vddh tied to vdd); at 1.5 V and ss_cold_low
+       vvar overshoots to 1.21 V at 0.16 us after release.
+     - moderate
+     - Not fixed: a lower-Vsg input pair and a wider tail source are proposed. The port's
+       pole at 1.5 V stays at 1.99 MHz (ss_cold) and the follower still tracks within
+       0.5 mV; its noise at 1.5 V is in no bench. Listed in signoff/pending.
+     - none yet; proposed: a DC bench of the follower's tail at 0.3 and 1.5 V, tpole and
+       pn at 1.5 V.
+     - open
+   * - R32
+     - The wake divider's comment gave 38 uA at 1.5 V and 2 kOhm units; the units are
+       about 1 kOhm and the divider draws 43 uA at 0.9 V and 72 uA at 1.5 V (tt).
+     - minor
+     - Comment corrected (spice/bias.spice); the datasheet gives the pin's current during
+       the bypass.
+     - reviewer's runs (wk_tt, wk15_tt).
+     - documentation corrected
+   * - R33
+     - The loop bench's copy of the attenuator was the 3 MOhm first cut without its foot,
+       and its wake case cut the attenuator off the follower's input.
+     - minor
+     - The loop bench carries the attenuator as built (19.5 and 10.5 MOhm, 47.6 and 63 um
+       MIMs, the foot switch) in both cases; the wake tap adds to it.
+     - loop bench, every corner (row vvar_loop_pm).
+     - loop.vvar_pm_deg 83.3 deg worst, ss_cold (one-corner runs of the fast tuning path);
+       the reviewer's corrected copy gave 83.2 deg at ss_cold

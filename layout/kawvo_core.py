@@ -385,22 +385,22 @@ for k in range(4):
     # nfet (left): sd vss, vsb; gate stub on its right
     c.comb(-6.0, y0, "n", 0.42, 0.15, ["vss", "vsb"], ["code"], up={"vsb": y0 + 1.3},
            down={"vss": y0 - 0.8}, gate_up={"code": y0 + 2.0})
-    # pfet (right): sd vsb, vmid; gate stub on its left
-    c.comb(5.13, y0, "p", 0.42, 0.15, ["vsb", "vmid"], ["code"], up={"vsb": y0 + 1.3},
-           down={"vmid": y0 - 0.8}, gate_up={"code": y0 + 2.0}, stub_side="left")
-    hbus(y0 + 1.3, -5.31, 5.31)
-    hbus(y0 + 2.0, -4.68, 4.68)
+    # pfet (right): four 1 um fingers, sd vsb, vmid, vsb, vmid, vsb
+    c.comb(5.13, y0, "p", 1.0, 0.5, ["vsb", "vmid", "vsb", "vmid", "vsb"], ["code"] * 4,
+           up={"vsb": y0 + 1.3}, down={"vmid": y0 - 0.8}, gate_up={"code": y0 + 2.0})
+    hbus(y0 + 1.3, -5.31, 8.75)
+    hbus(y0 + 2.0, -4.68, 7.89)
     c.via(vsb_x[k], y0 + 1.3, "m2", "m3")
     c.via(code_x[k], y0 + 2.0, "m2", "m3")
     hbus(y0 - 0.8, -6.0, VSS_X)
-    hbus(y0 - 0.8, VMID_X, 6.0)
+    hbus(y0 - 0.8, VMID_X, 7.89)
     c.via(VSS_X, y0 - 0.8, "m2", "m3")
     c.via(VMID_X, y0 - 0.8, "m2", "m3")
 ITOP = IY0 + 4.0 * 3 + 2.5
-c.box("nwell", 4.3, IY0 - 1.5, 7.6, ITOP)
-c.tap("n", 6.8, IY0 - 1.0, 7.21, ITOP - 0.5)
-c.via(7.0, IY0 - 0.8, "m1", "m2")
-hbus(IY0 - 0.8, 6.0, 7.0)
+c.box("nwell", 4.3, IY0 - 1.5, 10.53, ITOP)
+c.tap("n", 9.73, IY0 - 1.0, 10.14, ITOP - 0.5)
+c.via(9.935, IY0 - 0.8, "m1", "m2")
+hbus(IY0 - 0.8, 7.89, 9.935)
 c.tap("p", -8.0, IY0 - 1.0, -7.59, ITOP - 0.5)
 c.via(-7.8, IY0 - 0.8, "m1", "m2")
 hbus(IY0 - 0.8, -7.8, -6.0)

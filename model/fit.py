@@ -39,6 +39,29 @@ def bank_weights(codes, cap):
     return float(x[0]), [float(v) for v in x[1:]], res
 
 
+def binary_deviation(cb):
+    """Largest |cb[k+1] / cb[k] - 2| / 2 over the bits, in percent: how far the bank is
+    from binary weighting. cb: the bit capacitances, LSB first, each positive."""
+    (cb,) = _finite(cb)
+    if cb.ndim != 1 or len(cb) < 2:
+        raise FitError("binary_deviation: need two bit weights or more")
+    if np.any(cb <= 0):
+        raise FitError("binary_deviation: a bit weight is not positive")
+    return float(np.max(np.abs(cb[1:] / cb[:-1] - 2.0)) / 2.0 * 100.0)
+
+
+def reach_margin(l, cfix, cb, f0):
+    """(margin, f at code 0, f at code 15): how far f0 lies inside the span of the bank's
+    codes, min(f(0) - f0, f0 - f(15)), for a tank of l, cfix and bit weights cb (H, F, Hz).
+    Negative when f0 lies outside."""
+    (cb,) = _finite(cb)
+    if not (l > 0 and cfix > 0 and f0 > 0) or np.any(cb <= 0):
+        raise FitError("reach_margin: l, cfix, f0 and every bit weight must be positive")
+    f_top = 1 / (2 * math.pi * math.sqrt(l * cfix))
+    f_bottom = 1 / (2 * math.pi * math.sqrt(l * (cfix + float(np.sum(cb)))))
+    return min(f_top - f0, f0 - f_bottom), f_top, f_bottom
+
+
 def varactor_cubic(vc, cap, vref=0.9):
     """(cv1, cv2, cv3, c_at_vref, worst residual): C(vc) = c0 + cv1 d + cv2 d^2 + cv3 d^3,
     d = vc - vref, least squares over 5 points at least."""

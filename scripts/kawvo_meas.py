@@ -18,7 +18,7 @@ __all__ = [
     "t_settle_90", "t_first_gain", "check_oscillating",
     "tank_frequency", "tank_run", "t_outputs_ok", "kvco_var_pct",
     "window_frequencies", "settled_frequency", "largest_error", "asserted_after",
-    "release_times",
+    "release_times", "code_steps", "exp_settle", "step_recovery",
     "cover_margin", "band_reach", "search_margin", "phase_margin",
     "unity_gain_frequency", "worst", "run_dir", "env_float", "supply", "figure",
     "cli_main", "require_env", "run_ngspice",
@@ -508,6 +508,108 @@ def release_times(t, pd, level):
     rises = crossings(t, pd, level, "rise")
     falls = crossings(t, pd, level, "fall")
     return rises, falls
+
+
+def code_steps(t, bits, level, gap=10e-9):
+    """(times, codes): each change of the code that bits (LSB first) spell about level.
+
+    Bit edges closer than gap are one step, timed by its first edge; the code is read
+    gap after that edge. codes[0] is the code before the first step, so codes has one
+    more entry than times. Fails on a bit vector unlike t.
+    """
+    t = np.asarray(t, dtype=float)
+    if len(bits) == 0:
+        raise MeasError("no code bits")
+    highs = []
+    edges = []
+    for b in bits:
+        tb, vb = _arrays(t, b)
+        if not np.all(np.isfinite(vb)):
+            raise MeasError("non-finite code bit")
+        highs.append(vb >= level)
+        edges.extend(crossings(tb, vb, level, "rise"))
+        edges.extend(crossings(tb, vb, level, "fall"))
+    code_t = sum(h.astype(int) << i for i, h in enumerate(highs))
+    edges = np.sort(np.asarray(edges, dtype=float))
+    times = []
+    for e in edges:
+        if not times or e - times[-1] >= gap:
+            times.append(float(e))
+    codes = [int(code_t[0])]
+    for ts in times:
+        k = int(np.searchsorted(t, ts + gap))
+        if k >= len(t):
+            raise MeasError(f"the record ends within {gap:g} s of the step at {ts:g} s")
+        codes.append(int(code_t[k]))
+    return np.array(times), codes
+
+
+def exp_settle(t, f, t_step, t_end=None, spans=3.0, min_points=8):
+    """(f_inf, a, tau, rms) of f = f_inf + a exp(-(t - t_step) / tau), least squares.
+
+    f_inf and a are linear for a given tau, so tau is searched on a log grid and refined
+    by golden section. Fails on non-finite or too few points, on a fit that runs to the
+    grid's ends, and where t_end - t_step (the record's end by default) is shorter than
+    spans x tau.
+    """
+    t, f = _arrays(t, f)
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(f))):
+        raise MeasError("non-finite time or value in the record to fit")
+    if len(t) < min_points:
+        raise MeasError(f"{len(t)} points to fit, need {min_points}")
+    if t_end is None:
+        t_end = t[-1]
+    if not (math.isfinite(t_step) and math.isfinite(t_end)):
+        raise MeasError("non-finite step or end time")
+    if t_step > t[0] or t_end < t[-1]:
+        raise MeasError(f"points outside the segment {t_step:g} to {t_end:g} s")
+    span = t[-1] - t_step
+    x = t - t_step
+
+    def fit(tau):
+        basis = np.column_stack([np.ones_like(x), np.exp(-x / tau)])
+        coef, *_ = np.linalg.lstsq(basis, f, rcond=None)
+        resid = f - basis @ coef
+        return float(resid @ resid), coef
+
+    grid = np.geomspace(span / 1000.0, 100.0 * span, 241)
+    sse = np.array([fit(tau)[0] for tau in grid])
+    k = int(np.argmin(sse))
+    if k == 0 or k == len(grid) - 1:
+        raise MeasError(f"no exponential settling resolved after t = {t_step:g} s "
+                        f"(the fit runs to tau = {grid[k]:g} s)")
+    lo, hi = math.log(grid[k - 1]), math.log(grid[k + 1])
+    ratio = (math.sqrt(5.0) - 1.0) / 2.0
+    for _ in range(80):
+        m1 = hi - ratio * (hi - lo)
+        m2 = lo + ratio * (hi - lo)
+        if fit(math.exp(m1))[0] <= fit(math.exp(m2))[0]:
+            hi = m2
+        else:
+            lo = m1
+    tau = math.exp(0.5 * (lo + hi))
+    sse_best, (f_inf, a) = fit(tau)
+    rms = math.sqrt(sse_best / len(t))
+    if t_end - t_step < spans * tau:
+        raise MeasError(f"segment too short: {(t_end - t_step) * 1e9:.0f} ns after the step "
+                        f"at {t_step:g} s, {spans:g} tau = {spans * tau * 1e9:.0f} ns "
+                        "(run longer)")
+    return float(f_inf), float(a), float(tau), rms
+
+
+def step_recovery(t, v, t_step, t_end, delay=400e-9, fit_from=100e-9, step=20e-9,
+                  cycles=40, spans=3.0):
+    """(f_delay, f_inf, tau, rms) of the carrier v after a code step at t_step.
+
+    f_delay is the window of ``cycles`` whole cycles from delay after the step; f_inf,
+    tau and rms come from exp_settle() on windows every ``step`` from fit_from after the
+    step to t_end, each timed by its middle.
+    """
+    t0, t1, f = window_frequencies(t, v, t_step + delay, t_end, step=step, cycles=cycles)
+    f_delay = float(f[0])
+    t0, t1, f = window_frequencies(t, v, t_step + fit_from, t_end, step=step, cycles=cycles)
+    f_inf, _, tau, rms = exp_settle(0.5 * (t0 + t1), f, t_step, t_end, spans=spans)
+    return f_delay, f_inf, tau, rms
 
 
 # ---------------------------------------------------------------- tuning

@@ -415,7 +415,32 @@ def report(p, src, info):
         fh.write(f"vdd={float(env('SIGNOFF_VDD')):g}\n")
 
 
+def bank_main():
+    """The model's tank from the .ac fit alone, a short run: its weights and its reach."""
+    vdd = float(env("SIGNOFF_VDD"))
+    l, _ = fit.coil_values(open(os.path.join(ROOT, "benches", "coil.spice")).read())
+    ac = ac_fit(vdd)
+    at_ref = [(k, c) for k, v, g, c in ac if v == VREF]
+    cfix, cb, res_b = fit.bank_weights([k for k, _ in at_ref], [c for _, c in at_ref])
+    print(f"p_cfix_pf = {cfix * 1e12:.6g}")
+    for k, c in enumerate(cb):
+        print(f"p_cb{k}_pf = {c * 1e12:.6g}")
+    print(f"fit_bank_res_ff = {res_b * 1e15:.3f}")
+    print(f"bank_dev_pct = {fit.binary_deviation(cb):.3f}")
+
+    # codes 0 and 15 at the search's control, small-signal C (no large-signal term)
+    reach, f_top, f_bottom = fit.reach_margin(l, cfix, cb, F0)
+    print(f"f_code0_mhz = {f_top / 1e6:.3f}")
+    print(f"f_code15_mhz = {f_bottom / 1e6:.3f}")
+    print(f"reach_mhz = {reach / 1e6:.3f}")
+
+
 def main():
+    if sys.argv[1:] == ["--bank"]:
+        bank_main()
+        return
+    if sys.argv[1:]:
+        raise km.MeasError(f"unknown arguments {' '.join(sys.argv[1:])} (only --bank)")
     vdd = float(env("SIGNOFF_VDD"))
     p, src, info = fit_all(vdd)
     report(p, src, info)

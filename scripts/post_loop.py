@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kawvo_meas as km  # noqa: E402
 
-VFOL_STATES = ("filt", "byp")
+VFOL_STATES = ("run", "wake")
 VFOL_VCTRL = ("0.3", "0.9", "1.5")
 
 

@@ -9,9 +9,13 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kawvo_meas as km  # noqa: E402
+import kawvo_steps as ks  # noqa: E402
 
 CODES = range(16)
-DRIFT_MAX_HZ = 0.1e6  # settling budget of a run's two half-windows
+DRIFT_MAX_HZ = 0.1e6  # settling budget of a window's two halves
+HOLD = 400e-9         # each code's hold in benches/tune.sp and reach.sp
+MSB_HOLD = 1.5        # code 8's hold, in holds
+BITS = [f"v(c{i}_drv)" for i in range(4)]
 
 
 def main():
@@ -19,32 +23,48 @@ def main():
     ap.add_argument("--amp-min", type=float, default=0.1,
                     help="least differential peak amplitude in the window, V")
     ap.add_argument("--reach", action="store_true",
-                    help="also the 0.9 V runs: each band's reach about 0.9 V (review R4)")
+                    help="also the 0.9 V record: each band's reach about 0.9 V (review R4)")
+    ap.add_argument("--vdd", type=float, default=None, help="supply, V")
     args = ap.parse_args()
     points = ("lo", "mid", "hi") if args.reach else ("lo", "hi")
     t_settle = km.env_float("KAWVO_TSETTLE", 60e-9)
-    files = km.run_files({(c, p): f"tune_c{c}_v{p}.dat" for c in CODES for p in points})
-    bands, drifts = [], []
+    hold = km.env_float("KAWVO_THOLD", HOLD)
+    vdd = km.supply(args.vdd)
+    # code 8 switches bits 0-2 off at once, the slowest step
+    holds = [MSB_HOLD * hold if c == 8 else hold for c in CODES[1:]]
+    _, windows = ks.schedule(t_settle, holds)
+    files = km.run_files({p: f"tune_v{p}.dat" for p in points})
+
+    # one record a control value, the codes stepped 0 to 15
+    f, drift = {}, {}
+    for p in points:
+        runs, bits = ks.stepped_run(files[p], windows, args.amp_min, BITS)
+        held = ks.codes(bits, vdd)
+        if held != list(CODES):
+            raise km.MeasError(f"{files[p]}: codes {held} in the windows, expected 0 to 15")
+        for c, (fc, dc) in zip(CODES, runs):
+            f[(c, p)], drift[(c, p)] = fc, dc
+
+    # bands and cover
+    bands = []
     for c in CODES:
-        f = {}
         for p in points:
-            f[p], dr = km.tank_run(files[(c, p)], t_settle, args.amp_min)
-            drifts.append(dr)
-            km.figure(f"f_{p}_c{c}_mhz", f[p] / 1e6)
-            km.figure(f"drift_{p}_c{c}_mhz", dr / 1e6)
+            km.figure(f"f_{p}_c{c}_mhz", f[(c, p)] / 1e6)
+            km.figure(f"drift_{p}_c{c}_mhz", drift[(c, p)] / 1e6)
         if args.reach:
-            dn, up = km.band_reach(f["lo"], f["mid"], f["hi"])
+            dn, up = km.band_reach(f[(c, "lo")], f[(c, "mid")], f[(c, "hi")])
             km.figure(f"reach_dn_c{c}_mhz", dn / 1e6)
             km.figure(f"reach_up_c{c}_mhz", up / 1e6)
-        if not f["hi"] > f["lo"]:
-            raise km.MeasError(f"code {c}: band [{f['lo'] / 1e6:.3f}, {f['hi'] / 1e6:.3f}] "
+        lo, hi = f[(c, "lo")], f[(c, "hi")]
+        if not hi > lo:
+            raise km.MeasError(f"code {c}: band [{lo / 1e6:.3f}, {hi / 1e6:.3f}] "
                                "MHz has f_hi <= f_lo (KVCO not positive)")
-        bands.append((f["lo"], f["hi"]))
+        bands.append((lo, hi))
     km.figure("cover_mhz", km.cover_margin(bands) / 1e6)
-    worst = km.largest_drift(drifts)
+    worst = km.largest_drift(drift.values())
     km.figure("drift_mhz", worst / 1e6)
     if worst > DRIFT_MAX_HZ:
-        raise km.MeasError(f"not settled: a run drifts {worst / 1e6:.4f} MHz between the "
+        raise km.MeasError(f"not settled: a code drifts {worst / 1e6:.4f} MHz between the "
                            f"halves of its window, more than {DRIFT_MAX_HZ / 1e6:g} MHz")
 
 

@@ -3,6 +3,8 @@
 # search_bench.py: band search on the transistor macro, through d_cosim
 # ----------------------------------------------------------------------------
 """The search bench (signoff command bench; row search_band)."""
+import argparse
+import glob
 import os
 import subprocess
 import sys
@@ -25,6 +27,20 @@ T_END = 16.5e-6
 T_BAND = 820e-9
 T_BAND_SETTLE = 750e-9
 DRIFT_MAX_HZ = 0.1e6
+# trial counts: 16 reference cycles of 10 MHz a window (win0 and win1 tied low), div4
+F_REF = 10e6
+WINDOW_REF_CYCLES = 16
+# settled run: woken at code 0 as the search is, each trial's code held in turn from
+# T_SETTLE_FIRST (after the bypass) for T_SETTLE_HOLD, and read over the hold's last
+# SETTLE_SPAN (from 1.5 us, three of codestep's slowest fitted time constant at tt), within
+# SETTLE_DRIFT_MAX_HZ peak to peak. A one-LSB step's recovery is over before any fit could
+# start, so the codestep bench's exponential cannot read it.
+T_SETTLE_FIRST = 1e-6
+T_SETTLE_HOLD = 2e-6
+SETTLE_SPAN = 0.5e-6
+SETTLE_WINDOW_STEP = 0.1e-6
+SETTLE_DRIFT_MAX_HZ = 0.02e6
+RELTOL_ENV = "KAWVO_RELTOL"
 
 
 env = km.require_env
@@ -46,6 +62,17 @@ vrs vref_sup 0 {vdd}
 
 def run(deck_name, text):
     km.run_ngspice(deck_name, text)
+
+
+def reltol_option():
+    """The search deck's .option line for $KAWVO_RELTOL; empty when it is unset."""
+    raw = os.environ.get(RELTOL_ENV, "").strip()
+    if not raw:
+        return ""
+    reltol = km.env_float(RELTOL_ENV, None)
+    if not 0 < reltol < 1:
+        raise km.MeasError(f"${RELTOL_ENV} = '{raw}' is not a tolerance between 0 and 1")
+    return f".option reltol={raw} trtol=700\n"
 
 
 def search(vdd):
@@ -76,7 +103,7 @@ rl0 lc0 code0 1
 rl1 lc1 code1 1
 rl2 lc2 code2 1
 rl3 lc3 code3 1
-.control
+{reltol_option()}.control
 set num_threads=1
 save v(div4) v(code0) v(code1) v(code2) v(code3) v(busy) v(done) v(error)
 * end soon after done: the run stops when done rises
@@ -102,7 +129,7 @@ wrdata search.dat v(div4) v(code0) v(code1) v(code2) v(code3) v(busy) v(done) v(
     div4 = km.vector(d, "v(div4)", "search.dat")
     edges = km.crossings(t, div4, lvl, "rise")
     trials = trial_frequencies(t, code_t, edges, t_start=T_START)
-    return code, done, err, trials
+    return code, done, err, trials, median_step(t, T_START)
 
 
 def trial_frequencies(t, code_t, edges, t_start, t_skip=0.3e-6, min_edges=21):
@@ -127,6 +154,91 @@ def trial_frequencies(t, code_t, edges, t_start, t_skip=0.3e-6, min_edges=21):
         if len(e) >= min_edges:
             out.append((int(code_t[a]), 4 * (len(e) - 1) / (e[-1] - e[0])))
     return out
+
+
+def median_step(t, t_from):
+    """The solver's median time step after t_from (wrdata keeps every time point)."""
+    t = np.asarray(t, float)
+    steps = np.diff(t[t >= t_from])
+    if len(steps) < 2 or not np.all(np.isfinite(steps)) or np.any(steps <= 0):
+        raise km.MeasError(f"no increasing time points after t = {t_from:g} s")
+    return float(np.median(steps))
+
+
+def window_count(f):
+    """The count a carrier f gives the logic over one window (div4 cycles)."""
+    return f / 4 * WINDOW_REF_CYCLES / F_REF
+
+
+def settle_sources(codes, vdd, t_first=T_SETTLE_FIRST, hold=T_SETTLE_HOLD, edge=0.1e-9):
+    """The code drivers vc0..vc3: code 0 from the start, then each code in turn from
+    t_first, held for hold; returns (lines, step times, end time)."""
+    if not codes or codes[0] == 0 or any(a == b for a, b in zip(codes[:-1], codes[1:])):
+        raise km.MeasError(f"codes {list(codes)}: each must differ from the one before, "
+                           "the first from code 0")
+    steps = [t_first + k * hold for k in range(len(codes))]
+    lines = []
+    for bit in range(4):
+        levels = [0] + [(c >> bit) & 1 for c in codes]
+        points = [(0.0, levels[0])]
+        for ts, before, after in zip(steps, levels[:-1], levels[1:]):
+            if after != before:
+                points += [(ts, before), (ts + edge, after)]
+        pwl = " ".join(f"{tp * 1e9:.6g}n {lv * vdd:g}" for tp, lv in points)
+        lines.append(f"vc{bit} c{bit}_drv 0 pwl({pwl})")
+    return "\n".join(lines), steps, steps[-1] + hold
+
+
+def settled_run(vdd, codes, name="settled"):
+    """Each code's settled carrier, the codes held in turn (settled_carriers)."""
+    lines, steps, t_end = settle_sources(codes, vdd)
+    deck = "Kawvo search bench: the trials' codes held in turn at control 0.9 V\n"
+    deck += common(vdd, lines)
+    deck += f"""vpd pd_drv 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+vvc vctrl_drv 0 0.9
+* as wakef: past the bypass, reltol 1e-5 with trtol 700 at 50 ps
+.option reltol=1e-5 trtol=700
+.control
+set num_threads=1
+save v(tankp) v(tankn) v(code0) v(code1) v(code2) v(code3)
+tran 50p {t_end * 1e9:.6g}n 0 50p
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.dat v(tankp) v(tankn) v(code0) v(code1) v(code2) v(code3)
+.endc
+.end
+"""
+    run(f"{name}.sp", deck)
+    return settled_carriers(os.path.join(env("SIGNOFF_DIR"), f"{name}.dat"), vdd, codes)
+
+
+def settled_carriers(path, vdd, codes):
+    """([(f, drift)] a code in the order held, the median time step) of the settled
+    run's record: f and drift from km.settled_frequency over each hold's last span."""
+    d, t, tank = km.read_tank(path)
+    bits = [km.vector(d, f"v(code{i})", path) for i in range(4)]
+    steps, held = km.code_steps(t, bits, vdd / 2)
+    if held != [0] + list(codes):
+        raise km.MeasError(f"{path}: codes {held}, expected {[0] + list(codes)}")
+    ends = list(steps[1:]) + [t[-1]]
+    out = []
+    for ts, te in zip(steps, ends):
+        try:
+            t0, t1, f = km.window_frequencies(t, tank, te - SETTLE_SPAN, te,
+                                              step=SETTLE_WINDOW_STEP)
+            out.append(km.settled_frequency(t0, t1, f, te, span=SETTLE_SPAN,
+                                            tol=SETTLE_DRIFT_MAX_HZ))
+        except km.MeasError as exc:
+            raise km.MeasError(f"{path}: code held from {ts * 1e6:.3f} us: {exc}") from None
+    return out, median_step(t, steps[0])
+
+
+def trial_errors(trials, settled):
+    """Each trial's carrier minus its code's settled carrier, and the largest magnitude."""
+    if len(trials) != len(settled) or not trials:
+        raise km.MeasError(f"{len(trials)} trials against {len(settled)} settled carriers")
+    errors = [f - f_set for (_, f), (f_set, _) in zip(trials, settled)]
+    return errors, km.worst([abs(e) for e in errors], "max")
 
 
 def band(vdd, code, vctrl, name):
@@ -155,18 +267,70 @@ wrdata {name}.dat v(tankp) v(tankn)
     return km.frequency(t, v, T_BAND_SETTLE), km.drift(t, v, T_BAND_SETTLE)
 
 
+def read_trials(folder):
+    """[(code, count)] a trial, from the one log under folder that prints the trials."""
+    logs = []
+    for path in sorted(glob.glob(os.path.join(folder, "**", "*.log"), recursive=True)):
+        with open(path, errors="replace") as fh:
+            text = fh.read()
+        if "trial_0_code = " in text:
+            logs.append((path, text))
+    if len(logs) != 1:
+        raise km.MeasError(f"{folder}: {len(logs)} logs print the trials, need exactly 1")
+    path, text = logs[0]
+    figures = {}
+    for line in text.splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep and name.startswith("trial_"):
+            figures[name.strip()] = value.strip()
+    trials = []
+    while f"trial_{len(trials)}_code" in figures:
+        k = len(trials)
+        try:
+            trials.append((int(figures[f"trial_{k}_code"]), float(figures[f"trial_{k}_count"])))
+        except (KeyError, ValueError):
+            raise km.MeasError(f"{path}: trial {k} has no readable code and count") from None
+    return trials
+
+
+def trial_table(folders):
+    """Each trial's code and count, one column pair a run folder, side by side."""
+    runs = [read_trials(f) for f in folders]
+    names = [os.path.basename(os.path.normpath(f)) for f in folders]
+    lines = ["trial  " + "  ".join(f"{n:>20s}" for n in names)]
+    for k in range(max(len(r) for r in runs)):
+        cells = [f"{r[k][0]:>8d} {r[k][1]:>11.2f}" if k < len(r) else f"{'-':>20s}" for r in runs]
+        lines.append(f"{k:>5d}  " + "  ".join(f"{c:>20s}" for c in cells))
+    return lines
+
+
 def main():
     vdd = float(env("SIGNOFF_VDD"))
-    code, done, err, trials = search(vdd)
+    code, done, err, trials, search_step = search(vdd)
     print(f"search_code = {code}")
     print(f"search_done = {int(done)}")
     print(f"search_error = {int(err)}")
     for k, (c, f) in enumerate(trials):
         print(f"trial_{k}_code = {c}")
         print(f"trial_{k}_mhz = {f / 1e6:.3f}")
+        print(f"trial_{k}_count = {window_count(f):.2f}")
     if not done or err:
         raise km.MeasError(f"the search did not end cleanly (done {int(done)}, "
                            f"error {int(err)})")
+
+    # each trial against its code's settled carrier
+    # The trapezoidal rule reads an LC carrier low by about (w h)^2 / 12 (0.13% at a 50 ps
+    # step), so the error also holds the difference of the two runs' steps, printed here.
+    settled, settled_step = settled_run(vdd, [c for c, _ in trials])
+    errors, worst_error = trial_errors(trials, settled)
+    for k, ((f_set, drift), e) in enumerate(zip(settled, errors)):
+        print(f"trial_{k}_settled_mhz = {f_set / 1e6:.3f}")
+        print(f"trial_{k}_settle_drift_mhz = {drift / 1e6:.4f}")
+        print(f"trial_{k}_err_mhz = {e / 1e6:.3f}")
+    print(f"trial_err_mhz = {worst_error / 1e6:.3f}")
+    print(f"search_step_ps = {search_step * 1e12:.1f}")
+    print(f"settled_step_ps = {settled_step * 1e12:.1f}")
+
     f_lo, d_lo = band(vdd, code, 0.3, "band_lo")
     f_hi, d_hi = band(vdd, code, 1.5, "band_hi")
     print(f"f_lo_mhz = {f_lo / 1e6:.3f}")
@@ -182,8 +346,15 @@ def main():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--compare", nargs="+", metavar="FOLDER",
+                        help="print the trials' codes and counts of these runs side by side")
+    args = parser.parse_args()
     try:
-        main()
+        if args.compare:
+            print("\n".join(trial_table(args.compare)))
+        else:
+            main()
     except (km.MeasError, OSError, subprocess.SubprocessError) as exc:
         print(f"search_bench: error: {exc}", file=sys.stderr)
         sys.exit(2)

@@ -17,9 +17,11 @@ xrb b vsb vss sky130_fd_pr__res_high_po w=0.35 l=100
 .ends kawvo_bank_unit
 
 .subckt kawvo_bank_bias vmid vss code vsb
-* bit bias: an inverter from vmid; code 1: vsb = 0 (switch on), code 0: vsb = vmid;
-* minimum devices: it charges only 2 x 100 kOhm a unit
-xp vsb code vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* bit bias: an inverter from vmid; code 1: vsb = 0 (switch on), code 0: vsb = vmid
+* pull-up 4 um in four fingers (0.42 um took bit 3 about 1 us to turn off, R28): the off
+* transition is now set by vmid's pull-up refilling each unit through its 2 x 100 kOhm. L 0.5:
+* in PD, with the bit on, vmid sits at vdd across it (four at L 0.15 leaked 0.6 uA at ff_hot)
+xp vsb code vmid vmid sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=1.08 as=0.72 pd=8.16 ps=5.44
 xn vsb code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends kawvo_bank_bias
 

@@ -406,6 +406,131 @@ def test_release_times_order_and_failures():
         km.release_times(t, np.where(t > 9e-6, 1.8, pd), 0.9)
 
 
+# ---------------------------------------------------------------- code steps and recovery
+
+SEED_FIT = 4003  # named seed of the fit's window noise
+
+
+def recovery(f_inf, a, tau, t_step=0.0, t_from=100e-9, t_end=1.5e-6, dt=20e-9, noise=2e3):
+    """Window times and frequencies of f_inf + a exp(-(t - t_step) / tau), seeded noise."""
+    t = t_step + np.arange(t_from, t_end - t_step, dt)
+    rng = np.random.default_rng(SEED_FIT)
+    return t, f_inf + a * np.exp(-(t - t_step) / tau) + rng.normal(0.0, noise, len(t))
+
+
+@pytest.mark.parametrize("a, tau", [(0.2e6, 150e-9), (-0.2e6, 150e-9), (0.1e6, 300e-9),
+                                    (-0.1e6, 300e-9)])
+def test_exp_settle_known_rising_and_falling(a, tau):
+    t, f = recovery(397.3e6, a, tau, t_step=2e-6, t_end=3.5e-6)
+    f_inf, a_fit, tau_fit, rms = km.exp_settle(t, f, 2e-6, 3.5e-6)
+    assert f_inf == pytest.approx(397.3e6, abs=2e3)
+    assert a_fit == pytest.approx(a, rel=0.1)          # a swapped sign fails
+    assert tau_fit == pytest.approx(tau, rel=0.05)     # a factor of 2 fails
+    assert rms == pytest.approx(2e3, rel=0.3)
+
+
+def test_exp_settle_reference_after_the_recovery():
+    # the reference is f_inf, not the record's end, while the tail still moves
+    t, f = recovery(400e6, -0.15e6, 400e-9, noise=0.0)
+    f_inf, _, tau, rms = km.exp_settle(t, f, 0.0, 1.5e-6)
+    assert f[-1] < 400e6 - 3e3
+    assert f_inf == pytest.approx(400e6, abs=10.0)
+    assert tau == pytest.approx(400e-9, rel=1e-3) and rms < 1.0
+
+
+def test_exp_settle_too_short_for_three_tau():
+    t, f = recovery(400e6, 0.2e6, 600e-9)
+    with pytest.raises(km.MeasError, match="too short"):
+        km.exp_settle(t, f, 0.0, 1.5e-6)
+    # the same record passes a looser count of spans, and the segment's end counts
+    assert km.exp_settle(t, f, 0.0, 1.5e-6, spans=2.0)[2] == pytest.approx(600e-9, rel=0.1)
+    with pytest.raises(km.MeasError, match="too short"):
+        km.exp_settle(t, f, 0.0, 1.5e-6, spans=2.6)
+
+
+def test_exp_settle_ramp_and_garbled_input():
+    t, _ = recovery(400e6, 0.0, 1.0)
+    with pytest.raises(km.MeasError):
+        km.exp_settle(t, 400e6 + 0.05e6 * t / 1e-6, 0.0, 1.5e-6)   # a ramp, no settling
+    t, f = recovery(400e6, 0.2e6, 150e-9)
+    bad = f.copy()
+    bad[10] = np.nan
+    with pytest.raises(km.MeasError, match="non-finite"):
+        km.exp_settle(t, bad, 0.0, 1.5e-6)
+    with pytest.raises(km.MeasError, match="need 8"):
+        km.exp_settle(t[:5], f[:5], 0.0, 1.5e-6)
+    with pytest.raises(km.MeasError, match="differ in shape"):
+        km.exp_settle(t, f[:-1], 0.0, 1.5e-6)
+    with pytest.raises(km.MeasError, match="outside the segment"):
+        km.exp_settle(t, f, 0.2e-6, 1.5e-6)
+    with pytest.raises(km.MeasError, match="outside the segment"):
+        km.exp_settle(t, f, 0.0, 1.0e-6)
+
+
+def bit_record(t, steps, codes, skew=0.0):
+    """Code bits (LSB first) holding codes[k] from steps[k - 1]; bit b's edges late by
+    b x skew, 0.1 ns edges."""
+    bits = []
+    for b in range(4):
+        v = np.full_like(t, 1.8 * ((codes[0] >> b) & 1))
+        for ts, c in zip(steps, codes[1:]):
+            level = 1.8 * ((c >> b) & 1)
+            v = np.where(t >= ts + b * skew, level, v)
+        bits.append(v)
+    return bits
+
+
+@pytest.mark.parametrize("skew", [0.0, 0.5e-9])
+def test_code_steps_known(skew):
+    t = np.arange(0.0, 5e-6, 0.05e-9)
+    steps = [1e-6, 2.5e-6, 4e-6]
+    codes = [8, 7, 8, 4]
+    got_t, got_c = km.code_steps(t, bit_record(t, steps, codes, skew), 0.9)
+    assert got_c == codes
+    # timed by the first bit that moves
+    first = [min(b for b in range(4) if ((a ^ c) >> b) & 1) for a, c in zip(codes, codes[1:])]
+    assert np.allclose(got_t, np.array(steps) + skew * np.array(first), atol=0.06e-9)
+
+
+def test_code_steps_none_and_failures():
+    t = np.arange(0.0, 1e-6, 0.1e-9)
+    got_t, got_c = km.code_steps(t, bit_record(t, [], [5]), 0.9)
+    assert len(got_t) == 0 and got_c == [5]
+    with pytest.raises(km.MeasError, match="ends within"):
+        km.code_steps(t, bit_record(t, [t[-1] - 2e-9], [5, 6]), 0.9)
+    with pytest.raises(km.MeasError, match="no code bits"):
+        km.code_steps(t, [], 0.9)
+    bits = bit_record(t, [0.5e-6], [5, 6])
+    bits[2] = bits[2][:-1]
+    with pytest.raises(km.MeasError, match="differ in shape"):
+        km.code_steps(t, bits, 0.9)
+
+
+def carrier_after_step(f_before, f_inf, a, tau, t_step=0.5e-6, t_end=2.5e-6):
+    """A 0.2 ns sampled sine that holds f_before, then f_inf + a exp(-(t - t_step) / tau)."""
+    t = np.arange(0.0, t_end, 0.0625e-9)
+    x = np.maximum(t - t_step, 0.0)
+    f = np.where(t < t_step, f_before, f_inf + a * np.exp(-x / tau))
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    return t, np.sin(phase)
+
+
+@pytest.mark.parametrize("a", [0.3e6, -0.3e6])
+def test_step_recovery_known(a):
+    tau = 200e-9
+    t, v = carrier_after_step(392e6, 405e6, a, tau)
+    f_delay, f_inf, tau_fit, rms = km.step_recovery(t, v, 0.5e-6, 2.5e-6)
+    # the 40-cycle window from 400 ns after the step: the exponential averaged over it
+    width = 40 / 405e6
+    want = 405e6 + a * tau / width * np.exp(-400e-9 / tau) * (1 - np.exp(-width / tau))
+    assert f_delay == pytest.approx(want, abs=3e3)
+    assert f_inf == pytest.approx(405e6, abs=2e3)
+    assert tau_fit == pytest.approx(tau, rel=0.03)
+    assert rms < 5e3
+    with pytest.raises(km.MeasError, match="too short"):
+        km.step_recovery(t, v, 0.5e-6, 2.5e-6, spans=12.0)
+
+
 # ---------------------------------------------------------------- tuning
 
 def test_kvco_known_quadratic():

@@ -21,6 +21,58 @@ def bank(code):
     return 6e-12 + sum(CB[k] for k in range(4) if (code >> k) & 1)
 
 
+def test_binary_deviation_known():
+    # bit 3 is 1.7 against 2 x 0.8: 6.25 % off; the others are binary
+    assert fit.binary_deviation(CB) == pytest.approx(6.25, abs=1e-9)
+    assert fit.binary_deviation([1.0, 2.0, 4.0, 8.0]) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_binary_deviation_half_lsb():
+    # an LSB of half size doubles the first ratio: 100 %, whichever bit is off
+    assert fit.binary_deviation([0.1, 0.4, 0.8, 1.6]) == pytest.approx(100.0)
+    assert fit.binary_deviation([0.2, 0.4, 0.8, 0.8]) == pytest.approx(50.0)
+
+
+def test_binary_deviation_worst_in_both_orders():
+    # a low ratio and a high ratio of unequal size: the larger wins wherever it sits
+    assert fit.binary_deviation([1.0, 1.8, 3.6, 7.92]) == pytest.approx(10.0)
+    assert fit.binary_deviation([1.0, 2.2, 4.4, 7.92]) == pytest.approx(10.0)
+    assert fit.binary_deviation([1.0, 2.04, 4.08, 7.34]) == pytest.approx(10.049, abs=1e-3)
+
+
+@pytest.mark.parametrize("cb", [[], [1.0], [1.0, -2.0], [1.0, 0.0, 4.0], [1.0, float("nan")]])
+def test_binary_deviation_refuses(cb):
+    with pytest.raises(fit.FitError):
+        fit.binary_deviation(cb)
+
+
+def test_reach_margin_known():
+    # 20 nH: 6.3326 pF puts code 0 at 447.2 MHz; 3.2 pF more puts code 15 at 364.6 MHz
+    l, cfix, cb = 20e-9, 6.3326e-12, [0.2e-12, 0.4e-12, 0.8e-12, 1.8e-12]
+    m, f_top, f_bottom = fit.reach_margin(l, cfix, cb, 400e6)
+    assert f_top == pytest.approx(1 / (2 * math.pi * math.sqrt(l * cfix)))
+    assert f_bottom == pytest.approx(1 / (2 * math.pi * math.sqrt(l * (cfix + 3.2e-12))))
+    assert m == pytest.approx(min(f_top, 800e6 - f_bottom) - 400e6)
+    assert m == pytest.approx(400e6 - f_bottom)
+
+
+def test_reach_margin_either_side():
+    # the nearer end sets the margin, top or bottom; outside the span it is negative
+    l, cb = 20e-9, [0.2e-12, 0.4e-12, 0.8e-12, 1.6e-12]
+    m_top, f_top, _ = fit.reach_margin(l, 7.6e-12, cb, 400e6)
+    assert m_top == pytest.approx(f_top - 400e6) and 0 < m_top < 20e6
+    m_bottom, _, f_bottom = fit.reach_margin(l, 6.0e-12, [c / 4 for c in cb], 400e6)
+    assert m_bottom == pytest.approx(400e6 - f_bottom) and m_bottom < 0
+
+
+@pytest.mark.parametrize("args", [(0, 6e-12, [1e-13], 4e8), (2e-8, -1e-12, [1e-13], 4e8),
+                                  (2e-8, 6e-12, [1e-13, 0], 4e8), (2e-8, 6e-12, [], 4e8),
+                                  (2e-8, 6e-12, [float("nan")], 4e8)])
+def test_reach_margin_refuses(args):
+    with pytest.raises(fit.FitError):
+        fit.reach_margin(*args)
+
+
 def test_bank_weights_known():
     codes = list(range(16))
     cfix, cb, res = fit.bank_weights(codes, [bank(c) for c in codes])

@@ -84,29 +84,51 @@ def tune_f(code, point, dn=7.0, up=9.0):
     return {"lo": mid - dn, "mid": mid, "hi": mid + up}[point] * MHZ
 
 
-def chirp_cols(t, f, amp_diff, slope):
-    """time, v(tankp), v(tankn) of a differential sine whose frequency is f + slope t."""
-    s = 0.5 * amp_diff * np.sin(2 * np.pi * (f * t + 0.5 * slope * t * t))
-    return [("time", t), ("v(tankp)", 0.9 + s), ("v(tankn)", 0.9 - s)]
+STEP_SETTLE, STEP_HOLD, STEP_WINDOW = 5e-9, 100e-9, 70e-9
+STEP_DT = 1 / 400e6 / 40  # 40 points a cycle: 70 ns windows read within about 0.01 MHz
+
+
+def stepped_cols(freqs, drivers, slopes, fades, holds, amp_diff=1.0):
+    """time, v(tankp), v(tankn) and drivers of a record stepped live.
+
+    freqs[k] from its step on (the first from 0), held holds[k - 1], chirped by slopes[k]
+    about the centre of its window (the last 70 ns of its hold); fades[k], if given,
+    scales its amplitude from its step on. drivers: (name, value a step) pairs.
+    """
+    ends = STEP_SETTLE + STEP_WINDOW + np.concatenate([[0.0], np.cumsum(holds)])
+    starts = np.concatenate([[0.0], ends[:-1]])
+    t = uneven_time(0.0, ends[-1], STEP_DT)
+    t = np.append(t[t < ends[-1]], ends[-1])
+    k = np.searchsorted(starts, t, side="right") - 1
+    f = np.asarray(freqs)[k] + np.asarray(slopes)[k] * (t - (ends[k] - STEP_WINDOW / 2))
+    ph = 2 * np.pi * np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    a = np.ones_like(t)
+    for j, fade in enumerate(fades):
+        if fade is not None:
+            a[k == j] = fade(t[k == j] - starts[j])
+    s = 0.5 * amp_diff * a * np.sin(ph)
+    cols = [("time", t), ("v(tankp)", 0.9 + s), ("v(tankn)", 0.9 - s)]
+    return cols + [(name, np.asarray(values, dtype=float)[k]) for name, values in drivers]
+
+
+TUNE_HOLDS = [1.5 * STEP_HOLD if c == 8 else STEP_HOLD for c in range(1, 16)]  # code 8 longer
 
 
 def write_tune(d, dn=7.0, up=9.0, skip=None, amp=lambda c, p: 1.0,
                points=("lo", "hi"), slope=lambda c, p: 0.0):
-    t = uneven_time(0.0, 80e-9, 1 / 400e6 / 20)
-    for c in range(16):
-        for p in points:
-            if (c, p) == skip:
-                continue
-            f = tune_f(c, p, dn, up)
-            cols = chirp_cols(t, f, 1.0, slope(c, p))
-            a = amp(c, p)
-            if a != 1.0:  # a tank that dies: amplitude falls as a(t)
-                s = 0.5 * np.sin(2 * np.pi * f * t) * a(t)
-                cols = [("time", t), ("v(tankp)", 0.9 + s), ("v(tankn)", 0.9 - s)]
-            write_dat(d / f"tune_c{c}_v{p}.dat", cols)
+    """One record a control point, codes 0 to 15 stepped live."""
+    bits = [(f"v(c{b}_drv)", [1.8 * ((c >> b) & 1) for c in range(16)]) for b in range(4)]
+    for p in points:
+        if p == skip:
+            continue
+        a = [amp(c, p) for c in range(16)]
+        cols = stepped_cols([tune_f(c, p, dn, up) for c in range(16)], bits,
+                            [slope(c, p) for c in range(16)],
+                            [None if x == 1.0 else x for x in a], TUNE_HOLDS)
+        write_dat(d / f"tune_v{p}.dat", cols)
 
 
-TUNE_ENV = {"KAWVO_TSETTLE": "5e-9"}
+TUNE_ENV = {"KAWVO_TSETTLE": "5e-9", "KAWVO_THOLD": "100e-9", "SIGNOFF_VDD": "1.8"}
 
 
 def test_post_tune_known_bands(tmp_path):
@@ -121,7 +143,7 @@ def test_post_tune_known_bands(tmp_path):
     assert fig(figs, "cover_mhz") == pytest.approx(5.85, abs=0.01)
     assert fig(figs, "f_lo_c3_mhz") == pytest.approx(440 - 12.9 - 7, abs=0.005)
     assert fig(figs, "f_hi_c3_mhz") == pytest.approx(440 - 12.9 + 9, abs=0.005)
-    assert fig(figs, "drift_mhz") < 0.02  # interpolation of 20-25 points a cycle
+    assert fig(figs, "drift_mhz") < 0.02  # interpolation of 40 points a cycle
     assert not any(n.startswith("reach") or "_mid_" in n for n, _ in figs)
 
 
@@ -135,15 +157,15 @@ def test_post_tune_reach_option(tmp_path):
     assert fig(figs, "reach_up_c9_mhz") == pytest.approx(9.0, abs=0.01)
     assert fig(figs, "cover_mhz") == pytest.approx(5.85, abs=0.01)
     # the reach bench needs its 0.9 V runs
-    os.remove(tmp_path / "tune_c5_vmid.dat")
+    os.remove(tmp_path / "tune_vmid.dat")
     p, figs = run("post_tune.py", tmp_path, "--reach", env=TUNE_ENV)
-    assert p.returncode != 0 and "tune_c5_vmid.dat" in p.stderr and not figs
+    assert p.returncode != 0 and "tune_vmid.dat" in p.stderr and not figs
 
 
 @pytest.mark.parametrize("runs", [((2, "lo"), (7, "hi")), ((7, "hi"), (2, "lo"))])
 def test_post_tune_drift_largest_and_over_budget(tmp_path, runs):
-    # a chirp of -2 MHz/us over the window 5-80 ns: halves ~37 ns apart, drift ~ -0.075 MHz;
-    # +4 MHz/us gives ~ +0.15 MHz, over the 0.1 MHz budget: figures first, then exit 2
+    # a chirp of -2 MHz/us over a 70 ns window: halves ~35 ns apart, drift ~ -0.07 MHz;
+    # +4 MHz/us gives ~ +0.14 MHz, over the 0.1 MHz budget: figures first, then exit 2
     small, big = runs
     slopes = {small: -2e12, big: 4e12}
     write_tune(tmp_path, slope=lambda c, p: slopes.get((c, p), 0.0))
@@ -166,10 +188,10 @@ def test_post_tune_gap_is_negative(tmp_path):
 
 
 def test_post_tune_missing_file(tmp_path):
-    write_tune(tmp_path, skip=(11, "hi"))
+    write_tune(tmp_path, skip="hi")
     p, figs = run("post_tune.py", tmp_path, env=TUNE_ENV)
     assert p.returncode != 0 and not figs
-    assert "tune_c11_vhi.dat" in p.stderr
+    assert "tune_vhi.dat" in p.stderr
 
 
 def test_post_tune_inverted_band(tmp_path):
@@ -186,30 +208,37 @@ def test_post_tune_dead_tank(tmp_path):
                if (c, p) == (4, "hi") else 1.0)
     p, _ = run("post_tune.py", tmp_path, env=TUNE_ENV)
     assert p.returncode != 0 and "not oscillating" in p.stderr
-    assert "tune_c4_vhi.dat" in p.stderr
+    assert "tune_vhi.dat" in p.stderr and "window 4 " in p.stderr
 
 
-def test_post_tune_default_settle_too_long(tmp_path):
-    # 80 ns records hold only ~8 cycles after the default 60 ns
+def test_post_tune_default_settle_and_hold(tmp_path):
+    # the defaults (60 ns, 400 ns) against a record of 5 ns and 100 ns: a window holds a
+    # step of the code drivers
     write_tune(tmp_path)
-    p, _ = run("post_tune.py", tmp_path)
-    assert p.returncode != 0 and "need 20" in p.stderr
+    p, _ = run("post_tune.py", tmp_path, env={"KAWVO_THOLD": "100e-9", "SIGNOFF_VDD": "1.8"})
+    assert p.returncode != 0 and "inside window 0" in p.stderr
+    p, _ = run("post_tune.py", tmp_path, env={"KAWVO_TSETTLE": "5e-9", "SIGNOFF_VDD": "1.8"})
+    assert p.returncode != 0 and "inside window 3" in p.stderr
 
 
 # ---------------------------------------------------------------- kvco
 
 KVCO_MV = range(400, 1401, 100)
+KVCO_ENV = {"KAWVO_TSETTLE": "5e-9", "KAWVO_THOLD": "100e-9"}
 
 
 def write_kvco(d, bs, slope=lambda code, mv: 0.0):
-    """f = 380 MHz + 13 MHz/V v + b v^2 per code; var = 0.9|b| / (13 + 1.8 b) * 100."""
-    t = uneven_time(0.0, 120e-9, 1 / 400e6 / 25)
+    """f = 380 MHz + 13 MHz/V v + b v^2 per code; var = 0.9|b| / (13 + 1.8 b) * 100.
+
+    One record a code, the control stepped live 0.4 to 1.4 V.
+    """
+    control = [("v(vctrl_drv)", [mv / 1000.0 for mv in KVCO_MV])]
     for code, b in zip((0, 8, 15), bs):
-        for mv in KVCO_MV:
-            v = mv / 1000.0
-            f = 380e6 + 13e6 * v + b * 1e6 * v * v
-            write_dat(d / f"kvco_c{code}_v{mv:04d}.dat",
-                      chirp_cols(t, f, 1.2, slope(code, mv)))
+        freqs = [380e6 + 13e6 * (mv / 1000.0) + b * 1e6 * (mv / 1000.0) ** 2 for mv in KVCO_MV]
+        cols = stepped_cols(freqs, control, [slope(code, mv) for mv in KVCO_MV],
+                            [None] * len(KVCO_MV), [STEP_HOLD] * (len(KVCO_MV) - 1),
+                            amp_diff=1.2)
+        write_dat(d / f"kvco_c{code}.dat", cols)
 
 
 def var(b):
@@ -219,7 +248,7 @@ def var(b):
 @pytest.mark.parametrize("bs", [(4.0, 2.0, 1.0), (1.0, 2.0, 4.0), (2.0, -2.0, 1.0)])
 def test_post_kvco_worst_over_codes(tmp_path, bs):
     write_kvco(tmp_path, bs)
-    p, figs = run("post_kvco.py", tmp_path, env={"KAWVO_TSETTLE": "5e-9"})
+    p, figs = run("post_kvco.py", tmp_path, env=KVCO_ENV)
     assert p.returncode == 0, p.stderr
     assert len(figs) == 3 * 11 * 2 + 3 + 2
     assert [n for n, _ in figs[-2:]] == ["var_pct", "drift_mhz"]
@@ -228,40 +257,40 @@ def test_post_kvco_worst_over_codes(tmp_path, bs):
     for code, b in zip((0, 8, 15), bs):
         assert fig(figs, f"var_c{code}_pct") == pytest.approx(var(b), abs=0.3)
     assert fig(figs, "var_pct") == pytest.approx(max(var(b) for b in bs), abs=0.3)
-    assert fig(figs, "drift_mhz") < 0.02  # interpolation of 20-25 points a cycle
+    assert fig(figs, "drift_mhz") < 0.02  # interpolation of 40 points a cycle
 
 
 @pytest.mark.parametrize("order", [(-1.0, 0.5), (0.5, -1.0)])
 def test_post_kvco_drift_signs_and_largest(tmp_path, order):
-    # windows 5-120 ns, halves ~57 ns apart: -1 MHz/us gives ~ -0.057 MHz, +0.5 MHz/us
-    # ~ +0.029 MHz; the figure is the larger magnitude, within the budget
+    # 70 ns windows, halves ~35 ns apart: -2 MHz/us gives ~ -0.07 MHz, +1 MHz/us
+    # ~ +0.035 MHz; the figure is the larger magnitude, within the budget
     s0, s15 = order
     write_kvco(tmp_path, (1.0, 1.0, 1.0),
-               slope=lambda c, mv: {(0, 600): s0 * 1e12, (15, 1300): s15 * 1e12}.get((c, mv), 0.0))
-    p, figs = run("post_kvco.py", tmp_path, env={"KAWVO_TSETTLE": "5e-9"})
+               slope=lambda c, mv: {(0, 600): s0 * 2e12, (15, 1300): s15 * 2e12}.get((c, mv), 0.0))
+    p, figs = run("post_kvco.py", tmp_path, env=KVCO_ENV)
     assert p.returncode == 0, p.stderr
     d0, d15 = fig(figs, "drift_c0_v0600_mhz"), fig(figs, "drift_c15_v1300_mhz")
     for d, s in ((d0, s0), (d15, s15)):
-        assert d == pytest.approx(s * 0.0575, rel=0.15)
+        assert d == pytest.approx(s * 0.07, abs=0.01)
     assert fig(figs, "drift_mhz") == pytest.approx(max(abs(d0), abs(d15)), abs=1e-6)
 
 
 def test_post_kvco_drift_over_budget_fails(tmp_path):
-    write_kvco(tmp_path, (1.0, 1.0, 1.0), slope=lambda c, mv: -3e12 if (c, mv) == (8, 900) else 0.0)
-    p, figs = run("post_kvco.py", tmp_path, env={"KAWVO_TSETTLE": "5e-9"})
+    write_kvco(tmp_path, (1.0, 1.0, 1.0), slope=lambda c, mv: -5e12 if (c, mv) == (8, 900) else 0.0)
+    p, figs = run("post_kvco.py", tmp_path, env=KVCO_ENV)
     assert p.returncode != 0 and "not settled" in p.stderr
-    assert fig(figs, "drift_mhz") == pytest.approx(0.17, rel=0.15)
+    assert fig(figs, "drift_mhz") == pytest.approx(0.175, abs=0.015)
 
 
 def test_post_kvco_missing_and_garbled(tmp_path):
     write_kvco(tmp_path, (1.0, 1.0, 1.0))
-    os.remove(tmp_path / "kvco_c15_v1400.dat")
-    p, _ = run("post_kvco.py", tmp_path, env={"KAWVO_TSETTLE": "5e-9"})
-    assert p.returncode != 0 and "kvco_c15_v1400.dat" in p.stderr
+    os.remove(tmp_path / "kvco_c15.dat")
+    p, _ = run("post_kvco.py", tmp_path, env=KVCO_ENV)
+    assert p.returncode != 0 and "kvco_c15.dat" in p.stderr
     write_kvco(tmp_path, (1.0, 1.0, 1.0))
-    with open(tmp_path / "kvco_c8_v0900.dat", "a") as fh:
-        fh.write(" 1.3e-07 0.9 x0.9\n")
-    p, _ = run("post_kvco.py", tmp_path, env={"KAWVO_TSETTLE": "5e-9"})
+    with open(tmp_path / "kvco_c8.dat", "a") as fh:
+        fh.write(" 1.3e-06 0.9 x0.9 0.4\n")
+    p, _ = run("post_kvco.py", tmp_path, env=KVCO_ENV)
     assert p.returncode != 0 and "not a number" in p.stderr
 
 
@@ -408,14 +437,14 @@ def two_pole_answer(a0, p1, p2):
 VFOL_VC = ("0.3", "0.9", "1.5")
 
 
-def write_loop(d, vec="t", buf=(100, 1e6, 100e6), filt=None, byp=None, vi=(300, 1e5, 50e6),
+def write_loop(d, vec="t", buf=(100, 1e6, 100e6), run=None, wake=None, vi=(300, 1e5, 50e6),
                skip=None, extra=()):
     """loop.dat, the six vfol_STATE_VCTRL.dat files and vi.dat of two-pole loop gains."""
     f = loop_freq()
-    filt = filt or [(1e4, 1e3, 30e6)] * 3
-    byp = byp or [(1e4, 1e3, 30e6)] * 3
+    run = run or [(1e4, 1e3, 30e6)] * 3
+    wake = wake or [(1e4, 1e3, 30e6)] * 3
     files = {"loop.dat": buf, "vi.dat": vi}
-    for st, ps in (("filt", filt), ("byp", byp)):
+    for st, ps in (("run", run), ("wake", wake)):
         for vc, p in zip(VFOL_VC, ps):
             files[f"vfol_{st}_{vc}.dat"] = p
     for name, p in files.items():
@@ -434,41 +463,41 @@ def test_post_loop_two_pole(tmp_path):
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
 def test_post_loop_vvar_worst_of_each_state(tmp_path, order):
-    # second pole 8, 20, 40 MHz (filter in) and 5, 12, 25 MHz (bypass): the worst of
+    # second pole 8, 20, 40 MHz (running) and 5, 12, 25 MHz (wake-up): the worst of
     # each state, wherever it stands, and the worse state overall
     fp = [(1e4, 1e3, 8e6), (1e4, 1e3, 20e6), (1e4, 1e3, 40e6)]
     bp = [(3e3, 1e3, 5e6), (3e3, 1e3, 12e6), (3e3, 1e3, 25e6)]
-    write_loop(tmp_path, filt=[fp[i] for i in order], byp=[bp[i] for i in order])
+    write_loop(tmp_path, run=[fp[i] for i in order], wake=[bp[i] for i in order])
     p, figs = run("post_loop.py", tmp_path)
     assert p.returncode == 0, p.stderr
     fu_f, pm_f = two_pole_answer(*fp[0])
     fu_b, pm_b = two_pole_answer(*bp[0])
-    assert pm_f < 60 and pm_b > pm_f + 10  # the filter state is the worse one here
-    assert [n for n, _ in figs] == ["pm_deg", "ugf_mhz", "vvar_pm_filt_deg",
-                                    "vvar_ugf_filt_mhz", "vvar_pm_byp_deg",
-                                    "vvar_ugf_byp_mhz", "vvar_pm_deg", "vi_pm_deg",
+    assert pm_f < 60 and pm_b > pm_f + 10  # the running state is the worse one here
+    assert [n for n, _ in figs] == ["pm_deg", "ugf_mhz", "vvar_pm_run_deg",
+                                    "vvar_ugf_run_mhz", "vvar_pm_wake_deg",
+                                    "vvar_ugf_wake_mhz", "vvar_pm_deg", "vi_pm_deg",
                                     "vi_ugf_mhz"]
-    assert fig(figs, "vvar_pm_filt_deg") == pytest.approx(pm_f, abs=0.05)
-    assert fig(figs, "vvar_ugf_filt_mhz") == pytest.approx(fu_f / 1e6, rel=2e-3)
-    assert fig(figs, "vvar_pm_byp_deg") == pytest.approx(pm_b, abs=0.05)
-    assert fig(figs, "vvar_ugf_byp_mhz") == pytest.approx(fu_b / 1e6, rel=2e-3)
+    assert fig(figs, "vvar_pm_run_deg") == pytest.approx(pm_f, abs=0.05)
+    assert fig(figs, "vvar_ugf_run_mhz") == pytest.approx(fu_f / 1e6, rel=2e-3)
+    assert fig(figs, "vvar_pm_wake_deg") == pytest.approx(pm_b, abs=0.05)
+    assert fig(figs, "vvar_ugf_wake_mhz") == pytest.approx(fu_b / 1e6, rel=2e-3)
     assert fig(figs, "vvar_pm_deg") == pytest.approx(pm_f, abs=0.05)
 
 
 def test_post_loop_vvar_worse_state_either_way(tmp_path):
-    # the bypass state worse: vvar_pm_deg follows it
-    write_loop(tmp_path, filt=[(1e4, 1e3, 40e6)] * 3, byp=[(1e4, 1e3, 8e6)] * 3)
+    # the wake-up state worse: vvar_pm_deg follows it
+    write_loop(tmp_path, run=[(1e4, 1e3, 40e6)] * 3, wake=[(1e4, 1e3, 8e6)] * 3)
     p, figs = run("post_loop.py", tmp_path)
     assert p.returncode == 0, p.stderr
     _, pm_b = two_pole_answer(1e4, 1e3, 8e6)
     assert fig(figs, "vvar_pm_deg") == pytest.approx(pm_b, abs=0.05)
-    assert fig(figs, "vvar_pm_filt_deg") > pm_b + 10
+    assert fig(figs, "vvar_pm_run_deg") > pm_b + 10
 
 
 def test_post_loop_vvar_missing_file(tmp_path):
-    write_loop(tmp_path, skip="vfol_byp_0.9.dat")
+    write_loop(tmp_path, skip="vfol_wake_0.9.dat")
     p, figs = run("post_loop.py", tmp_path)
-    assert p.returncode != 0 and "vfol_byp_0.9.dat: no such file" in p.stderr
+    assert p.returncode != 0 and "vfol_wake_0.9.dat: no such file" in p.stderr
     assert [n for n, _ in figs] == ["pm_deg", "ugf_mhz"]  # the buffer's, printed first
 
 
@@ -488,13 +517,13 @@ def test_post_loop_vi_known_and_missing(tmp_path):
 
 def test_post_loop_vvar_garbled_and_no_crossing(tmp_path):
     write_loop(tmp_path)
-    (tmp_path / "vfol_filt_1.5.dat").write_text(" frequency t t\n 1e3 1 0\n 2e3 x 0\n")
+    (tmp_path / "vfol_run_1.5.dat").write_text(" frequency t t\n 1e3 1 0\n 2e3 x 0\n")
     p, figs = run("post_loop.py", tmp_path)
-    assert p.returncode != 0 and "vfol_filt_1.5.dat:3: not a number" in p.stderr
+    assert p.returncode != 0 and "vfol_run_1.5.dat:3: not a number" in p.stderr
     assert not any(n.startswith("vvar") for n, _ in figs)
-    write_loop(tmp_path, byp=[(1e4, 1e3, 8e6), (0.5, 1e3, 8e6), (1e4, 1e3, 8e6)])
+    write_loop(tmp_path, wake=[(1e4, 1e3, 8e6), (0.5, 1e3, 8e6), (1e4, 1e3, 8e6)])
     p, figs = run("post_loop.py", tmp_path)
-    assert p.returncode != 0 and "vfol_byp_0.9.dat" in p.stderr
+    assert p.returncode != 0 and "vfol_wake_0.9.dat" in p.stderr
     assert "no unity-gain crossing" in p.stderr
 
 
@@ -691,43 +720,101 @@ def test_post_wakef_bypass_never_opens(tmp_path):
     assert p.returncode != 0 and "still asserted" in p.stderr
 
 
-def write_codestep(d, errors, settled=(395e6, 390e6), tail_slope=0.0, rise=True):
-    """Code 8 until 1 us, 0111 until 3 us, 1000 to 5 us; after step i the carrier stands
-    errors[i] Hz off its settled value for 0.6 us."""
-    ts = (1e-6, 3e-6)
-    t = uneven_time(0.0, 5e-6, DT_CARRIER)
-    f = np.full_like(t, 390e6)
-    msb = np.where((t >= ts[0]) & ((t < ts[1]) | (not rise)), 0.0, 1.8)
-    for s, e, fs, end in zip(ts, errors, settled, (ts[1], 5e-6)):
-        seg = (t >= s) & (t < end)
-        f[seg] = fs
-        f[(t >= s) & (t < s + 0.6e-6)] += e
-    f += tail_slope * np.maximum(t - 4e-6, 0.0)
+CODESTEP_CODES = (8, 7, 8, 4, 6, 2)
+CODESTEP_FIRST = 0.5e-6
+CODESTEP_SEG = 1.2e-6
+CODESTEP_SETTLED = (392e6, 396e6, 392e6, 411e6, 403e6, 419e6)
+
+
+def write_codestep(d, recoveries, codes=CODESTEP_CODES, seg=CODESTEP_SEG, early=None,
+                   creep=0.0):
+    """Codes held in turn from CODESTEP_FIRST, seg apiece; after step i the carrier is
+    CODESTEP_SETTLED[i + 1] + a exp(-(t - t_step) / tau), (a, tau) = recoveries[i], plus
+    early[i] (a second (a, tau), if given) and creep (Hz/s) over the whole record."""
+    steps = CODESTEP_FIRST + seg * np.arange(len(codes) - 1)
+    t_end = steps[-1] + seg
+    t = uneven_time(0.0, t_end, DT_CARRIER)
+    f = np.full_like(t, CODESTEP_SETTLED[0])
+    for k, (ts, fs, (a, tau)) in enumerate(zip(steps, CODESTEP_SETTLED[1:], recoveries)):
+        after = t >= ts
+        f[after] = fs + a * np.exp(-(t[after] - ts) / tau)
+        if early and early[k]:
+            f[after] += early[k][0] * np.exp(-(t[after] - ts) / early[k][1])
+    f += creep * t
     tp, tn = carrier(t, lambda _: f)
-    write_dat(d / "codestep.dat", [("time", t), ("v(tankp)", tp), ("v(tankn)", tn),
-                                   ("v(code3)", msb)])
+    code_t = np.full(len(t), codes[0])
+    for ts, c in zip(steps, codes[1:]):
+        code_t[t >= ts] = c
+    bits = [(f"v(code{b})", 1.8 * ((code_t >> b) & 1)) for b in range(4)]
+    write_dat(d / "codestep.dat", [("time", t), ("v(tankp)", tp), ("v(tankn)", tn)] + bits)
 
 
-@pytest.mark.parametrize("errors, want", [((0.2e6, -0.1e6), 0.2), ((0.1e6, -0.2e6), 0.2)])
-def test_post_codestep_known(tmp_path, errors, want):
-    write_codestep(tmp_path, errors)
+def error_400ns(a, tau, f):
+    """The recovery a exp(-t / tau) averaged over the 40-cycle window from 400 ns."""
+    width = 40 / f
+    return abs(a) * tau / width * np.exp(-400e-9 / tau) * (1 - np.exp(-width / tau))
+
+
+# (a, tau) a step, errors 400 ns after the step in kHz in the comments; the row's worst
+# first and second, the search's worst first and last, above and below the row's
+CODESTEP_CASES = [
+    [(-0.6e6, 300e-9), (1.2e6, 150e-9), (0.4e6, 200e-9), (-0.8e6, 200e-9), (1.5e6, 300e-9)],
+    [(1.2e6, 150e-9), (-0.6e6, 300e-9), (0.5e6, 250e-9), (0.4e6, 200e-9), (-2.0e6, 120e-9)],
+]  # 135, 61, 43, 85, 336; 61, 135, 83, 43, 48
+
+
+@pytest.mark.parametrize("recoveries", CODESTEP_CASES)
+def test_post_codestep_known(tmp_path, recoveries):
+    write_codestep(tmp_path, recoveries)
     p, figs = run("post_codestep.py", tmp_path, env={"SIGNOFF_VDD": "1.8"})
     assert p.returncode == 0, p.stderr
-    assert fig(figs, "ferr_mhz") == pytest.approx(want, abs=TOL / 1e6)
-    assert fig(figs, "ferr_step1_mhz") == pytest.approx(abs(errors[0]) / 1e6, abs=TOL / 1e6)
-    assert fig(figs, "ferr_step2_mhz") == pytest.approx(abs(errors[1]) / 1e6, abs=TOL / 1e6)
-    assert fig(figs, "f_settled1_mhz") == pytest.approx(395.0, abs=0.005)
-    assert fig(figs, "f_settled2_mhz") == pytest.approx(390.0, abs=0.005)
-    assert fig(figs, "f_step1_mhz") == pytest.approx(395.0 + errors[0] / 1e6, abs=TOL / 1e6)
+    errors = [error_400ns(a, tau, fs) for (a, tau), fs in zip(recoveries, CODESTEP_SETTLED[1:])]
+    for i, ((a, tau), fs, err, code) in enumerate(
+            zip(recoveries, CODESTEP_SETTLED[1:], errors, CODESTEP_CODES[1:]), start=1):
+        assert fig(figs, f"step{i}_code") == code
+        assert fig(figs, f"f_settled{i}_mhz") == pytest.approx(fs / 1e6, abs=0.003)
+        assert fig(figs, f"tau{i}_ns") == pytest.approx(tau * 1e9, rel=0.1)   # 2 kHz of window noise
+        assert fig(figs, f"ferr_step{i}_mhz") == pytest.approx(err / 1e6, abs=TOL / 1e6)
+        f_step = fs + np.sign(a) * err
+        assert fig(figs, f"f_step{i}_mhz") == pytest.approx(f_step / 1e6, abs=TOL / 1e6)
+        assert 0 <= fig(figs, f"fit_rms{i}_mhz") < 0.005
+    assert fig(figs, "ferr_mhz") == pytest.approx(max(errors[:2]) / 1e6, abs=TOL / 1e6)
+    assert fig(figs, "ferr_search_mhz") == pytest.approx(max(errors[2:]) / 1e6, abs=TOL / 1e6)
 
 
-def test_post_codestep_failures(tmp_path):
-    write_codestep(tmp_path, (0.0, 0.0), tail_slope=0.05e6 / 1e-6)
+def test_post_codestep_fit_start_by_kind_of_step(tmp_path):
+    # bit-off steps carry a fast opposite recovery that is gone by 300 ns; the bits-on step
+    # (0100 to 0110) recovers with 60 ns alone, under a 3 kHz/us creep that no exponential
+    # fitted from 300 ns resolves
+    recoveries = [(-0.3e6, 300e-9), (-0.4e6, 250e-9), (-0.3e6, 300e-9), (0.8e6, 60e-9),
+                  (-0.2e6, 200e-9)]
+    fast = (1.0e6, 40e-9)
+    write_codestep(tmp_path, recoveries, early=[fast, fast, fast, None, fast], creep=3e9)
     p, figs = run("post_codestep.py", tmp_path, env={"SIGNOFF_VDD": "1.8"})
-    assert p.returncode != 0 and "not settled" in p.stderr and not figs
-    write_codestep(tmp_path, (0.0, 0.0), rise=False)
+    assert p.returncode == 0, p.stderr
+    for i, (a, tau) in enumerate(recoveries, start=1):
+        assert fig(figs, f"tau{i}_ns") == pytest.approx(tau * 1e9, rel=0.15)
+    errors = [error_400ns(a, tau, fs) for (a, tau), fs in zip(recoveries, CODESTEP_SETTLED[1:])]
+    assert fig(figs, "ferr_mhz") == pytest.approx(max(errors[:2]) / 1e6, abs=TOL / 1e6)
+    assert fig(figs, "ferr_search_mhz") == pytest.approx(max(errors[2:]) / 1e6, abs=TOL / 1e6)
+
+
+def test_post_codestep_segment_too_short(tmp_path):
+    # 450 ns on the fourth step: three of it do not fit in 1.2 us
+    recoveries = list(CODESTEP_CASES[0])
+    recoveries[3] = (0.5e6, 450e-9)
+    write_codestep(tmp_path, recoveries)
     p, figs = run("post_codestep.py", tmp_path, env={"SIGNOFF_VDD": "1.8"})
-    assert p.returncode != 0 and "0 rises" in p.stderr and not figs
+    assert p.returncode != 0 and "too short" in p.stderr and not figs
+
+
+def test_post_codestep_wrong_codes_and_missing_file(tmp_path):
+    write_codestep(tmp_path, CODESTEP_CASES[0], codes=(8, 7, 8, 4, 5, 2))
+    p, figs = run("post_codestep.py", tmp_path, env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode != 0 and "codes [8, 7, 8, 4, 5, 2]" in p.stderr and not figs
+    write_codestep(tmp_path, CODESTEP_CASES[0][:3], codes=(8, 7, 8, 4))
+    p, figs = run("post_codestep.py", tmp_path, env={"SIGNOFF_VDD": "1.8"})
+    assert p.returncode != 0 and "expected [8, 7, 8, 4, 6, 2]" in p.stderr and not figs
     os.remove(tmp_path / "codestep.dat")
     p, figs = run("post_codestep.py", tmp_path, env={"SIGNOFF_VDD": "1.8"})
     assert p.returncode != 0 and "no such file" in p.stderr

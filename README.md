@@ -159,14 +159,17 @@ The project needs `signoff`, the sign-off tool (`signoff help`). Four configurat
   transistors, the model's 128-cycle search), the logic's flow (no corners), the project's
   own rows (gate_oxide; wake_frequency, the carrier after a full power-down and after pd
   pulses of 20 ns, 300 ns and 1 us; code_settle, the carrier 400 ns after a live code
-  step) and the planted faults: two in circuits (the bias ladder's foot, a bank unit of
-  half size), one in the logic.
+  step; tuning_pole, the tuning port's -3 dB frequency by .ac; model_reach, 400 MHz inside
+  the span of the model's codes, from its .ac fit alone; model_band_ends) and the planted
+  faults: two in circuits (the bias ladder's foot, caught by pd_current; a bank unit of
+  half size, caught by model_reach), one in the logic.
 
 `make signoff` runs all four. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that all that failed stands in `signoff/pending` with its reason. CI (`.ci/run`)
 installs what it uses, builds, runs `make test`, runs the four configurations and prints
 `signoff/pending`. Runs outside CI, with their results recorded: `make reach`,
 `make crossings`, `make mismatch-ss-cold` (doc/crossings.md), `make review-runs`,
+`make search-reltol` (the transistor search at reltol 1e-3 and 1e-5, trial by trial),
 `make model-records` (the model's KVCO over every code and its search over the coil's
 spread, doc/model_records.md), `make running-carrier` (the tune window against the settled
 running carrier, datasheet section 6.3), `make flow` (the logic's flow alone).

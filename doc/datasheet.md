@@ -20,10 +20,10 @@ and the divider are drawn and extracted (capacitance only); the bias is a schema
   [f(0.3 V), f(1.5 V)].
 - Wake-up: fast-start bias and a kick-start clamp on tankp, released by a timer fed from a
   copy of a tail unit about 30 ns after the tail conducts; no reliance on noise.
-- Quiet tuning port: the varactor gate bias and the tail gate are low-passed once awake
-  (vctrl to the gates -3 dB at 54-82 kHz over the corners) and bypassed for the first
-  2.2-3.8 us after every release, however short the power-down. A PLL around the VCO sees
-  this pole.
+- Fast, quiet tuning port: a compensated attenuator (0.35, flat from DC up) and a
+  low-noise follower drive the varactor gates directly, -3 dB at 2.1-3.1 MHz over the
+  corners. The tail gate is low-passed once awake and bypassed for the first 0.3-0.5 us
+  after every release, however short the power-down (section 6.4).
 - Outputs: a self-biased CMOS buffer per side, rail to rail; TSPC divide-by-four on outp.
 - Band search kawvo_cal (rtl/kawvo_cal.sv): successive approximation from the MSB, counting
   div4 over 16-128 cycles of a 10 MHz reference, then the nearer of codes C and C+1.
@@ -39,7 +39,7 @@ The macro's pins, in the order of its subcircuit line:
 | vdd | supply | 1.71-1.89 V | supply of every block |
 | vss | supply | 0 V | ground |
 | tankp, tankn | analog | common mode about 0.55 V running, 0.76 V at rest (tt, one-corner runs); 1.02-1.08 V peak differential at code 8 | the tank; the coil connects across them, off the macro; held at vss in power-down |
-| vctrl | in | 0.3-1.5 V | tuning, KVCO positive; 3 MOhm to vss while running (about 0.5 uA at 1.5 V, by design), 600 kOhm more for the first 2-4 us after release, open in power-down |
+| vctrl | in | 0.3-1.5 V | tuning, KVCO positive; 30 MOhm and about 3 pF to vss while running (30 nA at 0.9 V); the wake divider, about 20 kOhm, for the 0.3-0.5 us bypass after each release (43 uA at 0.9 V, 72 uA at 1.5 V, tt); open in power-down (section 6.4) |
 | iref | in | 10 uA sunk | bias reference; the system's source must be off in power-down (the pin then floats to the supply) |
 | pd | in | CMOS, vdd | power-down, active high |
 | code0..code3 | in | CMOS, vdd | bank code, code3 the MSB; 1 switches a capacitor in |
@@ -255,7 +255,7 @@ edge that reloads the old code.
 ### 6.1 Power-down
 
 With pd high the tail header is off, the kick-start clamp holds the tank at vss, the bias
-mirror's diode gate is held at vss, the tap ladder's and control divider's feet open, the
+mirror's diode gate is held at vss, the tap ladder's and control attenuator's feet open, the
 iref pin's path opens, the buffer outputs sit low with no static path, and the divider's
 stages are cut from the supply and reset. kawvo_cal stops clk_ref at its clock gate. The
 system's reference must be off.
@@ -292,10 +292,12 @@ release:
 | ss_hot, 0 / 15 | 2.7 / 3.0 | 53.5 / 75.5 | 53.4 / 59.9 | 1.19 / 0.96 |
 | ff_hot, 0 / 15 | 2.4 / 15.9 | 30.6 / 36.2 | 34.5 / 35.0 | 1.17 / 1.05 |
 
-For the first 2.2-3.8 us after release the gate-bias and tail-gate filters are bypassed and
-a 600 kOhm wake divider loads vctrl; then the tuning port's 54-82 kHz pole takes over. The
-bypass timer's capacitor is charged within about 10 ns of pd rising, so a power-down pulse
-of any length restarts the full bypass (section 6.3).
+For the first 0.3-0.5 us after release (byp) the tail gate's filter is bypassed and the
+wake divider is tapped onto the control attenuator's output. The tap holds it against the
+kick of the tuning follower's input pair as the bias comes up, and the control pin carries
+the divider's current meanwhile (section 6.4). The bypass timer's capacitor is charged
+within about 10 ns of pd rising, so a power-down pulse of any length restarts the full
+bypass (section 6.3).
 
 ### 6.3 Carrier after a release and after a code step
 
@@ -383,6 +385,36 @@ of the two steps (CI run of dab3c46, extracted blocks):
 The step to 0111 switches bit 3 off, whose 0.42 um pull-up from vmid charges the eight
 units' plates; vmid's 96 uA pull-up holds vmid meanwhile. A 4 um bit pull-up gave 0.003 MHz
 at ss_cold on the schematic core (one-corner run) and is not drawn.
+
+### 6.4 Tuning port
+
+vctrl reaches the varactor gates through a compensated attenuator and the tuning follower.
+The attenuator divides by 0.35 with 19.5 MOhm over 10.5 MOhm, each arm shunted by a MIM of
+the same time constant, so the ratio holds from DC up. Its resistors' noise is filtered at
+about 1.5 kHz. The follower (two-stage Miller, PMOS input 160/1 um at 100 uA a side) drives
+vvar, which feeds each gate node (about 22 pF) through the tank's 2.25 kOhm. A PLL closed
+around the VCO sees the port's pole well above its own bandwidth.
+
+The tpole bench (.ac at the operating point, code 8, control 0.9 V, the pin driven through
+1 kOhm) gives these figures (one-corner runs of the fast tuning path, extracted core,
+buffer and divider, schematic bias):
+
+| corner | -3 dB (kHz) | gain below the pole | input capacitance (pF) | input current (nA) |
+|---|---|---|---|---|
+| tt | 2585 | 0.349 | 3.34 | 30.1 |
+| ss_cold | 2178 | 0.349 | 3.80 | 28.1 |
+| ss_hot | 2087 | 0.349 | 3.78 | 26.6 |
+| ff_hot | 3127 | 0.350 | 2.92 | 34.0 |
+
+The response has no peaking up to the pole, and it falls less than 0.35 dB below a quarter
+of it. The follower's phase margin with its real load is 83 deg or more (loop bench, row
+vvar_loop_pm), both running and with the wake tap on its input.
+
+During the 0.3-0.5 us bypass after each release the wake divider loads the pin: 43 uA at
+0.9 V and 72 uA at 1.5 V at tt, 16-21 pC a release. A driver that holds the pin, as the
+benches' 1 kOhm from a source does, supplies it. A PLL's loop filter on the pin instead
+loses that charge at every release (review R30, signoff/pending), so a transmitter that
+pulses pd should hold vctrl from a low-impedance source during the bypass.
 
 ## 7. Verilog-A model (model/kawvo_vco.va)
 

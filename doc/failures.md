@@ -362,3 +362,40 @@ schematic runs (ngspice 45, SKY130 `libs.tech/combined`) unless a line says othe
    at 750-850 ns: at ss_cold and 1.5 V vvar still came back from a 0.15 V excursion that
    the forced swing starts (C moved 21 fF between the window's halves); the window is at
    1.0-1.1 us, where it moves under 5 fF.
+60. **The tuning port's pole sat at 36 kHz, inside any PLL's bandwidth** (review R26).
+   Cause: the varactor gates hung on the vvar filter's 100 kOhm, and each gate node carries
+   about 22 pF, so vctrl reached the gates with a time constant of about 4.6 us. The same
+   node needed the 2-4 us bypass timer, made every code step recover over microseconds and
+   turned the solver's charge error into drift (R25, R27). The filter was there because the
+   3 MOhm control divider makes 106 nV/rtHz and the follower's own noise reached the gates.
+   Fix: the divider became a compensated attenuator (each arm shunted by a MIM of the same
+   time constant, 30 MOhm in all), whose ratio holds from DC up and whose resistors' noise
+   is filtered at about 1.5 kHz; a follower of four times the gm drives vvar directly.
+   The port's pole is 1.5-3.1 MHz over the corners (tpole bench, one-corner runs).
+61. **A switch at the attenuator's top lost 14% of the port's gain at ss_cold.** Cause: a
+   transmission gate from the pin, so that the two arms decay together in power-down,
+   barely conducts at 0.9 V with a 1.71 V supply at -40 C; at 300 nA its small-signal
+   ratio fell to 0.30 (0.35 at tt), and at 1 MHz a further 15%. Fix: the switch is the
+   NMOS foot, fully on; with the foot open the two arms still carry no current and decay
+   together, so vdiv lands on 0.35 vctrl at release after a power-down of any length.
+62. **The follower's input pair kicked vdiv by about 15 mV at every release.** Cause: the
+   pair's common source rises about 1.2 V when the bias comes up, and its gate capacitance
+   couples that onto the attenuator's 15 pF, which then recovers with the attenuator's own
+   time constant (10 us at 3 MOhm); the carrier stood 0.2-0.75 MHz off for tens of
+   microseconds. Fix: a wake divider of equal units (13 over 7) is tapped onto vdiv while
+   the bypass timer holds, for the 0.4-0.6 us after each release. Two slips on the way:
+   1 um tap switches (30 kOhm) left vdiv 3 mV from the tap when the bypass opened, and the
+   foot switches' 170 Ohm put the tap 1.3% above the attenuator's ratio; the tap switches
+   are 8 um and the last unit is 0.89 um long. The pin carries the wake divider's current
+   (about 45 uA at 0.9 V) during the bypass only.
+63. **The tuning follower's mirror made most of the gates' noise.** Cause: with the filter
+   gone the follower's noise reaches the gates unfiltered at 1 MHz: 19.1 nV/rtHz at the
+   gates at tt (-123.4 dBc/Hz from this term alone), of which the 4 um x 2 um mirror gave
+   10.9 nV/rtHz a device, mostly flicker. Fix: mirror 24 um x 4 um, input pair 160 um x
+   1 um at 100 uA a side: 9.9 nV/rtHz at the gates, of which 4.5 comes from the tank's own
+   2.25 kOhm gate resistors (pn bench, tt and ff_hot, one-corner runs).
+64. **The ladder's resistors set the taps' noise** (review R22, item 53). Cause: tap 3 sat
+   on 47 kOhm of ladder, 28 nV/rtHz. Fix: eight strings in parallel (40 uA) and tap
+   followers four times as wide at four times the current: taps 2 and 3 at 8.8 and 10.1
+   nV/rtHz at tt (21.1 and 25.3 before); the pn estimate -126.7 dBc/Hz at tt and -125.2 at
+   ff_hot (one-corner runs).
