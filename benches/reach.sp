@@ -13,8 +13,8 @@ xcoil tankp tankn coil
 * step times
 * Woken at 2 ns, code 0 is read over 750-820 ns (KAWVO_TSETTLE) and every later code over
 * the last 70 ns of its hold (post_tune.py's HOLD and MSB_HOLD). Code 8 switches bits 0-2
-* off at once, which settles slowest: at ss_cold and 1.5 V it was 0.04 MHz short 400 ns
-* after the step, so it is held 1.5 holds (the tune bench's).
+* off at once and settles slowest: at ss_cold and 1.5 V, read 400 ns after the step, it
+* lay 0.04 MHz under its value 800 ns after it, so it is held 1.5 holds.
 .param tfirst=820n
 .param hold=400n
 .param hold8={1.5*hold}
@@ -36,8 +36,7 @@ xcoil tankp tankn coil
 .param s15={s14+hold}
 .csparam tstop={s15+hold}
 
-* Newton tolerance and step as in wakef.sp: each run outlasts the tail gate filter's 3.6 us,
-* and at reltol 1e-3 the carrier drifted about 0.04 MHz over it (ss_cold)
+* Newton tolerance and step as in wakef.sp: each run outlasts the tail gate filter's 3.6 us
 .option reltol=1e-5 trtol=700
 
 vdd vdd 0 {vdd}

@@ -55,8 +55,8 @@ def main():
         except km.MeasError as exc:
             raise km.MeasError(f"{path}: step at {ts * 1e6:.3f} us: {exc}") from None
         rows.append((f_step, f_inf, tau, abs(f_step - f_inf), rms))
-    for i, (code, (f_step, f_inf, tau, err, rms)) in enumerate(zip(codes[1:], rows), start=1):
-        km.figure(f"step{i}_code", code)
+    for i, (f_step, f_inf, tau, err, rms) in enumerate(rows, start=1):
+        km.figure(f"step{i}_code", codes[i])
         km.figure(f"f_step{i}_mhz", f_step / 1e6)
         km.figure(f"f_settled{i}_mhz", f_inf / 1e6)
         km.figure(f"tau{i}_ns", tau * 1e9)

@@ -32,9 +32,9 @@ F_REF = 10e6
 WINDOW_REF_CYCLES = 16
 # settled run: woken at code 0 as the search is, each trial's code held in turn from
 # T_SETTLE_FIRST (after the bypass) for T_SETTLE_HOLD, and read over the hold's last
-# SETTLE_SPAN (from 1.5 us, three of codestep's slowest fitted time constant at tt), within
-# SETTLE_DRIFT_MAX_HZ peak to peak. A one-LSB step's recovery is over before any fit could
-# start, so the codestep bench's exponential cannot read it.
+# SETTLE_SPAN (from 1.5 us, over three of the slowest time constant codestep fitted at
+# tt), within SETTLE_DRIFT_MAX_HZ peak to peak. A one-LSB step's recovery is over before
+# any fit could start, so the codestep bench's exponential cannot read it.
 T_SETTLE_FIRST = 1e-6
 T_SETTLE_HOLD = 2e-6
 SETTLE_SPAN = 0.5e-6
@@ -287,9 +287,11 @@ def read_trials(folder):
     while f"trial_{len(trials)}_code" in figures:
         k = len(trials)
         try:
-            trials.append((int(figures[f"trial_{k}_code"]), float(figures[f"trial_{k}_count"])))
+            code = int(figures[f"trial_{k}_code"])
+            count = float(figures[f"trial_{k}_count"])
         except (KeyError, ValueError):
             raise km.MeasError(f"{path}: trial {k} has no readable code and count") from None
+        trials.append((code, count))
     return trials
 
 
@@ -299,7 +301,7 @@ def trial_table(folders):
     names = [os.path.basename(os.path.normpath(f)) for f in folders]
     lines = ["trial  " + "  ".join(f"{n:>20s}" for n in names)]
     for k in range(max(len(r) for r in runs)):
-        cells = [f"{r[k][0]:>8d} {r[k][1]:>11.2f}" if k < len(r) else f"{'-':>20s}" for r in runs]
+        cells = [f"{r[k][0]:>8d} {r[k][1]:>11.2f}" if k < len(r) else "-" for r in runs]
         lines.append(f"{k:>5d}  " + "  ".join(f"{c:>20s}" for c in cells))
     return lines
 
@@ -321,7 +323,11 @@ def main():
     # each trial against its code's settled carrier
     # The trapezoidal rule reads an LC carrier low by about (w h)^2 / 12 (0.13% at a 50 ps
     # step), so the error also holds the difference of the two runs' steps, printed here.
-    settled, settled_step = settled_run(vdd, [c for c, _ in trials])
+    # each code held once, though the search may try it twice
+    codes = [c for c, _ in trials]
+    distinct = list(dict.fromkeys(codes))
+    held, settled_step = settled_run(vdd, distinct)
+    settled = [dict(zip(distinct, held))[c] for c in codes]
     errors, worst_error = trial_errors(trials, settled)
     for k, ((f_set, drift), e) in enumerate(zip(settled, errors)):
         print(f"trial_{k}_settled_mhz = {f_set / 1e6:.3f}")
@@ -348,7 +354,7 @@ def main():
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--compare", nargs="+", metavar="FOLDER",
-                        help="print the trials' codes and counts of these runs side by side")
+                        help="the trials' codes and counts of these runs, side by side")
     args = parser.parse_args()
     try:
         if args.compare:

@@ -224,21 +224,22 @@ def test_post_tune_default_settle_and_hold(tmp_path):
 # ---------------------------------------------------------------- kvco
 
 KVCO_MV = range(400, 1401, 100)
-KVCO_ENV = {"KAWVO_TSETTLE": "5e-9", "KAWVO_THOLD": "100e-9"}
+KVCO_ENV = {"KAWVO_TSETTLE": "5e-9", "KAWVO_THOLD": "100e-9", "SIGNOFF_VDD": "1.8"}
 
 
 def write_kvco(d, bs, slope=lambda code, mv: 0.0):
     """f = 380 MHz + 13 MHz/V v + b v^2 per code; var = 0.9|b| / (13 + 1.8 b) * 100.
 
-    One record a code, the control stepped live 0.4 to 1.4 V.
+    One record a control value, codes 0, 8 and 15 stepped live.
     """
-    control = [("v(vctrl_drv)", [mv / 1000.0 for mv in KVCO_MV])]
-    for code, b in zip((0, 8, 15), bs):
-        freqs = [380e6 + 13e6 * (mv / 1000.0) + b * 1e6 * (mv / 1000.0) ** 2 for mv in KVCO_MV]
-        cols = stepped_cols(freqs, control, [slope(code, mv) for mv in KVCO_MV],
-                            [None] * len(KVCO_MV), [STEP_HOLD] * (len(KVCO_MV) - 1),
-                            amp_diff=1.2)
-        write_dat(d / f"kvco_c{code}.dat", cols)
+    codes = (0, 8, 15)
+    bits = [(f"v(c{b}_drv)", [1.8 * ((c >> b) & 1) for c in codes]) for b in range(4)]
+    for mv in KVCO_MV:
+        v = mv / 1000.0
+        freqs = [380e6 + 13e6 * v + b * 1e6 * v * v for b in bs]
+        cols = stepped_cols(freqs, bits, [slope(c, mv) for c in codes], [None] * 3,
+                            [STEP_HOLD] * 2, amp_diff=1.2)
+        write_dat(d / f"kvco_v{mv:04d}.dat", cols)
 
 
 def var(b):
@@ -284,12 +285,12 @@ def test_post_kvco_drift_over_budget_fails(tmp_path):
 
 def test_post_kvco_missing_and_garbled(tmp_path):
     write_kvco(tmp_path, (1.0, 1.0, 1.0))
-    os.remove(tmp_path / "kvco_c15.dat")
+    os.remove(tmp_path / "kvco_v1400.dat")
     p, _ = run("post_kvco.py", tmp_path, env=KVCO_ENV)
-    assert p.returncode != 0 and "kvco_c15.dat" in p.stderr
+    assert p.returncode != 0 and "kvco_v1400.dat" in p.stderr
     write_kvco(tmp_path, (1.0, 1.0, 1.0))
-    with open(tmp_path / "kvco_c8.dat", "a") as fh:
-        fh.write(" 1.3e-06 0.9 x0.9 0.4\n")
+    with open(tmp_path / "kvco_v0900.dat", "a") as fh:
+        fh.write(" 3e-07 0.9 x0.9 0 0 0 1.8\n")
     p, _ = run("post_kvco.py", tmp_path, env=KVCO_ENV)
     assert p.returncode != 0 and "not a number" in p.stderr
 

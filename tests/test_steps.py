@@ -287,16 +287,21 @@ def test_post_tune_codes_out_of_order(tmp_path):
 
 
 def test_post_kvco_fails_on_unsettled_point(tmp_path):
-    mv = list(range(400, 1401, 100))
-
-    def control(values):
-        return [("v(vctrl_drv)", [m / 1000.0 for m in values])]
-
-    for code in (0, 8, 15):
-        freqs = [380e6 + 20e6 * m / 1000.0 for m in mv]
-        settle = {7: settling(-2e6, 100e-9)} if code == 8 else {}
-        write_settling(tmp_path / f"kvco_c{code}.dat", mv, freqs, settle, control)
+    # code 15 at 1.1 V still rises from 2 MHz low with tau 100 ns: about 0.22 MHz
+    for mv in range(400, 1401, 100):
+        freqs = [380e6 + 20e6 * mv / 1000.0 + 1e6 * c for c in (0, 8, 15)]
+        settle = {2: settling(-2e6, 100e-9)} if mv == 1100 else {}
+        write_settling(tmp_path / f"kvco_v{mv:04d}.dat", (0, 8, 15), freqs, settle, tune_bits)
     p = run_post("post_kvco.py", tmp_path, STEP_ENV)
     assert p.returncode != 0 and "not settled" in p.stderr
-    drift = [ln for ln in p.stdout.splitlines() if ln.startswith("drift_c8_v1100_mhz")]
+    drift = [ln for ln in p.stdout.splitlines() if ln.startswith("drift_c15_v1100_mhz")]
     assert len(drift) == 1 and float(drift[0].split("=")[1]) > 0.15
+
+
+def test_post_kvco_codes_out_of_order(tmp_path):
+    for mv in range(400, 1401, 100):
+        codes = (0, 15, 8) if mv == 700 else (0, 8, 15)
+        write_settling(tmp_path / f"kvco_v{mv:04d}.dat", codes,
+                       [380e6 + 20e6 * mv / 1000.0 + 1e6 * c for c in codes], {}, tune_bits)
+    p = run_post("post_kvco.py", tmp_path, STEP_ENV)
+    assert p.returncode != 0 and "kvco_v0700.dat" in p.stderr and not p.stdout

@@ -3,9 +3,11 @@
 Kawvo is a 400 MHz differential LC VCO hard macro in SKY130 (1.71-1.89 V, -40 to 85 C)
 for the transmitter of a 400 MHz ASK radio. A complementary cross-coupled pair with a PMOS
 tail drives an off-core 20 nH coil; inversion-mode pfet_01v8 varactors and a 4-bit MIM bank
-tune it; a mirror bias with power-down wakes it, kick-started, within about 0.1 us; a
-self-biased buffer gives rail-to-rail outputs and a TSPC divider gives VCO/4 to a
-SystemVerilog band search that picks the bank code after wake-up.
+tune it; a mirror bias with power-down wakes it, kick-started, within 0.23 us at the
+slowest corner; a self-biased buffer gives rail-to-rail outputs and a TSPC divider gives
+VCO/4 to a SystemVerilog band search that picks the bank code after wake-up. The tuning
+port reaches the varactor gates through a compensated attenuator and a low-noise follower,
+with a pole of 2.1-3.1 MHz.
 
 Status: every part of the specification is built. The core (kawvo_core with its tank), the
 buffer and the divider are drawn by klayout.db scripts on one module of device shapes,
@@ -16,10 +18,9 @@ calibrated by the band search in d_cosim; the band search goes through the kit's
 flow (flow/run_flow.sh); the power-down bench simulates the logic as kit-cell transistors.
 The carrier comes back on frequency after every release, a full power-down or a pd pulse
 of any length (rows wake_frequency and code_settle, datasheet section 6.3).
-The model also meets the transistors at the band's corners (row model_band_ends, review
-R24). `signoff/pending` lists what is not met: the stretch phase-noise estimate once the
-varactor taps' noise is counted. CI does not yet meet its aim of 200 CPU minutes
-(doc/ci_time.md).
+`signoff/pending` lists what is open: two findings of the review of the fast tuning path
+(the control pin's charge at each release, R30, and the follower's headroom at 1.5 V and
+ss_cold, R31) and CI's time (doc/ci_time.md).
 
 ## Block diagram
 
