@@ -274,12 +274,14 @@ Runs named below:
      - medium (stretch row)
      - The pn bench measures each tap's and the tail gate's sensitivity with a small probe
        current and adds their terms; every term is printed. Not fixed: the estimate then
-       misses the stretch row at tt, ss_hot and ff_hot. A low-pass on each ladder tap
-       (doc/failures.md item 53) is proposed, not built; listed in signoff/pending.
+       misses the stretch row at tt, ss_hot and ff_hot. Fixed with R26's rebuild: the
+       ladder runs eight strings and the tap followers four times the current.
      - pn bench, every corner (stretch row phase_noise).
      - pn.l1m_dbc -125.47 (ss_cold) to -123.03 dBc/Hz (ff_hot), tt -123.9; taps 2 and 3
        -129.6 and -128.0 dBc/Hz at tt against the gates' -130.2 (CI run of dab3c46):
-       stretch row missed
+       stretch row missed. With the fast tuning path, the eight-string ladder and the wider
+       tap followers (doc/failures.md items 63 and 64): -125.49 (ff_hot) to -128.0 dBc/Hz
+       (ss_cold), taps 2 and 3 at -138.1 and -136.9 at tt (CI run of ce83cd9): met
    * - R23
      - Magic counts met4 over met3 across each MIM's own area (84.03 aF/um2), which capm
        shields in silicon; the fixed MIM was sized on that.
@@ -315,7 +317,9 @@ Runs named below:
        search-reltol`` reruns the search at reltol 1e-3 and 1e-5 and prints each trial's
        count side by side.
      - search bench, every corner (trial_K_err_mhz, trial_err_mhz); make search-reltol.
-     - see the CI run's search figures (README) and doc/ci_time.md section 4
+     - search.margin_mhz 7.809 MHz (ss_cold) to 8.351; trial_err_mhz 0.085-0.144 MHz,
+       ss_cold worst, part of it the two runs' time steps (CI run of ce83cd9); make
+       search-reltol not run
    * - R26
      - The tuning port's pole was about 36 kHz (vctrl to the gates through the vvar
        filter's 100 kOhm into 46 pF), inside any PLL's bandwidth.
@@ -341,7 +345,8 @@ Runs named below:
        constants fails the run.
      - codestep bench, every corner; row code_settle (row's steps), ferr_search_mhz
        printed.
-     - see the CI run's codestep figures (README)
+     - codestep.ferr_mhz 0.0735 MHz, ferr_search_mhz 0.0817 MHz, time constants 70-415 ns
+       at tt (one-corner run); the other corners in the CI run of ce83cd9
    * - R28
      - The bank bit's off transition was set by its 0.42 um pull-up; vmid's pull-up had
        been tripled to 96 uA to no effect.
@@ -363,7 +368,8 @@ Runs named below:
        model bench. Each change of window or step was shown against the old one on one
        run (doc/ci_time.md section 4).
      - doc/ci_time.md from the CI run.
-     - see doc/ci_time.md
+     - not met: the spec phase of the CI run of ce83cd9 took over 90 minutes on a shared
+       machine (doc/ci_time.md); listed in signoff/pending
    * - R30
      - Every release draws 16-21 pC from vctrl (the wake divider's 43-72 uA during the
        bypass, and the attenuator's 2.9 pF shared at release). Through a PLL's loop filter

@@ -51,78 +51,50 @@ code is [f(0.3 V), f(1.5 V)].
 
 ## Results
 
-From the CI run of commit dab3c46 (fresh clone, empty HOME, `.ci/run`, 2026-12-26
-08:19-09:56 UTC, on 8 cores; doc/ci_time.md): every corner of the lock and 10 seeded
-mismatch samples at tt. In `signoff/kawvo.toml` the core, the buffer and the divider are
-the drawn ones, extracted (Magic, capacitance only, the MIMs' shielded met4-met3 term taken
-out by scripts/mim_shield.py, the core's parallel fingers merged by
-layout/merge_fingers.py, each matched against its schematic by signoff); the bias is a
-schematic, so signoff labels every row of the whole macro "on the schematic". The model
-rows compare the Verilog-A model with that netlist; the logic rows are Icarus runs and the
-routed logic (ORFS). The tables are the ones signoff wrote (build/signoff/NAME/spec/table.md
-of that run). That run ended SIGNOFF PASS for the four configurations: every binding row
-was met at every locked corner, and the stretch row phase_noise was missed once the
-varactor taps' noise is counted (listed in `signoff/pending`), the three planted faults of
-kawvo.toml caught (the bank fault by cal_model, 14.6 MHz at ff_hot) and the core's layout
-fault caught. `.ci/run` exited 0 after 96 min 55 s (565 CPU minutes). Commits after
-dab3c46 change documents, the model records' working folder (outside CI) and one helper
-of scripts/model_bench.py for its driven decks, whose decks and printed figures were
-replayed against that run's decks and logs at the four corners and came out identical.
+From the CI run of commit ce83cd9 (fresh clone, empty HOME, `.ci/run` started 2026-12-26
+17:09 UTC on 8 cores, shared with up to three other ngspice runs; doc/ci_time.md), read from
+its run folders (build/signoff/kawvo/spec) while its last benches and its faults were still
+running at 18:45 UTC. In `signoff/kawvo.toml` the core, the buffer and the divider are the
+drawn ones, extracted (Magic, capacitance only); the bias is a schematic, so signoff labels
+every row of the whole macro "on the schematic". signoff/buf.toml, core.toml and div.toml
+ended SIGNOFF PASS in that run (DRC 0 in Magic and KLayout, LVS matched). Rows marked
+"one-corner runs" had not been read from the CI run at that time and come from `signoff sim`
+runs of the same circuit. That run's last line is not claimed here.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Every frequency from 390 to 410 MHz lies inside the band of some code at control 0.3 to 1.5 V (smallest inside margin) | at least 0 | 6.7391 | MHz | ss_hot | 6.7391 | 7.9612 | met on the schematic |
-| Largest deviation of local KVCO from the band's mean KVCO over control 0.4 to 1.4 V | at most 30 | 12.701 | % | ss_cold | 6.9927 | 12.701 | met on the schematic |
-| Power-down release to the tank envelope staying at or above 90% of its settled amplitude | at most 1000 | 177.32 | ns | ss_cold code=15 | 30.601 | 177.32 | met on the schematic |
-| Peak-to-peak swing of each buffer output into the divider plus 100 fF | at least 1.2 | 1.7564 | V | ss_hot code=15 | 1.7564 | 1.9251 | met on the schematic |
-| Duty cycle of each buffer output into the divider plus 100 fF | at least 45, at most 55 | 48.102 | % | ff_hot code=0 | 48.102 | 50.882 | met on the schematic |
-| Divider output period over buffer output period | at least 3.99, at most 4.01 | 4 |  | ff_hot code=0 | 4 | 4 | met on the schematic |
-| Supply current in power-down, at 85 C | at most 1 | 0.22297 | uA | ff_hot temp=85 | 0.072327 | 0.22297 | met on the schematic |
-| Running power from the supply at code 8 and control 0.9 V | at most 6.5 | 3.4702 | mW | tt | 3.4702 | 3.4702 | met on the schematic |
-| Model: distance of the frequency at control 0.9 V from 400 MHz after the band search (128 reference cycles) | at most 4 | 2.907 | MHz | ss_cold | 1.704 | 2.907 | met on the schematic |
-| Model frequency against the transistors at code 8 and control 0.9 V | at most 1 | 0.231 | % | ss_cold | 0.168 | 0.231 | met on the schematic |
-| Transistor run of the search: 400 MHz lies inside the chosen code's band at control 0.3 to 1.5 V (smallest inside margin) | at least 0 | 7.389 | MHz | ff_hot | 7.389 | 8.776 | met on the schematic |
-| Smallest margin of the tail's source-drain voltage over its saturation voltage during oscillation | at least 0 | 71.605 | mV | ss_hot | 71.605 | 197.11 | met on the schematic |
-| Whole circuit at code 8 and control 0.9 V: divided output within 4% of 100 MHz at the typical corner | at least 96, at most 104 | 98.234 | MHz | tt | 98.234 | 98.234 | met on the schematic |
-| Whole circuit at code 8 and control 0.9 V: oscillates, buffers and divides by four at every corner | at least 88, at most 112 | 93.782 | MHz | ss_hot | 93.782 | 102.88 | met on the schematic |
-| Power-down release to both buffer outputs swinging 1.2 V peak-to-peak at 45 to 55% duty | at most 1000 | 177.77 | ns | ss_cold code=15 | 34.516 | 177.77 | met on the schematic |
-| Phase margin of the buffer's self-bias feedback loop | at least 60 | 74.35 | deg | ss_cold | 74.35 | 94.992 | met on the schematic |
-| Phase margin of the varactor gate-bias follower's feedback loop, with its real load | at least 60 | 63.989 | deg | ff_hot | 63.989 | 72.293 | met on the schematic |
-| Duty cycle of each buffer output over 10 seeded mismatch samples at the typical corner | at least 45, at most 55 | 48.78 | % | tt sample 4 | 48.78 | 50.023 | met on the schematic |
-| Failed checks of the band search's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed band search, slow and fast corners, 5% derate | at least 0 | 0.6783 | ns | tt | 0.6783 | 0.6783 | met |
-| Worst hold slack of the routed band search, slow and fast corners, 5% derate | at least 0 | 0.2391 | ns | tt | 0.2391 | 0.2391 | met |
-| Routing, antenna and DRC violations of the routed band search | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Phase noise at 1 MHz offset, estimated from .noise (an estimate, not a periodic noise analysis) | at most -125 | -123.03 | dBc/Hz | ff_hot | -125.47 | -123.03 | missed on the schematic (stretch) |
-| Largest distance of the carrier from its settled frequency from 1 us after release, full power-down and pd pulses of 20 ns, 300 ns and 1 us | at most 0.25 | 0.074957 | MHz | ff_hot | 0.05487 | 0.074957 | met on the schematic |
-| Distance of the carrier 400 ns after a live code step (1000 to 0111 and back) from its settled value after that step | at most 0.25 | 0.054726 | MHz | ss_cold | 0.0038144 | 0.054726 | met on the schematic |
-| Model frequency against its own transistor runs at the band's corners, code 0 at 1.5 V and code 15 at 0.3 V | at most 1 | 0.281 | % | ss_hot | 0.203 | 0.281 | met on the schematic |
-| Largest gate-oxide voltage of the varactor slices (gate to channel), the off bank switches and the pair, code 0, control 0.3 V | at most 1.98 | 1.8786 | V | ss_cold | 1.7086 | 1.8786 | met on the schematic |
+The rows, their worst figure over the four locked corners and where it fell:
 
-The core alone (`signoff/core.toml`, same run, kind analog: DRC in Magic and KLayout 0
-errors, LVS match, area 96,756 um2, the layout fault caught), on the extracted core with
-the other blocks as schematics:
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| tune_cover: 390-410 MHz inside some code's band, 0.3-1.5 V | >= 0 MHz | 6.667 MHz | ss_hot | met |
+| kvco_linearity: local KVCO against the band's mean, 0.4-1.4 V | <= 30 % | 13.14 % | ss_cold | met (live control steps; 12.79 % with the kvco bench of 9dc03ed, one-corner run) |
+| wake_t90 | <= 1000 ns | 222.2 ns | ss_cold code=15 | met |
+| buf_startup | <= 1000 ns | 224.8 ns | ss_cold code=15 | met |
+| buf_swing, codes 0 and 15 | >= 1.2 V | 1.756 V | ss_hot code=15 | met |
+| buf_duty, codes 0 and 15 | 45-55 % | 48.06 % | ff_hot code=0 | met |
+| div_ratio | 3.99-4.01 | 4.000 | every corner | met |
+| pd_current, 85 C, every pin with the logic | <= 1 uA | 0.214 uA | ff_hot | met |
+| run_power, code 8, 0.9 V | <= 6.5 mW | 4.206 mW | tt | met |
+| tail_saturation | >= 0 mV | 66.53 mV | ss_hot | met |
+| main_typical, div4 at code 8, 0.9 V | 96-104 MHz | 98.31 MHz | tt | met |
+| main_corners | 88-112 MHz | 93.84 MHz | ss_hot | met |
+| buf_loop_pm | >= 60 deg | 74.35 deg | ss_cold | met |
+| vvar_loop_pm, the tuning follower with its load | >= 60 deg | 83.31 deg | ss_cold | met |
+| model_match | <= 1 % | 0.242 % | ss_cold | met |
+| cal_model, the model's 128-cycle search | <= 4 MHz | 3.108 MHz | ss_cold | met |
+| model_band_ends (project's row) | <= 1 % | 0.270 % | ss_hot | met |
+| model_reach (project's row), the model's .ac tank at 0.9 V | >= 0 MHz | 18.73 MHz | ss_cold | met (one-corner runs; 35.95 MHz at tt in the CI run) |
+| search_band, 16-cycle transistor search | >= 0 MHz | 7.809 MHz | ss_cold | met |
+| tuning_pole (project's row) | >= 1000 kHz | 2087 kHz | ss_hot | met (2087-3127 kHz) |
+| wake_frequency (project's row) | <= 0.25 MHz | 0.0106 MHz | ss_hot | met |
+| code_settle (project's row) | <= 0.25 MHz | 0.0735 MHz | tt | met (one-corner run at tt; other corners running) |
+| gate_oxide (project's row) | <= 1.98 V | 1.890 V | ss_cold | met |
+| phase_noise (stretch), 1 MHz, ESTIMATE from .noise with every term | <= -125 dBc/Hz | -125.49 dBc/Hz | ff_hot | met (-128.0 at ss_cold) |
+| logic_bench, logic_reset, logic_route | 0 | 0 | | met |
+| logic_setup / logic_hold (slow and fast Liberty, 5 % derate) | >= 0 ns | 0.678 / 0.239 ns | routed logic | met |
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Tank frequency at code 8 and control 0.9 V with the coil, extracted core, other blocks as schematics | at least 352, at most 448 | 377.11 | MHz | ss_cold | 377.11 | 412.31 | met |
-
-The buffer and the divider alone (`signoff/buf.toml`, `signoff/div.toml`, same run, kind
-analog: DRC in Magic and KLayout 0 errors, LVS match), each on its own extraction:
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Peak-to-peak swing of each output into the divider plus 100 fF, 400 MHz drive at 0.9 V peak differential, extracted buffer | at least 1.2 | 1.7837 | V | ss_cold | 1.7837 | 1.9211 | met |
-| Duty cycle of each output into the divider plus 100 fF, same drive, extracted buffer | at least 45, at most 55 | 48.444 | % | ff_hot | 48.444 | 49.115 | met |
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Clock period over div4 period at 480 MHz from the buffer (schematic) at 0.9 V peak differential, extracted divider | at least 3.99, at most 4.01 | 4 |  | ff_hot | 4 | 4 | met |
-
-Corners: tt (1.8 V, 27 C); ss_cold (1.71 V, -40 C, passives high); ss_hot (1.71 V, 85 C,
-passives high); ff_hot (1.89 V, 85 C, passives low); power-down at 85 C at every corner.
-Crossings outside CI (passives against transistors, fast and cold): doc/crossings.md.
+The search bench's trial carriers lay 0.085-0.144 MHz above a settled run of the same code
+(trial_err_mhz, ss_cold worst), part of it the two runs' different time steps. The stretch
+phase-noise row is met at every corner; its terms are in the datasheet (section 4.2).
 
 ## Set-up
 

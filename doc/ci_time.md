@@ -1,112 +1,67 @@
 # CI time
 
 Wall time of CI (`.ci/run`) on 8 cores, and what each bench costs. CI aims at 30 minutes
-on 8 cores and at most 200 CPU minutes in all (specification, part 2; review R21). The
-aim is not met: the run below took 96 min 55 s and 565 CPU minutes (555 user, 10 system).
+on 8 cores and 200 CPU minutes in all, and must stay within 45 minutes (review R29). The
+aim is not met with the fast tuning path either: the spec phase alone takes about an hour.
 
 ## 1. The measured run
 
-CI run of commit dab3c46 (fresh clone, empty HOME, 2026-12-26 08:19-09:56 UTC, 8 cores; the
-core, buffer and divider extracted, the bias schematic): 96 min 55 s in all; install, build,
-`make test` and the three block configurations (core, buf, div) about 3 minutes;
-`signoff run signoff/kawvo.toml` about 94 minutes: spec 3914 s, faults 1729 s (the bank
-fault rebuilds the layouts and their extractions, then reruns the model bench at the four
-corners, two at a time, 14 minutes each; the ladder fault reruns pd; the logic fault
-reruns the Icarus bench). Two ngspice runs of 2.3 minutes outside CI (the step check of
-section 4) shared the machine at the start of the spec phase, and the model records'
-four processes (`make model-records`' second half) its last 8 minutes of the faults.
-The table is read from that run's folders (build/signoff/kawvo/spec: each job's first and
-last file), in wall minutes of jobs that each held one core.
+CI run of commit ce83cd9 (fresh clone in ../kawvo-ci, empty HOME, `.ci/run` started
+2026-12-26 17:09 UTC, 8 cores). Up to three other ngspice processes (the bench studies of
+section 4 and a recorded search) shared the machine during its spec phase, so its minutes
+are high by roughly a quarter. Install, build, `make test` and the three block
+configurations took 4 minutes; the kawvo spec phase started at 17:13. The table is read
+from that run's folders (build/signoff/kawvo/spec: each job's first and last file), in
+wall minutes of jobs that each held one core, at 18:27 UTC with the search jobs still
+running.
 
-| bench | jobs | serial runs per job | CPU minutes, all jobs | longest job, min |
+| bench | jobs | serial runs per job | wall minutes, all jobs | longest job, min |
 |---|---|---|---|---|
-| kvco | 4 | 33 transients of 0.82 us at 50 ps | 88.9 | 23.8 |
-| tune | 4 | 32 transients of 0.82 us at 50 ps | 87.3 | 22.7 |
-| search | 4 | the search (about 15 us, d_cosim) and 2 band runs of 0.82 us | 84.1 | 22.3 |
-| wakef | 4 | 1 of 20.3 us (four releases), reltol 1e-5 | 68.8 | 17.5 |
-| model | 4 | .ac, DC sweep, 6 driven runs, 3 transistor runs, model runs and the model's 128-cycle search | 54.7 | 13.8 |
-| codestep | 4 | 1 of 8.5 us, reltol 1e-5 | 28.5 | 7.4 |
-| pn | 4 | 3 transients, 6 probe runs and .noise | 22.8 | 5.9 |
-| osc | 22 (3 codes x 4 corners, 10 mismatch samples) | 1 of 1.0 us at 50 ps | 17.8 | 1.0 |
-| pd | 4 | 2 transients of 1.2 us with the logic as 306 kit cells | 16.7 | 4.4 |
-| wake | 8 (2 codes x 4 corners) | 1 of 1.3 us | 14.3 | 1.9 |
-| flow | 1 | ORFS (sky130hd) to a routed block, and its timing at two corners | 2.9 | 2.9 |
-| stress, loop, rtl | 9 | | 1.8 | 0.4 |
+| search | 4 | the 16-cycle search (about 15 us, d_cosim), each trial's code held 2 us at reltol 1e-5, 2 band runs | over 133 | over 36 |
+| kvco | 4 | 3 wake-ups with the control stepped live, reltol 1e-5 | 100.9 | 26.4 |
+| tune | 4 | 2 wake-ups with the codes stepped live, 7 us each, reltol 1e-5 | 96.9 | 24.8 |
+| model | 4 | .ac, DC sweep, 6 driven runs, 3 transistor runs, model runs and the model's 128-cycle search | 96.1 | 24.3 |
+| pn | 4 | 6 transients and .noise | 34.3 | 8.8 |
+| pd | 4 | 2 transients of 1.2 us with the logic as kit cells | 28.3 | 7.4 |
+| osc | 22 | 1 of 1.0 us at 50 ps | 27.5 | 1.7 |
+| wake | 8 | 1 of 1.3 us | 20.7 | 2.8 |
+| flow | 1 | ORFS to a routed block, timing at two corners | 4.0 | 4.0 |
 
-The spec phase holds 489 CPU minutes over 65.2 minutes. signoff started tune and kvco
-first, the search and model jobs after them and wakef and codestep last, so wakef (17.5
-minutes a job) set the end of the phase.
+wakef (one 8.3 us run, reltol 1e-5: 8.5 CPU minutes at ss_cold in a one-corner run),
+codestep (13.5 us, reltol 1e-5: about 14 CPU minutes at tt), stress, tpole, bank and loop
+had not all finished at that time. The kvco bench was then changed (commit 9dc03ed, section
+4): one wake-up per control value with codes 8 and 15 stepped on, at the default tolerance,
+15.6-17 CPU minutes a corner in one-corner runs.
 
 ## 2. Before this run
 
-The CI run of fedca89 (the same circuit and benches but for the model bench) took 79 min
-37 s and 518 CPU minutes: the model bench's C(vctrl) from driven runs and its transistor
-runs at the band's corners (review R24) add 28 CPU minutes to the spec phase and as many
-to the bank fault, whose wall time went from about 14 to 29 minutes. A CI run of 12338ff
-(the same circuit) gave the same figures as fedca89 but took 113 minutes and 617 CPU
-minutes while up to ten other ngspice processes shared the machine: the CPU minutes of one
-run are only comparable on an otherwise idle machine.
-The CI run of a059316 took 68 minutes and 431 CPU minutes. Since then tune, kvco and the
-search's band runs moved from 25 to 50 ps (about 20% less under a full machine), and osc
-from 20 ps over 1.3 us to 50 ps over 1.0 us (38 to 18.5 CPU minutes). The new benches
-wakef and codestep (review R18-R20) add 108 CPU minutes, the pn bench's probe runs (R22)
-14, and the faster vmid and the drawn buffer and divider a few percent on every transient.
+The CI run of dab3c46 (the bias before the fast tuning path) took 96 min 55 s and 565 CPU
+minutes: kvco 88.9, tune 87.3, search 84.1, wakef 68.8, model 54.7, codestep 28.5, pn 22.8,
+osc 17.8, pd 16.7, wake 14.3 CPU minutes. Its faults phase took 29 minutes, most of it the
+bank fault's four model benches.
 
-## 3. What is left to cut
+## 3. What the fast tuning path changed, and what is left
 
-- **tune and kvco** (176 CPU minutes): 65 wake-ups of 0.82 us a corner, of which 0.75 us
-  is settling. A live code step settles to within 0.06 MHz in 400 ns (codestep), so one
-  wake-up per control end for tune, stepping the codes live, and one per control value
-  for kvco, stepping codes 0, 8 and 15, would take about 16 and 19 us a corner against 26
-  and 27 us. The window cannot start earlier with the present bias (section 4): at
-  ss_cold the 1.5 V runs still move 0.3-0.5 MHz between the halves of a window at
-  550-620 ns, while vbp and the taps settle.
-  A deck of that scheme (under build/, not a bench) ran once at ss_cold: control 0.3 and
-  1.5 V, codes 0 to 15 stepped every 470 ns, each read over the 70 ns that end 470 ns after
-  its step, 50 ps. At reltol 1e-3 each run took 6.1-6.3 CPU minutes (12.4 for the corner
-  against 23.6 for the tune job); codes 0-7, read before the bypass opened, agreed with the
-  CI run's tune figures within 0.05 MHz, and codes 8-15, read after it, lay 0.14-0.42 MHz
-  (0.3 V) and 0.15-0.21 MHz (1.5 V) lower. At reltol 1e-5 (7.9-8.1 CPU minutes a run,
-  0.3 V only) codes 8-15 lay up to 0.15 MHz (ss_cold) and 0.25 MHz (tt) below codes 0-7's
-  offset. These codes were read inside the 5 us recovery of vvar that each step starts once
-  the bypass is open: the running bench (datasheet section 6.3) reads the settled carrier
-  within 0.036-0.104 MHz of the tune window at 0.3 and 1.5 V. A tune bench of this kind must
-  read every code either before the bypass opens or after it settles.
-- **Settled starts** for tune, kvco and the search's band runs were tried once (decks under
-  build/exp, not kept; tt and ss_cold, code 0 at 1.5 V and code 15 at 0.3 V, 50 ps): the
-  macro started running from its operating point (pd low from t = 0, so the bypass timer has
-  run down and every filter sits at its DC value) and a bench current of 1 mA for 1 ns
-  across the tank kicked the oscillation. None reached a settled window sooner than the
-  wake start at every corner:
-  - bypass open (the timer's operating point): the slices' charge at the onset of
-    oscillation pulls vvar 0.12-0.15 V below the follower, and while running it comes back
-    through the 100 kOhm with a time constant of about 5 us; the carrier rose 2.5 MHz (tt)
-    and 3.7 MHz (ss_cold) over 2.4 us;
-  - vvar held at the follower's output through a 100 Ohm bench switch for the first 150 ns:
-    vvar still lay 13-30 mV below the follower after release, because the amplitude grows
-    on while vbp settles (running, vbp sits 0.07-0.08 V above its operating point, time
-    constant 0.15 us); at reltol 1e-5 the carrier still crept 0.013-0.02 MHz per 100 ns at
-    3 us;
-  - bypass closed at the start (the timer's capacitor set to vdd by `.ic`): the follower
-    slews the onset charge at its 30 uA; settled within 0.02 MHz by 0.5 us at tt and by
-    1.1 us at ss_cold, against the wake start's 0.75 us.
-  A start that saves time needs a vbp and a vvar whose running values are known before the
-  run, or a follower that takes the onset charge in well under 100 ns.
-- **kvco** could step the control live while the bypass holds (2.6 us at the least after a
-  release, wakef): two wake-ups a code of six and five control points at about 0.2 us each
-  would take about 4 us a code against 9 us, some 50 CPU minutes less in all; not built.
-- **wakef** (69 CPU minutes): four segments of 4.5 us, set by the bypass's 2-4 us.
-  Separate runs per case would cut the wall time, not the CPU time.
-- **The search** (84 CPU minutes): the 16-cycle search itself, about 15 us a corner.
-- **Faults** (about 29 minutes of wall time): the bank fault's four model runs after a
-  rebuild, two at a time, and the ladder fault's four pd runs. The bank fault is caught by
-  cal_model, which needs the model's fit and its search but not the band's corners; a fit
-  whose five driven runs share one wake-up could not be made (doc/failures.md item 59).
-- **model** (55 CPU minutes): 14 minutes a corner, of which the R24 runs (five driven runs
-  at 50 ps and two transistor runs at 20 ps) take about 7.
-- KLU in place of the sparse solver saved 7% on one osc run (52.5 against 56.4 s at tt),
-  and is not used.
-- On 2 cores the present run would need about 285 minutes, over CI's 120-minute limit.
+- **wakef**: the bypass now ends 0.3-0.5 us after release, so the segments went from 4.5 to
+  1.6 us and the run from 20.3 to 8.3 us (about 8.5 CPU minutes a corner at ss_cold,
+  against 17.5).
+- **The bank fault** is caught by model_reach, a .ac fit of the model's tank (about 0.5
+  CPU minutes a corner), instead of the whole model bench (14 minutes a corner).
+- **tune and kvco** step codes and controls inside one wake-up, but the 7 us runs outlast
+  the tail gate filter's 3.6 us and solve at reltol 1e-5 (at 1e-3 the late codes read up to
+  0.05 MHz low at ss_cold). Under the shared machine they took as long as the 65 wake-ups
+  at 1e-3 did before. The code-stepped kvco of section 4 runs at the default tolerance.
+- **The search** now also holds each trial's code for a settled reading (review R25) at
+  reltol 1e-5, which made it the longest job; from commit 9dc03ed each code is held once.
+- **codestep** steps five times with 2.5 us segments (three of the slowest fitted time
+  constant of the bit-3 recovery at tt, about 0.5 us with the 4 um pull-up at L 0.5).
+- Left to cut: the search's settled run (at the search's own tolerance it would also
+  remove the step difference in its comparison), tune at the default tolerance with a
+  shorter run, the model bench's five C(vctrl) runs (one run with control steps now reads
+  the same only if the attenuator's small residual is allowed for, section 4), and
+  the pd bench's 4 minutes a corner of kit-cell logic.
+- On 2 cores this CI would need about three times its 8-core wall time, over the
+  120-minute limit.
 
 ## 4. Step size of the transient benches
 
@@ -149,3 +104,23 @@ drifted 0.30-0.52 MHz between the window's halves, and one kvco run 0.105 MHz.
 wakef and codestep solve to reltol 1e-5 with trtol 700 at 50 ps (doc/failures.md items 56
 and 57). At tt the wakef run at 12.5 ps (52 CPU min) gave ferr_mhz 0.108 against 0.071 at
 50 ps.
+
+The fast tuning path's bench changes, each shown once against the old form on one run:
+
+- osc window 600-1000 ns to 700-1000 ns: fdiv moved by at most 0.005 MHz at the four
+  corners (posts rerun on the waveforms of the same one-corner runs); at ff_hot_lowv, code
+  0, the carrier still recovered from the end of the bypass at 600 ns (doc/crossings.md).
+- wakef's segments 4.5 to 1.6 us: every release still settles within 0.011 MHz by 1 us
+  (one-corner runs at the four corners).
+- kvco with the control stepped live (commit ce83cd9): at ss_cold and 1.4 V it read up to
+  0.11 MHz under a wake-up at 1.4 V, because each 0.1 V step leaves vdiv 0.3-1.1 mV behind
+  0.35 vctrl (the attenuator's ratio at 1 MHz stands 0.8% under its DC ratio at ss_cold,
+  and that remainder settles with about 85 us). The kvco bench of commit 9dc03ed wakes once
+  per control value and steps codes 8 and 15 on: var_pct 8.33% at tt and 12.79% at ss_cold
+  (one-corner runs), against 8.38% and 13.14% for the live control steps in the CI run of
+  ce83cd9 and 12.7% at ss_cold with 33 wake-ups in the CI run of dab3c46.
+- tune with the codes stepped live, code 8 held 1.5 holds, reltol 1e-5: against the old
+  deck's 32 wake-ups on the same circuit, every band end within 0.021 MHz at tt (old deck
+  at reltol 1e-5) and 0.041 MHz at ss_cold (old deck at its default tolerance), one-corner
+  runs; cover_mhz 7.275 against 7.264 (tt) and 7.909 against 7.903 (ss_cold). At reltol
+  1e-3 the live-stepped run's late codes read up to 0.05 MHz low at ss_cold.

@@ -100,7 +100,10 @@ in doc/crossings.md.
 
 Every locked row and the project's rows: its limit, the worst figure over the corners,
 where it fell, the netlist it comes from and the run that made it; running rows first,
-then the band search, the model, wake-up and power-down.
+then the band search, the model, wake-up and power-down. This table is from the CI run of
+dab3c46, on the bias before the fast tuning path (section 6.4). The figures of the fast
+tuning path, from the CI run of ce83cd9, are in README.md's results table, and its tuning
+port and phase noise in sections 4.2 and 6.4.
 
 | row | limit | worst | where | from | run |
 |---|---|---|---|---|---|
@@ -173,6 +176,24 @@ Figures printed by the same benches in the same run, for design-in:
 | buffer loop / vvar follower phase margin, best corner | 95.0 deg / 72.2 deg | loop |
 | core area, drawn | 96,527 um2 | signoff/core.toml |
 | buffer and divider areas, drawn (guard rings included) | 2,736 um2 and 2,670 um2 | signoff/buf.toml, signoff/div.toml |
+
+### 4.2 Phase noise, an estimate
+
+The pn bench estimates the phase noise at 1 MHz from .noise at the running bias point (not
+a periodic noise analysis): the tank's term, and the baseband terms of the gates' common
+mode, each tap and the tail gate, each through the carrier's measured sensitivity to that
+node. The total sums the baseband nodes together, with their correlation. Each term in
+dBc/Hz (CI run of ce83cd9, extracted core, buffer and divider, schematic bias):
+
+| corner | tank | gates (tuning path) | tap 1 | tap 2 | tap 3 | tail gate | total |
+|---|---|---|---|---|---|---|---|
+| tt | -137.0 | -129.1 | -140.4 | -138.1 | -136.9 | -161.9 | -126.9 |
+| ss_cold | -138.4 | -130.4 | -142.6 | -138.5 | -137.6 | -154.5 | -128.0 |
+| ss_hot | -136.9 | -129.4 | -139.7 | -137.3 | -134.9 | -148.6 | -126.6 |
+| ff_hot | -135.6 | -127.9 | -139.5 | -135.9 | -134.9 | -154.5 | -125.5 |
+
+The tuning path dominates. Of its 9.9 nV/rtHz at the gates at tt, the tank's own 2.25 kOhm
+gate resistors give 4.5 and the tuning follower most of the rest (doc/failures.md item 63).
 
 ## 5. Band search (kawvo_cal)
 

@@ -399,3 +399,17 @@ schematic runs (ngspice 45, SKY130 `libs.tech/combined`) unless a line says othe
    followers four times as wide at four times the current: taps 2 and 3 at 8.8 and 10.1
    nV/rtHz at tt (21.1 and 25.3 before); the pn estimate -126.7 dBc/Hz at tt and -125.2 at
    ff_hot (one-corner runs).
+65. **Stepping the control live inside one wake-up read KVCO low at the top.** Cause: the
+   attenuator's ratio at 1 MHz stands 0.8% under its DC ratio at ss_cold, and the remainder
+   of each step settles with the attenuator's own time constant (about 85 us); ten 0.1 V
+   steps left vdiv up to 1.1 mV behind 0.35 vctrl, and at 1.4 V the carrier lay up to
+   0.11 MHz under a wake-up at 1.4 V (ss_cold, one-corner runs). Fix: the kvco bench wakes
+   once per control value and steps codes 8 and 15 on, which only switches bits on.
+66. **One exponential did not fit a code step that switches a bit off.** Cause: until
+   about 250 ns after the step the follower's fast recovery and the slower recovery of vmid
+   and the bit's own bias pull the carrier opposite ways; fitted from 100 ns, time
+   constants ranged from 33 ns to 3.5 us and one settled value came out 75 kHz wrong. With
+   the bit pull-up at L 0.5 the off transition recovers with 400-560 ns at tt, so 1.5 us
+   segments failed the three-time-constant check. Fix: steps that switch a bit off are
+   fitted from 300 ns, steps that only switch bits on from 100 ns, and the segments are
+   2.5 us.
