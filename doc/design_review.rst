@@ -317,7 +317,7 @@ Runs named below:
        search-reltol`` reruns the search at reltol 1e-3 and 1e-5 and prints each trial's
        count side by side.
      - search bench, every corner (trial_K_err_mhz, trial_err_mhz); make search-reltol.
-     - search.margin_mhz 7.809 MHz (ss_cold) to 8.351; trial_err_mhz 0.085-0.144 MHz,
+     - search.margin_mhz 7.087 MHz (ff_hot) to 8.351; trial_err_mhz 0.085-0.144 MHz,
        ss_cold worst, part of it the two runs' time steps (CI run of ce83cd9); make
        search-reltol not run
    * - R26

@@ -83,7 +83,7 @@ The rows, their worst figure over the four locked corners and where it fell:
 | cal_model, the model's 128-cycle search | <= 4 MHz | 3.108 MHz | ss_cold | met |
 | model_band_ends (project's row) | <= 1 % | 0.270 % | ss_hot | met |
 | model_reach (project's row), the model's .ac tank at 0.9 V | >= 0 MHz | 18.73 MHz | ss_cold | met (one-corner runs; 35.95 MHz at tt in the CI run) |
-| search_band, 16-cycle transistor search | >= 0 MHz | 7.809 MHz | ss_cold | met |
+| search_band, 16-cycle transistor search | >= 0 MHz | 7.087 MHz | ff_hot | met |
 | tuning_pole (project's row) | >= 1000 kHz | 2087 kHz | ss_hot | met (2087-3127 kHz) |
 | wake_frequency (project's row) | <= 0.25 MHz | 0.0106 MHz | ss_hot | met |
 | code_settle (project's row) | <= 0.25 MHz | 0.0735 MHz | tt | met (one-corner run at tt; other corners running) |
