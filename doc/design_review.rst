@@ -345,8 +345,9 @@ Runs named below:
        constants fails the run.
      - codestep bench, every corner; row code_settle (row's steps), ferr_search_mhz
        printed.
-     - codestep.ferr_mhz 0.0735 MHz, ferr_search_mhz 0.0817 MHz, time constants 70-415 ns
-       at tt (one-corner run); the other corners in the CI run of ce83cd9
+     - codestep.ferr_mhz 0.0735 (tt), 0.0955 (ss_cold) and 0.0677 MHz (ss_hot),
+       ferr_search_mhz 0.0817, 0.1007 and 0.0744 MHz (CI run of ce83cd9, ff_hot still
+       running when read); time constants 70-415 ns at tt (one-corner run)
    * - R28
      - The bank bit's off transition was set by its 0.42 um pull-up; vmid's pull-up had
        been tripled to 96 uA to no effect.

@@ -86,7 +86,7 @@ The rows, their worst figure over the four locked corners and where it fell:
 | search_band, 16-cycle transistor search | >= 0 MHz | 7.087 MHz | ff_hot | met |
 | tuning_pole (project's row) | >= 1000 kHz | 2087 kHz | ss_hot | met (2087-3127 kHz) |
 | wake_frequency (project's row) | <= 0.25 MHz | 0.0106 MHz | ss_hot | met |
-| code_settle (project's row) | <= 0.25 MHz | 0.0735 MHz | tt | met (one-corner run at tt; other corners running) |
+| code_settle (project's row) | <= 0.25 MHz | 0.0955 MHz | ss_cold | met at tt, ss_cold and ss_hot (ff_hot still running at the time) |
 | gate_oxide (project's row) | <= 1.98 V | 1.890 V | ss_cold | met |
 | phase_noise (stretch), 1 MHz, ESTIMATE from .noise with every term | <= -125 dBc/Hz | -125.49 dBc/Hz | ff_hot | met (-128.0 at ss_cold) |
 | logic_bench, logic_reset, logic_route | 0 | 0 | | met |
