@@ -12,7 +12,7 @@ xcoil tankp tankn coil
 .param vdd=1.8 vctrl=0.9
 
 * step times
-* The first step comes after the bypass (about 0.6 us). Each segment must last three of the
+* The first step comes after the bypass has ended. Each segment must last three of the
 * post script's fitted time constants, or the run fails. Bit 3 switched off recovered with
 * 400-560 ns at tt (runs of 1.5 and 2.5 us segments), so 1.5 us failed; 2.5 us allows 830 ns.
 .param tfirst=1u

@@ -22,7 +22,7 @@ vc3 c3_drv 0 {vdd*floor(code/8)}
 .control
 set num_threads=1
 save v(tankp) v(tankn) v(pd) v(xdut.xbias.byp)
-* bypass opens 0.4-0.6 us after release; the last microsecond is the settled reference
+* the last microsecond, long after the bypass has ended, is the settled reference
 tran 50p 3u 0 50p
 set wr_singlescale
 set wr_vecnames

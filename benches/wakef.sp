@@ -9,7 +9,7 @@ Kawvo wakef bench: the carrier after a power-down release and after short pd pul
 .include benches/fixture.spice
 xcoil tankp tankn coil
 .param vdd=1.8 code=8 vctrl=0.9
-* segments: the bypass (0.4-0.6 us) has opened and the carrier settled before each pulse; the
+* segments: the bypass has ended and the carrier settled before each pulse; the
 * last one holds 1 us more, settled, for the reference
 .param seg=1.6u
 .param t1={2n+seg}

@@ -8,10 +8,11 @@ Kawvo design review table
 Every finding of the reviews: the plan's first review (R1-R9), its second review (cases
 1-5), the review of the first landed circuit (R10-R17), findings R18-R24 of the review of
 the whole built specification, R25-R29 of the review of the bias repair and the drawn
-buffer and divider, and R30-R33 of the review of the fast tuning path (made after it was
-built, on the working tree, with one-corner runs and decks of the reviewer's own). Severity: *high* breaks a
-binding row or the part's function at some corner; *medium* breaks a required showing
-(stability, a figure's validity) or a reliability limit; *low* narrows a margin.
+buffer and divider, R30-R33 of the review of the fast tuning path (made after it was
+built, on the working tree, with one-corner runs and decks of the reviewer's own), and R34
+of the datasheet. Severity: *high* breaks a binding row or the part's function at some
+corner; *medium* breaks a required showing (stability, a figure's validity) or a
+reliability limit; *low* narrows a margin.
 
 Runs named below:
 
@@ -244,7 +245,7 @@ Runs named below:
      - the carrier stays within 0.075 MHz of its settled value from 1 us after release at
        every corner; the tune window reads 0.059-0.075 MHz above it (CI run of dab3c46);
        at tt and 12.5 ps, 0.108 MHz. make running-carrier at the four corners (runs of
-       12338ff, datasheet section 6.3): the tune window 0.036-0.104 MHz above the settled
+       12338ff): the tune window 0.036-0.104 MHz above the settled
        carrier, within the 0.1 MHz aim but for code 0 at 1.5 V at ss_cold (0.102) and
        ss_hot (0.104), where the carrier still rises 0.003-0.006 MHz over the last
        microsecond toward it
@@ -305,7 +306,7 @@ Runs named below:
        .ac cubic had given 1.39 % and the model's KVCO variation 26.7 / 25.3 / 24.5 % at
        codes 0 / 8 / 15, the driven cubic 0.22 % and 7.1 / 7.8 / 8.6 % (one-corner runs);
        doc/model_records.md from the CI run's fits: the model's KVCO variation 6.5-14.5 %
-       at codes 0, 8 and 15 against the kvco bench's 6.0-12.7 % (datasheet section 7.1)
+       at codes 0, 8 and 15 against the kvco bench's 6.0-12.7 %
    * - R25
      - The transistor search ran at reltol 1e-3 while vvar sank 15-30 mV under the
        follower after the bypass opened (time constant about 4 us): the carrier fell 1.6
@@ -411,3 +412,10 @@ Runs named below:
      - loop bench, every corner (row vvar_loop_pm).
      - loop.vvar_pm_deg 83.3 deg worst, ss_cold (one-corner runs of the fast tuning path);
        the reviewer's corrected copy gave 83.2 deg at ss_cold
+   * - R34
+     - The datasheet gave the earlier bias's bypass and wake-up figures for the shipping
+       circuit, and no power-up sequence.
+     - medium
+     - Datasheet figures from the CI run of ce83cd9; pd held high while vdd ramps.
+     - none (documents)
+     - documentation corrected

@@ -231,7 +231,7 @@ xvwu vwu pdb vdiv vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd
 xvb vddh vss vdiv vvar vvar vtail kawvo_vtun
 xcvv vvar vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * bypass hold: 1.5 pF charged in PD, run down through 250 kOhm into pd, a low-threshold
-* inverter (weak PMOS), a second inverter: byp falls 0.4-0.6 us after every release, once the
+* inverter (weak PMOS), a second inverter: byp falls 0.3-0.5 us after every release, once the
 * tail gate and the wake divider's tap have settled; no static path in PD
 xrd pd rd vss sky130_fd_pr__res_high_po w=0.35 l=250
 xcd rd vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27

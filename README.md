@@ -94,7 +94,7 @@ The rows, their worst figure over the four locked corners and where it fell:
 
 The search bench's trial carriers lay 0.085-0.144 MHz above a settled run of the same code
 (trial_err_mhz, ss_cold worst), part of it the two runs' different time steps. The stretch
-phase-noise row is met at every corner; its terms are in the datasheet (section 4.2).
+phase-noise row is met at every corner; its terms are in the datasheet (section 4.1).
 
 ## Set-up
 

@@ -6,8 +6,8 @@
 
 Every figure is from simulation (ngspice 45, SKY130 `libs.tech/combined`; Icarus for the
 logic); nothing is measured silicon. Unless a line names another run, figures come from the
-CI run of commit dab3c46 (2026-12-26, fresh clone, `.ci/run`, doc/ci_time.md), whose
-sign-off table is in README.md. In that run the core (kawvo_core with its tank), the buffer
+CI run of commit ce83cd9 (2026-12-26, fresh clone, `.ci/run`, doc/ci_time.md), whose
+circuit is the one that ships. In that run the core (kawvo_core with its tank), the buffer
 and the divider are drawn and extracted (capacitance only); the bias is a schematic.
 
 ## 1. Overview
@@ -38,7 +38,7 @@ The macro's pins, in the order of its subcircuit line:
 |---|---|---|---|
 | vdd | supply | 1.71-1.89 V | supply of every block |
 | vss | supply | 0 V | ground |
-| tankp, tankn | analog | common mode about 0.55 V running, 0.76 V at rest (tt, one-corner runs); 1.02-1.08 V peak differential at code 8 | the tank; the coil connects across them, off the macro; held at vss in power-down |
+| tankp, tankn | analog | tank swing | the tank; the coil connects across them, off the macro; held at vss in power-down |
 | vctrl | in | 0.3-1.5 V | tuning, KVCO positive; 30 MOhm and about 3 pF to vss while running (30 nA at 0.9 V); the wake divider, about 20 kOhm, for the 0.3-0.5 us bypass after each release (43 uA at 0.9 V, 72 uA at 1.5 V, tt); open in power-down (section 6.4) |
 | iref | in | 10 uA sunk | bias reference; the system's source must be off in power-down (the pin then floats to the supply) |
 | pd | in | CMOS, vdd | power-down, active high |
@@ -100,55 +100,56 @@ in doc/crossings.md.
 
 Every locked row and the project's rows: its limit, the worst figure over the corners,
 where it fell, the netlist it comes from and the run that made it; running rows first,
-then the band search, the model, wake-up and power-down. This table is from the CI run of
-dab3c46, on the bias before the fast tuning path (section 6.4). The figures of the fast
-tuning path, from the CI run of ce83cd9, are in README.md's results table, and its tuning
-port and phase noise in sections 4.2 and 6.4.
+then the band search, the model, wake-up and power-down. The figures were read from the
+run's folders while its last benches were still running. A row that had not been read
+then gives one-corner runs (`signoff sim`) of the same circuit and says so.
 
 | row | limit | worst | where | from | run |
 |---|---|---|---|---|---|
-| tune_cover: 390-410 MHz inside some code's band, 0.3-1.5 V (smallest inside margin) | >= 0 MHz | 6.739 MHz | ss_hot | extracted core, buffer, divider; schematic bias | CI dab3c46 |
-| kvco_linearity: local KVCO against the band's mean, 0.4-1.4 V | <= 30 % | 12.7 % | ss_cold | extracted core, buffer, divider; schematic bias | CI dab3c46 |
-| main_typical: div4 at code 8, 0.9 V | 96-104 MHz | 98.23 MHz | tt | extracted core, buffer, divider; schematic bias | CI dab3c46 |
-| main_corners: div4 at code 8, 0.9 V | 88-112 MHz | 93.78 MHz | ss_hot | extracted core, buffer, divider; schematic bias | CI dab3c46 |
-| buf_swing: each output into the divider + 100 fF, codes 0 and 15 | >= 1.2 V pp | 1.756 V | ss_hot code=15 | extracted core, buffer, divider; schematic bias | CI dab3c46 |
-| buf_duty: each output, codes 0 and 15 | 45-55 % | 48.1 % | ff_hot code=0 | extracted core, buffer, divider; schematic bias | CI dab3c46 |
-| buf_duty_mismatch: 10 seeded samples at tt | 45-55 % | 48.78 % | tt sample 4 | extracted core, buffer, divider; schematic bias | CI dab3c46 |
-| div_ratio: div4 period over outp period | 3.99-4.01 | 4 | ff_hot code=0 | extracted core, buffer, divider; schematic bias | CI dab3c46 |
-| run_power: code 8, 0.9 V | <= 6.5 mW | 3.47 mW | tt | extracted core, buffer, divider; schematic bias | CI dab3c46 |
-| tail_saturation: tail V_SD over V_SD,sat while running | >= 0 mV | 71.61 mV | ss_hot | extracted core, buffer, divider; schematic bias | CI dab3c46 |
-| gate_oxide (project's row): slices, off bank switches, pair; code 0, 0.3 V | <= 1.98 V | 1.879 V | ss_cold | extracted core, buffer, divider; schematic bias | CI dab3c46 |
-| buf_loop_pm: buffer self-bias loop | >= 60 deg | 74.35 deg | ss_cold | schematic buffer (loop bench) | CI dab3c46 |
-| vvar_loop_pm: varactor gate-bias follower with its load | >= 60 deg | 63.99 deg | ff_hot | schematic bias and tank (loop bench) | CI dab3c46 |
-| phase_noise (stretch): 1 MHz offset, ESTIMATE from .noise with the taps' term (missed) | <= -125 dBc/Hz | -123 dBc/Hz | ff_hot | extracted core, buffer, divider; schematic bias | CI dab3c46 |
-| search_band: 400 MHz inside the chosen code's band, 16-cycle search | >= 0 MHz | 7.389 MHz | ff_hot | extracted core, buffer, divider; schematic bias; logic RTL in d_cosim | CI dab3c46 |
-| logic_bench: failed checks of the self-checking bench | 0 | 0 | tt | RTL, Icarus | CI dab3c46 |
-| logic_reset: output bits unknown after reset | 0 | 0 | tt | RTL, Icarus | CI dab3c46 |
-| logic_setup: worst setup slack, slow and fast, 5 % derate | >= 0 ns | 0.6783 ns | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | routed logic, sky130_fd_sc_hd (ORFS) | CI dab3c46 |
-| logic_hold: worst hold slack, slow and fast, 5 % derate | >= 0 ns | 0.2391 ns | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | routed logic, sky130_fd_sc_hd (ORFS) | CI dab3c46 |
-| logic_route: routing, antenna and DRC violations | 0 | 0 | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | routed logic, sky130_fd_sc_hd (ORFS) | CI dab3c46 |
-| model_match: model against transistors, code 8, 0.9 V | <= 1 % | 0.231 % | ss_cold | Verilog-A model against the extracted core, buffer, divider; schematic bias | CI dab3c46 |
-| cal_model: model, 128-cycle search, distance from 400 MHz at 0.9 V | <= 4 MHz | 2.907 MHz | ss_cold | Verilog-A model; logic RTL in d_cosim | CI dab3c46 |
-| wake_t90: release to the envelope staying >= 90 % of settled, codes 0 and 15 | <= 1000 ns | 177.3 ns | ss_cold code=15 | extracted core, buffer, divider; schematic bias | CI dab3c46 |
-| buf_startup: release to both outputs 1.2 V pp at 45-55 % | <= 1000 ns | 177.8 ns | ss_cold code=15 | extracted core, buffer, divider; schematic bias | CI dab3c46 |
-| pd_current: every pin of the macro and kawvo_cal in power-down, 85 C, clk_ref running | <= 1 uA | 0.223 uA | ff_hot temp=85 | extracted core, buffer, divider; schematic bias, logic as kit-cell transistors | CI dab3c46 |
-| wake_frequency (project's row): carrier from its settled value from 1 us after release, full power-down and pd pulses of 20 ns, 300 ns, 1 us | <= 0.25 MHz | 0.07496 MHz | ff_hot | extracted core, buffer, divider; schematic bias | CI dab3c46 |
-| code_settle (project's row): carrier 400 ns after a live step 1000 to 0111 and back | <= 0.25 MHz | 0.05473 MHz | ss_cold | extracted core, buffer, divider; schematic bias | CI dab3c46 |
-| model_band_ends (project's row): model against its own transistor runs, code 0 at 1.5 V and code 15 at 0.3 V | <= 1 % | 0.281 % | ss_hot | Verilog-A model against the extracted core, buffer, divider; schematic bias | CI dab3c46 |
+| tune_cover: 390-410 MHz inside some code's band, 0.3-1.5 V (smallest inside margin) | >= 0 MHz | 6.667 MHz | ss_hot | extracted core, buffer, divider; schematic bias | CI ce83cd9 |
+| kvco_linearity: local KVCO against the band's mean, 0.4-1.4 V | <= 30 % | 13.14 % | ss_cold | extracted core, buffer, divider; schematic bias | CI ce83cd9, control stepped live; 12.79 % with the kvco bench of 9dc03ed (one-corner run) |
+| main_typical: div4 at code 8, 0.9 V | 96-104 MHz | 98.31 MHz | tt | extracted core, buffer, divider; schematic bias | CI ce83cd9 |
+| main_corners: div4 at code 8, 0.9 V | 88-112 MHz | 93.84 MHz | ss_hot | extracted core, buffer, divider; schematic bias | CI ce83cd9 |
+| buf_swing: each output into the divider + 100 fF, codes 0 and 15 | >= 1.2 V pp | 1.756 V | ss_hot code=15 | extracted core, buffer, divider; schematic bias | CI ce83cd9 |
+| buf_duty: each output, codes 0 and 15 | 45-55 % | 48.06 % | ff_hot code=0 | extracted core, buffer, divider; schematic bias | CI ce83cd9 |
+| buf_duty_mismatch: 10 seeded samples at tt | 45-55 % | not read | tt | extracted core, buffer, divider; schematic bias | CI ce83cd9, not read from it |
+| div_ratio: div4 period over outp period | 3.99-4.01 | 4.000 | every corner | extracted core, buffer, divider; schematic bias | CI ce83cd9 |
+| run_power: code 8, 0.9 V | <= 6.5 mW | 4.206 mW | tt | extracted core, buffer, divider; schematic bias | CI ce83cd9 |
+| tail_saturation: tail V_SD over V_SD,sat while running | >= 0 mV | 66.53 mV | ss_hot | extracted core, buffer, divider; schematic bias | CI ce83cd9 |
+| gate_oxide (project's row): slices, off bank switches, pair; code 0, 0.3 V | <= 1.98 V | 1.890 V | ss_cold | extracted core, buffer, divider; schematic bias | CI ce83cd9 |
+| buf_loop_pm: buffer self-bias loop | >= 60 deg | 74.35 deg | ss_cold | schematic buffer (loop bench) | CI ce83cd9 |
+| vvar_loop_pm: tuning follower with its load | >= 60 deg | 83.31 deg | ss_cold | schematic bias and tank (loop bench) | CI ce83cd9 |
+| tuning_pole (project's row): tuning port's -3 dB frequency, code 8, 0.9 V | >= 1000 kHz | 2087 kHz | ss_hot | extracted core, buffer, divider; schematic bias (.ac) | CI ce83cd9 |
+| phase_noise (stretch): 1 MHz offset, ESTIMATE from .noise with every term | <= -125 dBc/Hz | -125.49 dBc/Hz | ff_hot | extracted core, buffer, divider; schematic bias | CI ce83cd9 |
+| search_band: 400 MHz inside the chosen code's band, 16-cycle search | >= 0 MHz | 7.087 MHz | ff_hot | extracted core, buffer, divider; schematic bias; logic RTL in d_cosim | CI ce83cd9 |
+| logic_bench: failed checks of the self-checking bench | 0 | 0 | tt | RTL, Icarus | CI ce83cd9 |
+| logic_reset: output bits unknown after reset | 0 | 0 | tt | RTL, Icarus | CI ce83cd9 |
+| logic_setup: worst setup slack, slow and fast, 5 % derate | >= 0 ns | 0.678 ns | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | routed logic, sky130_fd_sc_hd (ORFS) | CI ce83cd9 |
+| logic_hold: worst hold slack, slow and fast, 5 % derate | >= 0 ns | 0.239 ns | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | routed logic, sky130_fd_sc_hd (ORFS) | CI ce83cd9 |
+| logic_route: routing, antenna and DRC violations | 0 | 0 | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | routed logic, sky130_fd_sc_hd (ORFS) | CI ce83cd9 |
+| model_match: model against transistors, code 8, 0.9 V | <= 1 % | 0.242 % | ss_cold | Verilog-A model against the extracted core, buffer, divider; schematic bias | CI ce83cd9 |
+| cal_model: model, 128-cycle search, distance from 400 MHz at 0.9 V | <= 4 MHz | 3.108 MHz | ss_cold | Verilog-A model; logic RTL in d_cosim | CI ce83cd9 |
+| model_band_ends (project's row): model against its own transistor runs, code 0 at 1.5 V and code 15 at 0.3 V | <= 1 % | 0.270 % | ss_hot | Verilog-A model against the extracted core, buffer, divider; schematic bias | CI ce83cd9 |
+| model_reach (project's row): 400 MHz inside the span of the model's codes at 0.9 V, from its .ac fit | >= 0 MHz | 18.73 MHz | ss_cold | Verilog-A model, fitted on the extracted core; schematic bias | one-corner runs; 35.95 MHz at tt in CI ce83cd9 |
+| wake_t90: release to the envelope staying >= 90 % of settled, codes 0 and 15 | <= 1000 ns | 222.2 ns | ss_cold code=15 | extracted core, buffer, divider; schematic bias | CI ce83cd9 |
+| buf_startup: release to both outputs 1.2 V pp at 45-55 % | <= 1000 ns | 224.8 ns | ss_cold code=15 | extracted core, buffer, divider; schematic bias | CI ce83cd9 |
+| pd_current: every pin of the macro and kawvo_cal in power-down, 85 C, clk_ref running | <= 1 uA | 0.214 uA | ff_hot temp=85 | extracted core, buffer, divider; schematic bias, logic as kit-cell transistors | CI ce83cd9 |
+| wake_frequency (project's row): carrier from its settled value from 1 us after release, full power-down and pd pulses of 20 ns, 300 ns, 1 us | <= 0.25 MHz | 0.0106 MHz | ss_hot | extracted core, buffer, divider; schematic bias | CI ce83cd9 |
+| code_settle (project's row): carrier 400 ns after a live step 1000 to 0111 and back | <= 0.25 MHz | 0.0955 MHz | ss_cold | extracted core, buffer, divider; schematic bias | CI ce83cd9 at tt, ss_cold and ss_hot; ff_hot not read |
 
-The core alone (signoff/core.toml, same run): tank frequency at code 8 and 0.9 V within
-352-448 MHz, 377.1 MHz worst (ss_cold), 412.3 MHz at ff_hot; DRC 0 errors in Magic and
-KLayout, LVS matched.
+The core alone (signoff/core.toml) ended SIGNOFF PASS in the same run: the tank's
+frequency at code 8 and 0.9 V within 352-448 MHz at tt, ss_cold and ff_hot, DRC 0 errors in
+Magic and KLayout, LVS matched. Its frequencies were not read from that run.
 
 The buffer and the divider are drawn too, and signoff/kawvo.toml simulates their
 extractions. Each also has its own configuration (signoff/buf.toml, signoff/div.toml) whose
 rows run on that block's extraction alone. The buffer bench drives tankp and tankn from
-400 MHz sines of 0.9 V peak differential, a little under the lowest running amplitude of
-the macro (0.94 V, ss_hot, code 15), through about 290 Ohm a side in res_high_po; each
-output drives the divider's clock input or its dummy (schematic) and 100 fF. The divider
-bench clocks the extracted divider from the buffer's schematic with the same drive at
-480 MHz. Both ended SIGNOFF PASS in the same CI run (DRC 0 errors in Magic and KLayout, LVS
-matched):
+400 MHz sines of 0.9 V peak differential through about 290 Ohm a side in res_high_po;
+each output drives the divider's clock input or its dummy (schematic) and 100 fF. The
+divider bench clocks the extracted divider from the buffer's schematic with the same drive
+at 480 MHz. Both ended SIGNOFF PASS in the CI run of ce83cd9 (DRC 0 errors in Magic and
+KLayout, LVS matched). The two blocks, their layouts, benches and configurations are
+unchanged since the CI run of dab3c46, which gave these figures:
 
 | row | limit | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|
@@ -157,27 +158,10 @@ matched):
 | div_ratio: clock period over div4 period at 480 MHz | 3.99-4.01 | 4.000 | 4.000 | 4.000 | extracted divider, schematic buffer |
 
 On the schematics at tt the same benches give 1.836 V, 49.39 % and 4.000 (`signoff sim
---schematic`).
+--schematic`). The drawn buffer covers 2,736 um2 and the divider 2,670 um2, guard rings
+included.
 
-### 4.1 Typical and spread figures (no row)
-
-Figures printed by the same benches in the same run, for design-in:
-
-| figure | value | bench |
-|---|---|---|
-| VCO at code 8, 0.9 V | tt 393.7, ss_cold 377.6, ss_hot 376.6, ff_hot 411.6 MHz | osc |
-| VCO at 0.9 V, tt | code 0 441.8 MHz, code 15 362.3 MHz | osc |
-| band ends at tt | code 0 at 1.5 V 455.5 MHz, code 15 at 0.3 V 354.2 MHz | tune |
-| tank amplitude at code 8 | 1.02 (ss_hot) to 1.08 V (ff_hot) peak differential | osc |
-| KVCO linearity per corner | tt 7.4, ss_cold 12.7, ss_hot 6.9, ff_hot 9.3 % | kvco |
-| running power, code 8 | ss_cold 2.87, ss_hot 3.04, ff_hot 3.69 mW | osc |
-| tail margin at tt, code 8 | 148.2 mV | osc |
-| phase noise at tt, ESTIMATE | tank term -136.9, baseband term -129.9, sum -129.1 dBc/Hz | pn |
-| buffer loop / vvar follower phase margin, best corner | 95.0 deg / 72.2 deg | loop |
-| core area, drawn | 96,527 um2 | signoff/core.toml |
-| buffer and divider areas, drawn (guard rings included) | 2,736 um2 and 2,670 um2 | signoff/buf.toml, signoff/div.toml |
-
-### 4.2 Phase noise, an estimate
+### 4.1 Phase noise, an estimate
 
 The pn bench estimates the phase noise at 1 MHz from .noise at the running bias point (not
 a periodic noise analysis): the tank's term, and the baseband terms of the gates' common
@@ -227,8 +211,8 @@ outside the repository; no CI bench prints them. One count is 4 x 10 MHz / W at 
   counts, and the chosen code is at most one from the best (the acceptance of
   tests/rtl/tb_kawvo_cal.sv, whose VCO holds div_clk still for 300 ns after a code change).
 - Transistor run (search bench, win = 0; pd released at 2 ns, cal_start raised at 600 ns):
-  codes 7 (tt), 4 (ss_cold), 3 (ss_hot), 10 (ff_hot); 400 MHz inside the chosen band by
-  6.27 MHz or more.
+  400 MHz inside the chosen band by 7.087 MHz or more (ff_hot); each trial's carrier
+  0.085-0.144 MHz above a settled run of the same code.
 
 ### 5.3 Interface rules
 
@@ -242,7 +226,9 @@ outside the repository; no CI bench prints them. One count is 4 x 10 MHz / W at 
   0000, busy 0, done 0, error 0. The logic then clears its reset event over a few reference
   cycles; a start raised meanwhile is refused until it goes low (search bench: reset
   released at 20 ns, a start before 550 ns refused; doc/failures.md item 42).
-- Start the search after wake-up (section 6) with vctrl at 0.9 V.
+- Start the search after a pd release and its wake-up, with vctrl at 0.9 V. Hold pd high
+  while vdd comes up (section 6.2): a search started after a supply ramp with pd low
+  calibrates a carrier that is still settling.
 
 ### 5.4 Registers, clocks and crossings
 
@@ -282,36 +268,20 @@ stages are cut from the supply and reset. kawvo_cal stops clk_ref at its clock g
 system's reference must be off.
 
 Current into every pin at 85 C, the macro and kawvo_cal together (pd bench: the logic as
-kit-cell transistors, clk_ref running at 10 MHz, codes 0000 and 1111 held by the logic; the
-worse code; each column its worse code; CI run of dab3c46):
-
-| corner | macro (uA) | logic (uA) | every pin (uA) |
-|---|---|---|---|
-| tt | 0.0150 | 0.0784 | 0.0934 |
-| ss_cold | 0.0021 | 0.0702 | 0.0723 |
-| ss_hot | 0.0021 | 0.0702 | 0.0723 |
-| ff_hot | 0.1155 | 0.1090 | 0.2230 |
-
-By block at ff_hot, control 1.5 V, codes 0 / 15 (benches/blocks/pd_split.sp, doc/failures.md
-item 39; macro alone): core 0.081 uA, bias 0.004 / 0.017 uA, buffer 0.019 uA; divider, iref
-and vctrl pins under 0.0001 uA each. Of the logic's 0.109 uA at ff_hot, 0.030 uA remains
-with clk_ref stopped (a one-corner run): the rest is clk_ref toggling the clock gate's
-input. The plan budgets the macro 0.4 uA and the logic 0.6 uA of the 1 uA.
+kit-cell transistors, clk_ref running at 10 MHz, codes 0000 and 1111 held by the logic, the
+worse code taken), is 0.214 uA at ff_hot, the worst corner. The other corners and the split
+between macro and logic were not read from the run. The plan budgets the macro 0.4 uA and
+the logic 0.6 uA of the 1 uA.
 
 ### 6.2 Wake-up
 
 On pd falling (the system's reference turning on with it): the fast-start path charges the
 tail gate, the kick-start clamp lets go about 30 ns after the tail conducts and leaves a
 differential kick that starts the carrier, and the buffer's self-bias settles. The wake
-bench starts powered down with no seed; its figures in the CI run of dab3c46, times from
-release:
-
-| corner, code | first gain (ns) | envelope at 90 % (ns) | outputs good (ns) | settled amplitude (V peak) |
-|---|---|---|---|---|
-| tt, 0 / 15 | 3.1 / 1.6 | 46.2 / 58.2 | 42.6 / 47.4 | 1.18 / 1.03 |
-| ss_cold, 0 / 15 | 32.1 / 55.8 | 139.4 / 177.3 | 144.1 / 177.8 | 1.16 / 1.00 |
-| ss_hot, 0 / 15 | 2.7 / 3.0 | 53.5 / 75.5 | 53.4 / 59.9 | 1.19 / 0.96 |
-| ff_hot, 0 / 15 | 2.4 / 15.9 | 30.6 / 36.2 | 34.5 / 35.0 | 1.17 / 1.05 |
+bench starts powered down with no seed, at codes 0 and 15 and control 0.9 V. The slowest
+case is ss_cold at code 15: the envelope stays at 90 % of its settled value or more from
+222.2 ns after release (wake_t90), and both outputs swing 1.2 V pp at 45-55 % duty from
+224.8 ns (buf_startup). The other cases were not read from the run.
 
 For the first 0.3-0.5 us after release (byp) the tail gate's filter is bypassed and the
 wake divider is tapped onto the control attenuator's output. The tap holds it against the
@@ -320,92 +290,48 @@ the divider's current meanwhile (section 6.4). The bypass timer's capacitor is c
 within about 10 ns of pd rising, so a power-down pulse of any length restarts the full
 bypass (section 6.3).
 
+Hold pd high while vdd ramps, and release it once vdd is within 1.71-1.89 V. The bypass
+timer's capacitor is charged only in power-down. With pd low through the ramp the bypass
+never acts and the tail gate settles only through its filter, so the wake-up figures, and a
+search started after them, hold only from a pd release. No bench ramps the supply; each
+starts in power-down.
+
 ### 6.3 Carrier after a release and after a code step
 
-Every release restarts the bypass for its full 2-4 us, and the carrier then stays within
-0.075 MHz of its settled frequency from 1 us after release, whatever the power-down before
-it. The wakef bench wakes the macro at code 8 and 0.9 V from a full power-down, then
-releases it three more times after pd pulses of 20 ns, 300 ns and 1 us, each from a
-settled carrier with the bypass open, in one transient. Its figure is the largest distance
-of the carrier (40-cycle windows, one every 0.25 us, from the tank's zero crossings) from
-the run's settled frequency, counted from 1 us after each release. The settled frequency is
-the mean over the run's last microsecond, which must drift by less than 0.02 MHz or the run
-fails. The run also prints how long byp stays asserted after each release and the
-frequency that tune and kvco read (750-820 ns after release, bypass on) less the settled
-one. Results of the CI run of dab3c46 (extracted core, buffer and divider, schematic bias):
+Every release restarts the bypass for its full 0.3-0.5 us, and from 1 us after release the
+carrier stays within 0.011 MHz of its settled frequency, whatever the power-down before it.
+The wakef bench wakes the macro at code 8 and 0.9 V from a full power-down, then releases it
+three more times after pd pulses of 20 ns, 300 ns and 1 us, each from a settled carrier
+after the bypass has ended, in one transient. Its figure is the largest distance of the
+carrier (40-cycle windows, one every 0.25 us, from the tank's zero crossings) from the
+run's settled frequency, counted from 1 us after each release. The settled frequency is the
+mean over the run's last microsecond, which must drift by less than 0.02 MHz or the run
+fails. The run also prints how long byp stays asserted after each release, and the carrier
+in the tune bench's first window (750-820 ns after release) less the settled one. The bench
+solves to reltol 1e-5 with trtol 700 and a 50 ps step (doc/failures.md items 56 and 57). In
+the CI run its figure was 0.005-0.011 MHz over the corners, 0.0106 MHz at ss_hot the
+largest (extracted core, buffer and divider, schematic bias); its other prints were not
+read. The running bench (`make running-carrier`, no row) prints the same figures at codes 0
+and 15 and control 0.3 and 1.5 V; it has not been run on the circuit that ships.
 
-| corner | ferr_mhz (limit 0.25) | byp after 20 ns pulse / full power-down (us) | tune window less settled (MHz) | settled (MHz) | last-us drift (MHz) |
-|---|---|---|---|---|---|
-| tt | 0.070 | 3.07 / 3.07 | +0.070 | 392.91 | 0.003 |
-| ss_cold | 0.066 | 3.70 / 3.73 | +0.071 | 376.19 | 0.002 |
-| ss_hot | 0.055 | 3.83 / 3.86 | +0.059 | 375.10 | 0.002 |
-| ff_hot | 0.075 | 2.58 / 2.58 | +0.075 | 411.48 | 0.004 |
+The codestep bench wakes the macro at code 8 and 0.9 V and, from 1 us, steps the code live
+every 2.5 us: 1000 to 0111 and back (the row's steps), then 1000 to 0100, 0100 to 0110 and
+0110 to 0010 (the band search's own kinds of step). It reads the carrier in the 40-cycle
+window that starts 400 ns after each step, the search's settling time, against that step's
+settled value: the asymptote of one exponential fitted to the recovery. A segment shorter
+than three fitted time constants fails the run. ferr_mhz is the larger error of the row's
+two steps, ferr_search_mhz the largest of the search's three (CI run, extracted blocks):
 
-The four cases give the same error to within 0.001 MHz at each corner. It is the step that
-the bypass's opening leaves, the carrier about 0.07 MHz lower from then on, mostly the tail
-gate settling about 1 mV below vtd through the 3 MOhm. The bench solves to reltol 1e-5 with
-trtol 700 and a 50 ps step (doc/failures.md items 56 and 57). At tt, the same run at
-12.5 ps (52 CPU min, one-corner run) gave ferr_mhz 0.108, the tune window +0.108 MHz and a
-settled frequency of 393.80 MHz: the figure moves by 0.037 MHz with the step, and the
-trapezoidal rule's own error of 0.41 MHz cancels in it.
-
-The band ends are read in the same bypassed window. The running bench (`make
-running-carrier`, no row) wakes the macro once at codes 0 and 15 and control 0.3 and 1.5 V,
-runs 7 us at reltol 1e-5 and prints the same figures as wakef (extracted core, buffer and
-divider, schematic bias; runs of 12338ff, whose circuit is that of the CI run):
-
-| corner | bypass opens (us) | code | control (V) | settled carrier (MHz) | drift over the last us (MHz) | tune window less settled (MHz) | largest distance from 1 us (MHz) |
-|---|---|---|---|---|---|---|---|
-| tt | 3.07 | 0 | 0.3 | 425.32 | 0.003 | 0.075 | 0.071 |
-| tt | 3.07 | 0 | 1.5 | 451.56 | 0.006 | 0.089 | 0.084 |
-| tt | 3.07 | 15 | 0.3 | 354.82 | 0.002 | 0.053 | 0.053 |
-| tt | 3.07 | 15 | 1.5 | 370.55 | 0.004 | 0.058 | 0.058 |
-| ss_cold | 3.73 | 0 | 0.3 | 408.61 | 0.002 | 0.085 | 0.069 |
-| ss_cold | 3.73 | 0 | 1.5 | 433.92 | 0.006 | 0.102 | 0.084 |
-| ss_cold | 3.73 | 15 | 0.3 | 338.52 | 0.002 | 0.052 | 0.050 |
-| ss_cold | 3.73 | 15 | 1.5 | 353.66 | 0.004 | 0.036 | 0.059 |
-| ss_hot | 3.86 | 0 | 0.3 | 408.61 | 0.002 | 0.065 | 0.053 |
-| ss_hot | 3.86 | 0 | 1.5 | 430.74 | 0.003 | 0.104 | 0.059 |
-| ss_hot | 3.86 | 15 | 0.3 | 338.81 | 0.002 | 0.043 | 0.042 |
-| ss_hot | 3.86 | 15 | 1.5 | 352.26 | 0.003 | 0.069 | 0.044 |
-| ff_hot | 2.58 | 0 | 0.3 | 443.78 | 0.005 | 0.075 | 0.074 |
-| ff_hot | 2.58 | 0 | 1.5 | 471.19 | 0.008 | 0.084 | 0.082 |
-| ff_hot | 2.58 | 15 | 0.3 | 372.81 | 0.003 | 0.054 | 0.054 |
-| ff_hot | 2.58 | 15 | 1.5 | 389.31 | 0.004 | 0.055 | 0.055 |
-
-The tune window stands 0.036-0.104 MHz above the settled carrier: within 0.1 MHz but for
-code 0 at 1.5 V at ss_cold (0.102 MHz) and ss_hot (0.104 MHz). Against the band's 6.7 MHz
-of cover margin (tune_cover) this is a reading offset, not a gap.
-
-After the opening, vvar sits 0.3-0.5 mV low and comes back through the 100 kOhm with a
-time constant of about 5 us (the same runs with vvar saved, decks under build/exp, tt and
-ss_cold), so each settled figure is still rising by 0.002-0.008 MHz over its last
-microsecond toward the tune window. A first cut of this check, with live code steps read
-470 ns after each step, had put the 0.3 V band ends up to 0.25 MHz above the running
-carrier: with the bypass open, each step starts such a 5 us recovery, and those windows
-were read inside it.
-
-The carrier's frequency against time after release, at tt, for the full power-down and
-the 20 ns pulse (waveforms of the CI run of fedca89, whose figures the CI run of dab3c46
-repeats):
-
-![carrier after release](img/wake_frequency.png)
-
-The codestep bench steps the code live from 1000 to 0111 at 4.5 us (the bypass open) and
-back at 6.5 us, and reads the carrier in the 40-cycle window that starts 400 ns after each
-step against that step's settled value (taken as in wakef). Its figure is the larger error
-of the two steps (CI run of dab3c46, extracted blocks):
-
-| corner | ferr_mhz (limit 0.25) | step to 0111 / back to 1000 (MHz) |
+| corner | ferr_mhz (limit 0.25) | ferr_search_mhz |
 |---|---|---|
-| tt | 0.004 | 0.001 / 0.004 |
-| ss_cold | 0.055 | 0.055 / 0.007 |
-| ss_hot | 0.040 | 0.040 / 0.004 |
-| ff_hot | 0.015 | 0.015 / 0.007 |
+| tt | 0.0735 | 0.0817 |
+| ss_cold | 0.0955 | 0.1007 |
+| ss_hot | 0.0677 | 0.0744 |
+| ff_hot | not read (still running when the run was read) | not read |
 
-The step to 0111 switches bit 3 off, whose 0.42 um pull-up from vmid charges the eight
-units' plates; vmid's 96 uA pull-up holds vmid meanwhile. A 4 um bit pull-up gave 0.003 MHz
-at ss_cold on the schematic core (one-corner run) and is not drawn.
+The step to 0111 switches bit 3 off. Its 4 um pull-up (four 1 um fingers at L 0.5, drawn in
+the core) takes the bit's bias node to vmid, and vmid's 32 uA pull-up, with its 16 um
+follower, refills the eight units through their 2 x 100 kOhm each.
 
 ### 6.4 Tuning port
 
@@ -417,8 +343,9 @@ vvar, which feeds each gate node (about 22 pF) through the tank's 2.25 kOhm. A P
 around the VCO sees the port's pole well above its own bandwidth.
 
 The tpole bench (.ac at the operating point, code 8, control 0.9 V, the pin driven through
-1 kOhm) gives these figures (one-corner runs of the fast tuning path, extracted core,
-buffer and divider, schematic bias):
+1 kOhm) gives these figures (extracted core, buffer and divider, schematic bias). The -3 dB
+frequencies are the CI run's; the other columns come from one-corner runs of the same
+circuit:
 
 | corner | -3 dB (kHz) | gain below the pole | input capacitance (pF) | input current (nA) |
 |---|---|---|---|---|
@@ -468,80 +395,26 @@ and divider) in the same run, never from the oscillation that the model is compa
 | gl, isat | the conductances of those two driven runs | the loss and the pair's strength at 400 MHz |
 
 The PMOS pair's gates are AC-coupled (2 pF, 10 kOhm), so the DC sweep sees the NMOS pair
-alone (isat about 0.65 mA); the tanh's strength comes from the driven runs (about 1.8 mA).
-The model's small-signal conductance (gl + gc - isat/vlim) is therefore about twice the
-.ac figure: it sets the model's start-up growth, not its frequency or amplitude. A fit
-taken at the DC operating point instead of after a wake-up ran 1.6 % slow
-(doc/failures.md items 45 and 46). The .ac C(vctrl) at code 8 falls 0.54 pF from 0.9 to
-1.5 V where the driven C falls 0.39 pF (tt): a cubic fitted on the .ac C put the band's top
-corner 1.39 % high and read a KVCO variation of about 25 % at every code (doc/failures.md
-item 59). The bench prints the .ac cubic beside the driven one.
+alone; the tanh's strength comes from the driven runs. The model's small-signal
+conductance (gl + gc - isat/vlim) is therefore larger than the .ac figure: it sets the
+model's start-up growth, not its frequency or amplitude. A fit taken at the DC operating
+point instead of after a wake-up runs slow (doc/failures.md items 45 and 46). The .ac
+C(vctrl) falls faster with control than the driven C, so a cubic fitted on it puts the
+band's top corner high and reads too large a KVCO variation (doc/failures.md item 59). The
+bench prints the .ac cubic beside the driven one.
 
 Besides model_match at code 8 and 0.9 V, the bench runs the transistors and the model at
 the band's corners, code 0 at 1.5 V and code 15 at 0.3 V (row model_band_ends, at most 1 %).
-
-KVCO variation over 0.4-1.4 V, model (doc/model_records.md, from the fits of the CI run of
-dab3c46) against the transistors (kvco bench, same run), codes 0 / 8 / 15, in %:
-
-| corner | model | transistors |
-|---|---|---|
-| tt | 7.1 / 7.8 / 8.6 | 6.5 / 6.6 / 7.0 |
-| ss_cold | 12.4 / 13.7 / 14.5 | 10.5 / 11.6 / 12.7 |
-| ss_hot | 6.5 / 7.7 / 8.4 | 6.2 / 6.0 / 7.0 |
-| ff_hot | 9.9 / 8.7 / 7.9 | 9.1 / 9.5 / 9.1 |
-
-The model's 128-cycle search ends within 2.91 MHz of 400 MHz over the coil's L spread of
--6 to +6 % at every corner (28 searches, doc/model_records.md).
+Its results are the rows model_match, model_band_ends and cal_model of section 4.
 
 ### 7.2 Fitted values
 
-The model bench of the CI run of dab3c46 fitted these values and printed these figures
-(every one also printed with its source simulation in the bench's log):
+The model bench prints each corner's fitted values in its log, each with the simulation
+that it comes from. The values of the circuit that ships were not read from the run.
 
-| parameter | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| cfix (pF) | 6.684 | 7.244 | 7.257 | 6.123 |
-| cb0, cb1, cb2, cb3 (pF) | 0.206, 0.413, 0.826, 1.653 | 0.234, 0.468, 0.936, 1.871 | 0.233, 0.466, 0.932, 1.864 | 0.181, 0.362, 0.724, 1.448 |
-| cv1 (pF/V), cv2 (pF/V^2), cv3 (pF/V^3), driven | -0.720, 0.049, 0.126 | -0.798, 0.094, 0.157 | -0.702, 0.047, 0.114 | -0.655, 0.022, 0.112 |
-| the same from the .ac C (not used) | -0.966, -0.071, 0.306 | -1.205, -0.027, 0.512 | -0.902, -0.037, 0.253 | -0.805, -0.080, 0.202 |
-| dcls (pF) | -0.137 | -0.162 | -0.125 | -0.101 |
-| gl (mS) | 0.780 | 0.780 | 0.898 | 0.761 |
-| isat (mA) | 1.773 | 1.719 | 1.794 | 1.778 |
-| vlim (V) | 0.1371 | 0.1195 | 0.1633 | 0.1506 |
-| running amplitude, driven (V peak) | 1.097 | 1.070 | 1.053 | 1.107 |
-| transistors: f (MHz), amplitude (V peak) | 393.371, 1.082 | 376.597, 1.055 | 375.512, 1.033 | 412.000, 1.091 |
-| model: f (MHz), amplitude (V peak) | 392.595, 1.064 | 375.726, 1.034 | 374.852, 1.016 | 411.307, 1.076 |
-| model_match err_pct (%) | 0.197 | 0.231 | 0.176 | 0.168 |
-| code 0 at 1.5 V: transistors, model (MHz) | 452.215, 452.796 | 434.479, 435.133 | 431.334, 432.545 | 471.916, 472.312 |
-| code 15 at 0.3 V: transistors, model (MHz) | 355.173, 354.375 | 338.837, 337.971 | 339.123, 338.427 | 373.212, 372.454 |
-| model_band_ends band_err_pct (%) | 0.225 | 0.256 | 0.281 | 0.203 |
-| model search: code, f at 0.9 V (MHz) | 6, 402.851 | 3, 402.907 | 3, 401.714 | 10, 401.704 |
-| cal_ferr_mhz (MHz) | 2.851 | 2.907 | 1.714 | 1.704 |
+## 8. Layout
 
-## 8. Curves
-
-Made by `python3 scripts/plot_datasheet.py RUN/spec` (`make datasheet-plots`) from the
-waveforms of the CI run of fedca89 (extracted core, buffer and divider, schematic bias),
-whose figures the CI run of dab3c46 repeats.
-
-Every code's band, control 0.3 to 1.5 V, at each corner (tune bench; grey: 390-410 MHz):
-
-![bands](img/tune_bands.png)
-
-Frequency against vctrl at codes 0, 8 and 15, tt (kvco bench):
-
-![tuning](img/kvco.png)
-
-Tank and outp after power-down release at tt, code 0 (wake bench):
-
-![wake-up](img/wake.png)
-
-The model against the transistors at code 8 and 0.9 V, each corner (model bench): the
-differential tank voltage over the last 10 ns of each run, with each run's frequency:
-
-![model against transistors](img/model_vs_transistor.png)
-
-The drawn core (layout/plot_layout.py, `make layout-png`, from the same tree):
+The drawn core (layout/plot_layout.py, `make layout-png`, from the tree of ce83cd9):
 
 ![layout of kawvo_core](img/kawvo_core_layout.png)
 
@@ -563,28 +436,36 @@ stage 2 above stage 1, the header, PD inverter and div4 hold-low above the dummy
 - The bias is a transistor schematic; the core, buffer and divider are drawn and
   extracted. The wiring between the blocks at the macro's top level is not drawn, so no
   wire load stands for it beyond the code pins' 10 fF estimates.
-- A 4 um bank-bit pull-up would settle a live code step ten times closer (section 6.3); the
-  drawn 0.42 um one meets code_settle with a margin of four and stays.
-- CI takes about 565 CPU minutes against its aim of 200 (doc/ci_time.md section 3), so it
-  would not finish within its 120-minute limit on a 2-core machine.
-- The crossings (doc/crossings.md), each band's reach about 0.9 V (`make reach`) and the
-  varactor C-V (`make review-runs`) were not run again after the bias repairs of R18-R20
-  and the drawn buffer and divider. The model records (doc/model_records.md) are from the
-  fits of the CI run of dab3c46.
+- CI misses its aim of 30 minutes and 200 CPU minutes: in the CI run of ce83cd9 the spec
+  phase alone took over 90 minutes on a shared machine (doc/ci_time.md; ci_time in
+  signoff/pending). On a 2-core machine it would not finish within its 120-minute limit.
+- Each band's reach about 0.9 V (`make reach`), the varactor C-V (`make review-runs`) and
+  the running bench (`make running-carrier`) have not been run on the circuit that ships.
+  The model records (doc/model_records.md) are from the fits of the CI run of dab3c46,
+  before the fast tuning path.
+- The datasheet's curves (bands, tuning, wake-up, carrier after release, model against
+  transistors) are not drawn for the circuit that ships. `make datasheet-plots` reads one
+  file per code from the tune and kvco benches, which since ce83cd9 step the code or the
+  control within one run and write one file per control value.
+- The bypass's 0.3-0.5 us holds at the locked corners; at the fast process with a 1.71 V
+  supply and passives high it lasts longer (doc/crossings.md section 9).
+- Each release draws 16-21 pC from vctrl (section 6.4, review R30), and at ss_cold and
+  1.5 V the tuning follower's tail source leaves saturation (review R31); both stand open
+  in signoff/pending.
 - The logic's power-down share comes from the kit's SPICE cells, whose leakage is 30-50
   times below the kit's Liberty tables (dfrtp_1: 0.56 nA in SPICE at ff, 100 C, 1.95 V
   against 18 nA in sky130_fd_sc_hd__ff_100C_1v95; one-cell runs). At the Liberty's
   figures the logic's 50 flip-flops alone would draw about 0.9 uA at that corner, beyond
   the locked corners' 1.89 V and 85 C; the row is judged on the SPICE cells.
-- The model is a frequency model: its small-signal conductance is about twice the macro's
+- The model is a frequency model: its small-signal conductance is larger than the macro's
   (its growth at start-up is faster), and its C(vctrl) is one cubic fitted on driven runs
-  at code 8, applied to every code; at the band's corners it stands within 0.281 % of
-  the transistors (row model_band_ends, section 7).
+  at code 8, applied to every code; at the band's corners it stands within 0.270 % of
+  the transistors (row model_band_ends, section 4).
 - The extraction that the benches simulate leaves out Magic's met4-over-met3 term across
   each MIM's own area, which the capm plate shields in silicon (doc/extraction.md); the
   plates' fringe stays in.
 - Phase noise is an estimate from .noise at the running point (Gamma_rms^2 = 1/2) plus the
   baseband terms of the gate nodes, the three taps and the tail gate, not a periodic noise
-  analysis; it leaves out flicker up-conversion. With the taps' terms it misses -125
-  dBc/Hz at tt, ss_hot and ff_hot (doc/failures.md item 53).
+  analysis; it leaves out flicker up-conversion. With every term it meets -125 dBc/Hz at
+  each corner, by 0.49 dB at ff_hot (section 4.1).
 

@@ -383,7 +383,7 @@ schematic runs (ngspice 45, SKY130 `libs.tech/combined`) unless a line says othe
    couples that onto the attenuator's 15 pF, which then recovers with the attenuator's own
    time constant (10 us at 3 MOhm); the carrier stood 0.2-0.75 MHz off for tens of
    microseconds. Fix: a wake divider of equal units (13 over 7) is tapped onto vdiv while
-   the bypass timer holds, for the 0.4-0.6 us after each release. Two slips on the way:
+   the bypass timer holds, for the 0.3-0.5 us after each release. Two slips on the way:
    1 um tap switches (30 kOhm) left vdiv 3 mV from the tap when the bypass opened, and the
    foot switches' 170 Ohm put the tap 1.3% above the attenuator's ratio; the tap switches
    are 8 um and the last unit is 0.89 um long. The pin carries the wake divider's current
