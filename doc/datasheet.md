@@ -226,9 +226,8 @@ outside the repository; no CI bench prints them. One count is 4 x 10 MHz / W at 
   0000, busy 0, done 0, error 0. The logic then clears its reset event over a few reference
   cycles; a start raised meanwhile is refused until it goes low (search bench: reset
   released at 20 ns, a start before 550 ns refused; doc/failures.md item 42).
-- Start the search after a pd release and its wake-up, with vctrl at 0.9 V. Hold pd high
-  while vdd comes up (section 6.2): a search started after a supply ramp with pd low
-  calibrates a carrier that is still settling.
+- Start the search after a pd release and its wake-up, with vctrl at 0.9 V; at power-on,
+  pd is held high through the supply ramp (section 6.2).
 
 ### 5.4 Registers, clocks and crossings
 
@@ -299,20 +298,19 @@ starts in power-down.
 ### 6.3 Carrier after a release and after a code step
 
 Every release restarts the bypass for its full 0.3-0.5 us, and from 1 us after release the
-carrier stays within 0.011 MHz of its settled frequency, whatever the power-down before it.
-The wakef bench wakes the macro at code 8 and 0.9 V from a full power-down, then releases it
-three more times after pd pulses of 20 ns, 300 ns and 1 us, each from a settled carrier
-after the bypass has ended, in one transient. Its figure is the largest distance of the
-carrier (40-cycle windows, one every 0.25 us, from the tank's zero crossings) from the
-run's settled frequency, counted from 1 us after each release. The settled frequency is the
-mean over the run's last microsecond, which must drift by less than 0.02 MHz or the run
-fails. The run also prints how long byp stays asserted after each release, and the carrier
-in the tune bench's first window (750-820 ns after release) less the settled one. The bench
-solves to reltol 1e-5 with trtol 700 and a 50 ps step (doc/failures.md items 56 and 57). In
-the CI run its figure was 0.005-0.011 MHz over the corners, 0.0106 MHz at ss_hot the
-largest (extracted core, buffer and divider, schematic bias); its other prints were not
-read. The running bench (`make running-carrier`, no row) prints the same figures at codes 0
-and 15 and control 0.3 and 1.5 V; it has not been run on the circuit that ships.
+carrier stays within 0.011 MHz of its settled frequency, whatever the power-down before it
+(row wake_frequency, section 4). The wakef bench wakes the macro at code 8 and 0.9 V from a
+full power-down, then releases it three more times after pd pulses of 20 ns, 300 ns and 1
+us, each from a settled carrier after the bypass has ended, in one transient. Its figure is
+the largest distance of the carrier (40-cycle windows, one every 0.25 us, from the tank's
+zero crossings) from the run's settled frequency, counted from 1 us after each release. The
+settled frequency is the mean over the run's last microsecond, which must drift by less than
+0.02 MHz or the run fails. The run also prints how long byp stays asserted after each
+release, and the carrier in the tune bench's first window (750-820 ns after release) less
+the settled one. The bench solves to reltol 1e-5 with trtol 700 and a 50 ps step
+(doc/failures.md items 56 and 57). Its other prints were not read from the CI run. The
+running bench (`make running-carrier`, no row) prints the same figures at codes 0 and 15 and
+control 0.3 and 1.5 V; it has not been run on the circuit that ships.
 
 The codestep bench wakes the macro at code 8 and 0.9 V and, from 1 us, steps the code live
 every 2.5 us: 1000 to 0111 and back (the row's steps), then 1000 to 0100, 0100 to 0110 and
